@@ -1,0 +1,57 @@
+# ==============================================================================
+# cli.py  Command line of altphase-sizer
+# ==============================================================================
+import argparse
+import sys
+
+from altphase_sizer import DesignError
+from altphase_sizer.kit import KIT
+from altphase_sizer.layout import write as layout_write
+from altphase_sizer import netlist
+from altphase_sizer.params import CELLS
+
+
+def _cells(names):
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        raise DesignError(f"unknown cell {', '.join(unknown)}: the drawn cells are {', '.join(CELLS)}")
+    return names or list(CELLS)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="altphase-sizer",
+                                     description="Sizing, netlists and layouts of the all-pass blocks.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    write_netlist = commands.add_parser("netlist", help="write the cells' SPICE schematics")
+    write_netlist.add_argument("cells", nargs="*")
+    write_netlist.add_argument("--out", default="cells")
+    write_netlist.add_argument("--kit", default=KIT)
+
+    write_layout = commands.add_parser("layout", help="draw the cells' layouts as GDS")
+    write_layout.add_argument("cells", nargs="*")
+    write_layout.add_argument("--out", default="build/gds")
+    write_layout.add_argument("--kit", default=KIT)
+
+    commands.add_parser("cells", help="list the drawn cells and their sizes")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "cells":
+            for name, size in CELLS.items():
+                print(f"{name:16} {size['device']:14} W = {size['w']:g} um  L = {size['l']:g} um  "
+                      f"{size['fingers']} fingers")
+        elif args.command == "netlist":
+            for name in _cells(args.cells):
+                print(f"wrote {netlist.write(name, CELLS[name], args.out, kit=args.kit)}")
+        elif args.command == "layout":
+            for name in _cells(args.cells):
+                print(f"wrote {layout_write.write(name, CELLS[name], args.out, kit=args.kit)}")
+    except DesignError as error:
+        print(f"altphase-sizer: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

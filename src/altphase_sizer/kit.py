@@ -1,0 +1,28 @@
+# ==============================================================================
+# kit.py  Process kit name and device checks
+# ==============================================================================
+from altphase_sizer import DesignError
+from altphase_sizer.layout.rules import DEVICES
+
+KIT = "sky130"
+
+
+def check_kit(name):
+    if name != KIT:
+        raise DesignError(f"kit '{name}' is not supported: this tool draws and sizes for '{KIT}' only")
+
+
+def check_device(device, w_nm, l_nm, fingers):
+    """Refuse a size that the kit's models do not bin or the tool does not draw."""
+    if device not in DEVICES:
+        raise DesignError(f"device '{device}' is not one of {', '.join(sorted(DEVICES))}")
+    limits = DEVICES[device]
+    if fingers < 1 or int(fingers) != fingers:
+        raise DesignError(f"{device}: finger count {fingers} must be a whole number of at least 1")
+    finger_w = w_nm / fingers
+    if finger_w < limits["min_w"]:
+        raise DesignError(
+            f"{device}: finger width {finger_w / 1000:g} um is below the kit's minimum of {limits['min_w'] / 1000:g} um")
+    if l_nm < limits["min_l"]:
+        raise DesignError(
+            f"{device}: length {l_nm / 1000:g} um is below the minimum of {limits['min_l'] / 1000:g} um")

@@ -1,0 +1,73 @@
+# ==============================================================================
+# netlist.py  SPICE writers for the cells
+# ==============================================================================
+from pathlib import Path
+
+from altphase_sizer import DesignError
+from altphase_sizer.kit import check_device, check_kit
+from altphase_sizer.layout.matching import check_fingers
+from altphase_sizer.layout.rules import DEVICES
+
+RULE = "* " + "=" * 78
+
+
+def banner(cell, description):
+    return [RULE,
+            f"* {cell}.spice  {description}",
+            RULE,
+            "* Written by `altphase-sizer netlist` (src/altphase_sizer/netlist.py) from",
+            "* src/altphase_sizer/params.py. Do not edit: change the generator or the sizes.",
+            ""]
+
+
+def fet(name, drain, gate, source, body, device, w_um, l_um):
+    model = DEVICES[device]["model"]
+    return f"{name} {drain} {gate} {source} {body} {model} w={w_um:.4g} l={l_um:.4g}"
+
+
+def _check(size):
+    check_device(size["device"], round(size["w"] * 1000), round(size["l"] * 1000), size["fingers"])
+    check_fingers(size["fingers"])
+
+
+def allpass_pair(size):
+    """Two matched PMOS, finger by finger, with one dummy at each end."""
+    _check(size)
+    device, w, l, n = size["device"], size["w"] / size["fingers"], size["l"], size["fingers"]
+    lines = banner("allpass_pair", "PMOS input pair of the transconductance stage")
+    lines.append(".subckt allpass_pair " + " ".join(size["ports"]))
+    lines += [fet(f"XA{k + 1}", "dp", "inp", "tail", "vdd", device, w, l) for k in range(n)]
+    lines += [fet(f"XB{k + 1}", "dn", "inn", "tail", "vdd", device, w, l) for k in range(n)]
+    lines.append("* dummies, off, at the ends of the row")
+    lines += [fet(f"XD{k + 1}", "vdd", "vdd", "tail", "vdd", device, w, l) for k in range(2)]
+    lines.append(".ends allpass_pair")
+    return lines
+
+
+def allpass_mirror(size):
+    """NMOS mirror, finger by finger, with one dummy at each end."""
+    _check(size)
+    device, w, l, n = size["device"], size["w"] / size["fingers"], size["l"], size["fingers"]
+    lines = banner("allpass_mirror", "NMOS mirror load of the transconductance stage")
+    lines.append(".subckt allpass_mirror " + " ".join(size["ports"]))
+    lines += [fet(f"XA{k + 1}", "diode", "diode", "vss", "vss", device, w, l) for k in range(n)]
+    lines += [fet(f"XB{k + 1}", "out", "diode", "vss", "vss", device, w, l) for k in range(n)]
+    lines.append("* dummies, off, at the ends of the row")
+    lines += [fet(f"XD{k + 1}", "vss", "vss", "vss", "vss", device, w, l) for k in range(2)]
+    lines.append(".ends allpass_mirror")
+    return lines
+
+
+WRITERS = {"allpass_pair": allpass_pair, "allpass_mirror": allpass_mirror}
+
+
+def write(cell, size, folder, kit="sky130"):
+    """Write cells/CELL.spice; nothing is written when the request is refused."""
+    check_kit(kit)
+    if cell not in WRITERS:
+        raise DesignError(f"no netlist writer for cell '{cell}'")
+    text = "\n".join(WRITERS[cell](size)) + "\n"
+    path = Path(folder) / f"{cell}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

@@ -1,0 +1,112 @@
+# ==============================================================================
+# test_requests.py  Refused requests and repeatable output
+# ==============================================================================
+import pytest
+
+from altphase_sizer import DesignError, cli
+from altphase_sizer.kit import check_device
+from altphase_sizer.layout.write import write as write_layout
+from altphase_sizer.netlist import write as write_netlist
+from altphase_sizer.params import CELLS
+
+import gds_probe
+
+WRITERS = [write_netlist, write_layout]
+PAIR = CELLS["allpass_pair"]
+MIRROR = CELLS["allpass_mirror"]
+
+
+def changed(size, **values):
+    return {**size, **values}
+
+
+# ------------------------------------------------------------------------------
+# Limits of the kit's devices
+# ------------------------------------------------------------------------------
+
+def test_finger_width_at_the_minimum_is_accepted():
+    check_device("nfet_01v8_lvt", 4 * 420, 1000, 4)
+
+
+def test_finger_width_just_below_the_minimum_is_refused():
+    with pytest.raises(DesignError, match="finger width 0.415 um is below"):
+        check_device("nfet_01v8_lvt", 4 * 415, 1000, 4)
+
+
+def test_pfet_length_at_the_minimum_is_accepted():
+    check_device("pfet_01v8_lvt", 20000, 350, 4)
+
+
+def test_pfet_length_just_below_the_minimum_is_refused():
+    with pytest.raises(DesignError, match="length 0.345 um is below the minimum of 0.35 um"):
+        check_device("pfet_01v8_lvt", 20000, 345, 4)
+
+
+def test_nfet_may_be_shorter_than_a_pfet():
+    check_device("nfet_01v8_lvt", 8000, 150, 4)
+    with pytest.raises(DesignError, match="below the minimum of 0.15 um"):
+        check_device("nfet_01v8_lvt", 8000, 145, 4)
+
+
+def test_an_unknown_device_is_refused():
+    with pytest.raises(DesignError, match="device 'pfet_01v8'"):
+        check_device("pfet_01v8", 20000, 350, 4)
+
+
+# ------------------------------------------------------------------------------
+# Refused requests write nothing
+# ------------------------------------------------------------------------------
+
+BAD = [
+    ("narrow", "allpass_mirror", changed(MIRROR, w=1.0), {}, "below the kit's minimum"),
+    ("short pfet", "allpass_pair", changed(PAIR, l=0.3), {}, "below the minimum of 0.35 um"),
+    ("odd fingers", "allpass_pair", changed(PAIR, fingers=3), {}, "is odd"),
+    ("two fingers", "allpass_mirror", changed(MIRROR, fingers=2), {}, "multiple of 4"),
+    ("nokit", "allpass_pair", PAIR, {"kit": "nokit"}, "kit 'nokit' is not supported"),
+]
+
+
+@pytest.mark.parametrize("writer", WRITERS, ids=["netlist", "layout"])
+@pytest.mark.parametrize("label, cell, size, options, message", BAD, ids=[case[0] for case in BAD])
+def test_a_refused_request_writes_no_file(tmp_path, writer, label, cell, size, options, message):
+    with pytest.raises(DesignError, match=message):
+        writer(cell, size, tmp_path, **options)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_the_command_line_reports_a_refusal(tmp_path, capsys):
+    assert cli.main(["layout", "--kit", "nokit", "--out", str(tmp_path)]) == 2
+    assert "kit 'nokit' is not supported" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_the_command_line_refuses_an_unknown_cell(tmp_path, capsys):
+    assert cli.main(["netlist", "allpass_nothing", "--out", str(tmp_path)]) == 2
+    assert "unknown cell allpass_nothing" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Repeatable output
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_a_netlist_written_twice_is_identical(tmp_path, cell):
+    first = write_netlist(cell, CELLS[cell], tmp_path / "first").read_bytes()
+    second = write_netlist(cell, CELLS[cell], tmp_path / "second").read_bytes()
+    assert first == second
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_a_layout_written_twice_has_the_same_polygons(tmp_path, cell):
+    shapes = []
+    for folder in ("first", "second"):
+        top = gds_probe.read(write_layout(cell, CELLS[cell], tmp_path / folder))
+        shapes.append(sorted(((p.layer, p.datatype), p.points.round(4).tolist()) for p in top.polygons))
+    assert shapes[0] == shapes[1]
+    assert len(shapes[0]) > 100
+
+
+def test_the_committed_netlists_are_the_generator_output(tmp_path):
+    for cell in CELLS:
+        written = write_netlist(cell, CELLS[cell], tmp_path).read_text()
+        assert written == (gds_probe.ROOT / "cells" / f"{cell}.spice").read_text(), f"cells/{cell}.spice is stale"

@@ -1,0 +1,37 @@
+<!-- ========================================================================== -->
+<!-- README.md  altphase-sizer overview and commands                            -->
+<!-- ========================================================================== -->
+
+# altphase-sizer
+
+altphase-sizer sizes, draws and netlists current-mode blocks on SkyWater SKY130 at a 1.5 V single supply, using only nfet_01v8_lvt, pfet_01v8_lvt (L of at least 0.35 um), res_high_po and cap_mim_m3_1. Its first block is the first-order MCBTA all-pass section. The instrumentation amplifier and the fourth-order cascade follow.
+
+So far the transconductance stage's PMOS input pair (allpass_pair) and its NMOS mirror load (allpass_mirror) are drawn by the tool's own gdstk generator, each in a common-centroid row with end dummies and a guard ring, and each has a SPICE schematic written apart from the layout. Their sizes are kept in src/altphase_sizer/params.py.
+
+## Commands
+
+Both commands set up what is missing on a fresh machine (a virtual environment in .venv with the Python packages of pyproject.toml).
+
+| Command | What it does |
+|---|---|
+| `make run` | Writes the cells' schematics to cells/ and their layouts to build/gds/, and prints each file written |
+| `make test` | Runs the unit tests |
+
+`make signoff` builds the layouts and runs the sign-off of the section. `altphase-sizer --help` lists the tool's own subcommands.
+
+## Sign-off
+
+The project needs `signoff`, the machine's sign-off command, on the PATH, with the tools that it drives (Magic, Netgen, KLayout and ngspice) and the sky130A kit under PDK_ROOT. `signoff run signoff/allpass.toml` judges the section against its specification, and only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet is listed, a row each with its reason, in signoff/pending.
+
+The specification is signoff/allpass.limits.toml (and cfia.limits.toml for the amplifier). These files are copies of a locked specification and are never edited here.
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| src/altphase_sizer/ | The tool: device checks, cell sizes, netlist writers, layout generator (layout/) |
+| cells/ | Generated SPICE schematics, each naming its generator in its banner |
+| signoff/ | Sign-off configuration, the specification's copies and the pending list |
+| tests/ | Unit tests; tests/cases holds own inputs, tests/fixtures files taken from elsewhere, tests/faults planted faults |
+| doc/ | Datasheets and the design review table |
+| .ci/run | The CI script |
