@@ -1,0 +1,263 @@
+.. =============================================================================
+.. allpass.rst  Datasheet of the first-order all-pass section
+.. =============================================================================
+
+==================================
+First-order all-pass section
+==================================
+
+The allpass cell is a first-order current-mode all-pass filter on SKY130 for a
+1.5 V supply. It is built around an MCBTA (a transconductance stage and a
+current conveyor) with its bias, a resistor R1 and a trimmed capacitor C1, and
+its pole is trimmed to 10 MHz. With gm R1 = 1 the transfer function is
+T(s) = (s - wp)/(s + wp), where wp = gm/C1.
+
+Only the transconductance stage's input pair (allpass_pair) and its mirror load
+(allpass_mirror) are drawn so far. The conveyor, bias, R1, C1 and the top cell
+are not designed yet.
+
+
+1 Signal convention
+===================
+
+The input current is pushed into ``in``, and the output current leaves ``out``
+into a load held at the section's reference level. The ideal section then has
+T(0) = -1 and T(infinity) = +1. Phase is given relative to its value at 10 kHz
+and unwrapped, so it runs from 0 to -180 degrees and passes -90 degrees at the
+pole.
+
+
+2 Topology
+==========
+
+The transconductance stage drives gm (V(p) - V(n)) into node n through its
+output z and delivers a copy of that current out of ``out`` through its output
+zc. The current conveyor takes the current entering w and conveys it out of p
+and out of n. R1 runs from p to the reference level and C1 from n to ground.
+Nodal analysis gives
+
+   T(s) = (s gm R1 - gm/C1)/(s + gm/C1)
+
+which uses only the conveyed currents and the z currents.
+
+The conveyor's voltage input is held at the reference level, so w is a virtual
+ground and the input impedance is the closed-loop output resistance of the
+conveyor's follower. If w followed n instead, the input impedance would be
+(1 + gm R1)/(s C1 + gm), about 10 kohm at 1 MHz. The transfer function is the
+same in both cases.
+
+The blocks of the section are listed in the following table.
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block
+     - Content
+   * - Transconductance stage
+     - Plain PMOS input pair near gm/ID 12 without degeneration, placed
+       common-centroid with dummies, with cascoded outputs z (into n) and zc
+       (``out``). Any later degeneration keeps gm Rs at 0.5 or less.
+   * - Current conveyor
+     - Class-AB feedback follower from the reference level to w. Both shunt
+       currents are copied to p and n through cascoded outputs.
+   * - Bias
+     - Constant-gm generator for the transconductance stage, referenced to a
+       res_high_po resistor that is matched to R1 and interleaved with it. A
+       weak-inversion reference for the conveyor. Start-up for both.
+   * - R1
+     - res_high_po, split into Ra to vdd and Rb to vss. Their Thevenin
+       equivalent is R1 at the reference level.
+   * - C1
+     - cap_mim_m3_1, a fixed part and a 5-bit binary bank switched at its
+       bottom plate to vss.
+
+The constant-gm bias makes gm follow 1/R of a resistor of the same type as R1,
+so gm R1 stays near 1 over the corners. The R C product still spreads from 0.73
+to 1.31 of nominal over the kit's res and cap corners, and C1 is trimmed to
+absorb it. The conveyor does not need to follow gm, and its reference current
+grows less with temperature and low resistance.
+
+The starting values are gm = 0.2 mS, R1 = 5 kohm and C1 = 3.18 pF for a 10 MHz
+pole. At 20 uA peak input and 1 MHz, p swings by I R1 (100 mV) and n by about
+2 I R1 (200 mV) around the reference level. The reference level must leave
+room for cascoded outputs at n towards both rails and for the input pair's tail
+at 1.35 V with slow, cold devices. A lower R1 narrows the swings but raises gm,
+the pair's current and the divider's current, and this is the main trade of
+the sizing.
+
+2.1 Drawn cells
+---------------
+
+The input pair and the mirror load, their sizes, ports and sign-off results are
+given in the datasheet Drawn cells of the transconductance stage.
+
+2.2 Pole trim
+-------------
+
+C1 is drawn as 0.70 C_nom plus 31 steps of 0.0226 C_nom, which covers 0.70 to
+1.40 C_nom. C_nom is the capacitance for a 10 MHz pole at tt, less the
+extracted capacitance at n. The range covers the R C spread of the corners
+(including the MIM dw and poly CD terms) and the drift after trim. The trim
+inputs are static logic levels, and a part is trimmed once at test, at 27 C.
+
+
+3 Ports
+=======
+
+The ports of the section are listed in the following table. Node n is also
+labelled in the top cell, so that benches can reach it after extraction.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.35 V to 1.65 V
+   * - vss
+     - supply
+     - Ground, and the only net that taps the substrate
+   * - in
+     - input
+     - Current input, a virtual ground at the reference level
+   * - out
+     - output
+     - Current output, high impedance
+   * - trim0 to trim4
+     - input
+     - C1 trim code, static
+   * - tune
+     - input
+     - Bias current adjustment for the pole tuning row, left open in normal
+       use
+
+
+4 Budgets
+=========
+
+The sizing must meet the budgets in the following table, each derived from a
+row of the specification. R1' is R1 in parallel with the output resistance at
+p.
+
+.. list-table:: Budgets
+   :header-rows: 1
+   :widths: 32 42 26
+
+   * - Budget
+     - Value
+     - Row it protects
+   * - Supply current at tt
+     - About 250 uA, of which at most 200 uA tracks gm
+     - supply_current at slow_passives_low
+   * - Input impedance
+     - 50 ohm at 1 MHz
+     - input_impedance
+   * - Output resistance at n and at p
+     - At least 100 R1 each
+     - gain_flatness, phase_at_pole
+   * - gm R1'
+     - Within 3% of 1 over corners, temperature and mismatch
+     - gain_flatness
+   * - Excess phase at the pole
+     - At most 2.5 degrees from all parasitic poles together
+     - phase_at_pole
+   * - Pole of R1 with the capacitance on p
+     - 600 MHz or more (Cp at most 53 fF at 5 kohm)
+     - gain_flatness
+   * - Conveyor current gain
+     - Within 1% of 1 up to 30 MHz
+     - gain_flatness
+   * - Conveyor linearity
+     - Class AB, THD of the conveyed current well below 1% at 20 uA peak
+     - distortion
+   * - Peak output current of the transconductance stage
+     - At least 20 uA peak with margin, at every corner and crossing
+     - distortion
+
+The currents that follow gm grow 1.37 to 1.72 times at slow_passives_low, which
+is why only 200 uA of them is allowed at tt. The constant-gm tail shrinks at
+slow and cold, which is why the stage's peak output current is a budget of its
+own (Design review findings, section 2, SR-1). The sizing tool checks the gain
+and phase budgets with a behavioural model of T(s) and its parasitics before
+any layout is drawn.
+
+
+5 Verification
+==============
+
+The corners are listed in the following table. The locked corners run in CI on
+every binding row, and the rows under mismatch are also held by each of 30
+fixed-seed samples at tt.
+
+.. list-table:: Corners and crossings
+   :header-rows: 1
+   :widths: 30 10 10 12 14 24
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temp (C)
+     - Res and cap
+     - Run
+   * - tt
+     - tt
+     - 1.5
+     - 27
+     - nominal
+     - CI
+   * - slow
+     - ss
+     - 1.35
+     - 85
+     - high
+     - CI
+   * - fast
+     - ff
+     - 1.65
+     - -40
+     - low
+     - CI
+   * - slow_passives_low
+     - ss
+     - 1.65
+     - 85
+     - low
+     - CI
+   * - Slow and cold
+     - ss
+     - 1.35
+     - -40
+     - high
+     - Crossing outside CI
+   * - Fast and hot at low supply
+     - ff
+     - 1.35
+     - 85
+     - low
+     - Crossing outside CI
+   * - Fast transistors, high passives
+     - ff
+     - 1.35
+     - -40
+     - high
+     - Crossing outside CI
+
+Each crossing outside CI runs every bench that a binding row uses (op, ac and
+tran) before the corners are closed. signoff runs only configured corners, so a
+crossing that misses a row becomes a [[corner]] of signoff/allpass.toml. It
+stays pending until it is mended and is kept afterwards.
+
+Every bench trims as a part is trimmed at test. It sets 27 C, searches the code
+whose pole is nearest 10 MHz and then measures every figure with that code at
+the corner's temperature. ``reset`` re-reads the deck and restores the corner's
+temperature, so the search sets 27 C again after every ``reset``. The bench
+prints the chosen code.
+
+Three planted faults are added with the parts they test: a halved input pair
+(must fail spec:pole), a shortened R1 with the bias resistor left alone (must
+fail spec:gain_flatness) and a removed start-up device (must fail
+spec:start_up).

@@ -1,0 +1,99 @@
+.. ==============================================================================
+.. cells.rst  Drawn cells of the transconductance stage
+.. ==============================================================================
+
+=========================================
+Drawn cells of the transconductance stage
+=========================================
+
+1 Design
+========
+
+The transconductance stage's input pair and its mirror load are the first cells
+drawn by the tool's gdstk generator. Each is a single diffusion row in which two
+matched devices are placed in units of two fingers that share a drain, in the
+order A B B A, so both devices have their centroid at the centre of the cell and
+every region that the two devices share is the common source. A dummy gate
+closes each end of the row and is tied, with its outer diffusion, to the ring.
+The sources and drains are carried on met2 buses over the row, and the gates on
+met1 bars above and below it.
+
+The sizes are kept in src/altphase_sizer/params.py until the sizing step sets
+them. They are listed in the following table.
+
+============== ============== ======= ====== ======= =================================
+Cell           Device         W (um)  L (um) Fingers Guard ring
+============== ============== ======= ====== ======= =================================
+allpass_pair   pfet_01v8_lvt  20      0.35   4       n-well ring to vdd, p+ ring to vss
+allpass_mirror nfet_01v8_lvt  8       1      4       p+ ring to vss
+============== ============== ======= ====== ======= =================================
+
+The schematics in cells/ are written by ``altphase-sizer netlist`` from the same
+sizes, one instance per finger, and apart from the layout code.
+
+2 Ports
+=======
+
+The ports of the two cells are listed in the following table. Every port is
+labelled on metal in the top cell.
+
+============== ======= ===== ==============================================
+Cell           Port    Metal Function
+============== ======= ===== ==============================================
+allpass_pair   inp     met1  Gate of device A
+allpass_pair   inn     met1  Gate of device B
+allpass_pair   dp      met2  Drain of device A
+allpass_pair   dn      met2  Drain of device B
+allpass_pair   tail    met2  Common source
+allpass_pair   vdd     met1  n-well ring, body of both devices and dummies
+allpass_pair   vss     met1  Outer p+ ring, the substrate
+allpass_mirror diode   met2  Drain and gate of device A, gate of device B
+allpass_mirror out     met2  Drain of device B
+allpass_mirror vss     met1  p+ ring, common source and body
+============== ======= ===== ==============================================
+
+The pair's dummies are off devices between tail and vdd, so they appear in the
+schematic. The mirror's dummies have every terminal on vss.
+
+3 Sign-off
+==========
+
+``signoff run signoff/allpass.toml`` (signoff 1.6c) on 2026-12-25 gave the
+following results for the two cells. DRC runs the kit's KLayout deck and Magic's
+full rules, and LVS extracts with Magic and compares with Netgen.
+
+============== ============ ============ =========== ============
+Cell           DRC          LVS          Area (um2)  Wiring (fF)
+============== ============ ============ =========== ============
+allpass_pair   no violation 10 devices   128.44      27.4
+allpass_mirror no violation 10 devices   93.50       10.5
+============== ============ ============ =========== ============
+
+DRC of both cells took 3 to 4 s and LVS under 1 s in that run.
+
+4 Input pair operating point
+============================
+
+The study bench benches/pair_gmid.sp biases the pair with 40 uA into tail,
+both gates at 0.5 V and both drains at 0.3 V, and prints each side's current
+and gm/ID, the latter from a 10 kHz AC run. It is not used by any row and runs
+with ``signoff sim signoff/allpass.toml pair_gmid``. The figures in the
+following table are from that run on the extracted netlist on 2026-12-25.
+
+=================== ======= ======= ===== ======= ==============
+Corner              ID (uA) gm (uS) gm/ID VSG (V) VDD - V(tail)
+=================== ======= ======= ===== ======= ==============
+tt                  20.0    253.3   12.66 0.475   0.525
+slow                20.0    229.4   11.47 0.461   0.389
+fast                20.0    302.7   15.14 0.502   0.648
+slow_passives_low   20.0    234.5   11.72 0.501   0.649
+=================== ======= ======= ===== ======= ==============
+
+The second computation, benches/pair_opgm.sp, sums the gm of device A's four
+fingers from ngspice's operating point on the schematic and gives gm/ID of
+12.71 at tt, 11.50 at slow, 15.20 at fast and 11.76 at slow_passives_low, within
+0.5% of the AC figures.
+
+Note that at the slow corner only 0.39 V is left between vdd and the common
+source at a 0.5 V input level, which is the headroom of the tail source that
+the section's bias must work in.

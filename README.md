@@ -32,6 +32,7 @@ The specification is signoff/allpass.limits.toml (and cfia.limits.toml for the a
 | src/altphase_sizer/ | The tool: device checks, cell sizes, netlist writers, layout generator (layout/) |
 | cells/ | Generated SPICE schematics, each naming its generator in its banner |
 | signoff/ | Sign-off configuration, the specification's copies and the pending list |
-| tests/ | Unit tests; tests/cases holds own inputs, tests/fixtures files taken from elsewhere, tests/faults planted faults |
+| benches/ | ngspice decks with control scripts, one per bench |
+| tests/ | Unit tests (own inputs go in tests/cases, files taken from elsewhere in tests/fixtures, planted faults in tests/faults) |
 | doc/ | Datasheets and the design review table |
 | .ci/run | The CI script |
