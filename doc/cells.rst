@@ -65,8 +65,8 @@ full rules, and LVS extracts with Magic and compares with Netgen.
 ============== ============ ============ =========== ============
 Cell           DRC          LVS          Area (um2)  Wiring (fF)
 ============== ============ ============ =========== ============
-allpass_pair   no violation 10 devices   128.44      27.4
-allpass_mirror no violation 10 devices   93.50       10.5
+allpass_pair   no violation 10 devices   128.67      27.4
+allpass_mirror no violation 10 devices   93.81       10.5
 ============== ============ ============ =========== ============
 
 DRC of both cells took 3 to 4 s and LVS under 1 s in that run.

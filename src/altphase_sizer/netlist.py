@@ -30,32 +30,35 @@ def _check(size):
     check_fingers(size["fingers"])
 
 
-def allpass_pair(size):
-    """Two matched PMOS, finger by finger, with one dummy at each end."""
+def matched_pair(cell, description, size, terminals):
+    """Two matched devices, finger by finger, and one dummy at each end of the row.
+
+    `terminals` gives drain, gate, source and body of A, B and the dummies.
+    """
     _check(size)
     device, w, l, n = size["device"], size["w"] / size["fingers"], size["l"], size["fingers"]
-    lines = banner("allpass_pair", "PMOS input pair of the transconductance stage")
-    lines.append(".subckt allpass_pair " + " ".join(size["ports"]))
-    lines += [fet(f"XA{k + 1}", "dp", "inp", "tail", "vdd", device, w, l) for k in range(n)]
-    lines += [fet(f"XB{k + 1}", "dn", "inn", "tail", "vdd", device, w, l) for k in range(n)]
+    lines = banner(cell, description)
+    lines.append(f".subckt {cell} " + " ".join(size["ports"]))
+    for name in ("A", "B"):
+        lines += [fet(f"X{name}{k + 1}", *terminals[name], device, w, l) for k in range(n)]
     lines.append("* dummies, off, at the ends of the row")
-    lines += [fet(f"XD{k + 1}", "vdd", "vdd", "tail", "vdd", device, w, l) for k in range(2)]
-    lines.append(".ends allpass_pair")
+    lines += [fet(f"XD{k + 1}", *terminals["dummy"], device, w, l) for k in range(2)]
+    lines.append(f".ends {cell}")
     return lines
+
+
+def allpass_pair(size):
+    return matched_pair("allpass_pair", "PMOS input pair of the transconductance stage", size,
+                        {"A": ("dp", "inp", "tail", "vdd"),
+                         "B": ("dn", "inn", "tail", "vdd"),
+                         "dummy": ("vdd", "vdd", "tail", "vdd")})
 
 
 def allpass_mirror(size):
-    """NMOS mirror, finger by finger, with one dummy at each end."""
-    _check(size)
-    device, w, l, n = size["device"], size["w"] / size["fingers"], size["l"], size["fingers"]
-    lines = banner("allpass_mirror", "NMOS mirror load of the transconductance stage")
-    lines.append(".subckt allpass_mirror " + " ".join(size["ports"]))
-    lines += [fet(f"XA{k + 1}", "diode", "diode", "vss", "vss", device, w, l) for k in range(n)]
-    lines += [fet(f"XB{k + 1}", "out", "diode", "vss", "vss", device, w, l) for k in range(n)]
-    lines.append("* dummies, off, at the ends of the row")
-    lines += [fet(f"XD{k + 1}", "vss", "vss", "vss", "vss", device, w, l) for k in range(2)]
-    lines.append(".ends allpass_mirror")
-    return lines
+    return matched_pair("allpass_mirror", "NMOS mirror load of the transconductance stage", size,
+                        {"A": ("diode", "diode", "vss", "vss"),
+                         "B": ("out", "diode", "vss", "vss"),
+                         "dummy": ("vss", "vss", "vss", "vss")})
 
 
 WRITERS = {"allpass_pair": allpass_pair, "allpass_mirror": allpass_mirror}

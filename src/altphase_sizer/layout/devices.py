@@ -18,15 +18,15 @@ VIA = R["via.1a"]
 
 SD_WIDTH = 2 * R["licon.11"] + CONTACT + 10         # source or drain between two gates
 STRAP = VIA + 2 * R["via.4a"] + 30                  # met1 strap over a source or drain
-BAR_GAP = 500                                       # diff edge to the gate contact bar
+BAR_GAP = R["poly.8"] + R["poly.2"] + R["li.3"]     # diff edge to the gate contact bar
 BAR = CONTACT + 2 * R["licon.8"]                    # poly bar height
-GATE_LI = CONTACT + 2 * R["m1.4"]                   # li and met1 over the gate contacts
-BUS = 400                                           # met2 bus height
+BUS = VIA + 2 * R["m2.5"] + 80                      # met2 bus height
 RING = CONTACT + 2 * R["licon.7"]                   # tap ring width
-RING_CLEAR = 600                                    # row content to ring
-WELL_MARGIN = 300                                   # ntap ring to nwell edge
-OUTER_GAP = 400                                     # nwell edge to the outer p+ ring
 
+# Clearances with margin over difftap.3, difftap.10 and difftap.11
+RING_CLEAR = 600                                    # row content, implants included, to the ring
+WELL_MARGIN = 300                                   # n+ ring to the nwell edge
+OUTER_GAP = 400                                     # nwell edge to the outer p+ ring
 
 def centred(count, pitch, size, low, high):
     """Lower edges of `count` squares of `size` at `pitch`, centred in [low, high]."""
@@ -81,8 +81,8 @@ def draw_row(canvas, row):
     # diffusion
     x_end = len(row.fingers) * pitch + sd
     canvas.rect(rules.DIFF, 0, 0, x_end, width)
-    implant = rules.PSDM if row.polarity == "p" else rules.NSDM
-    canvas.rect(implant, -R["psd.5a"], -R["psd.5a"], x_end + R["psd.5a"], width + R["psd.5a"])
+    implant, enclosure = (rules.PSDM, R["psd.5a"]) if row.polarity == "p" else (rules.NSDM, R["nsd.5a"])
+    canvas.rect(implant, -enclosure, -enclosure, x_end + enclosure, width + enclosure)
     canvas.rect(rules.LVTN, -R["lvtn.4b"], -R["lvtn.4b"], x_end + R["lvtn.4b"], width + R["lvtn.4b"])
 
     # gate bar levels
@@ -174,8 +174,7 @@ def draw_row(canvas, row):
         reach = VIA // 2 + R["m2.5"] + 5
         bus_boxes[net] = canvas.rect(rules.MET2, xs[0] - reach, centre - BUS // 2, xs[-1] + reach, centre + BUS // 2)
 
-    return {"straps": straps, "gate_buses": gate_buses, "buses": bus_boxes,
-            "fingers": fingers_by_device, "x_end": x_end, "pitch": pitch, "sd": sd}
+    return {"straps": straps, "gate_buses": gate_buses, "buses": bus_boxes, "fingers": fingers_by_device}
 
 
 # ------------------------------------------------------------------------------
@@ -212,13 +211,13 @@ def guard_ring(canvas, box, net, kind):
 
     Returns the outer box of the ring and the met1 box of its bottom side.
     """
-    implant = rules.NSDM if kind == "n" else rules.PSDM
+    implant, enclosure = (rules.NSDM, R["nsd.5a"]) if kind == "n" else (rules.PSDM, R["psd.5a"])
     for side in ring_sides(box, RING):
         canvas.rect(rules.TAP, *side)
         canvas.rect(rules.LI, *side)
         canvas.rect(rules.MET1, *side)
-    grown = (box[0] + R["nsd.5a"], box[1] + R["nsd.5a"], box[2] - R["nsd.5a"], box[3] - R["nsd.5a"])
-    for side in ring_sides(grown, RING + 2 * R["nsd.5a"]):
+    shrunk = (box[0] + enclosure, box[1] + enclosure, box[2] - enclosure, box[3] - enclosure)
+    for side in ring_sides(shrunk, RING + 2 * enclosure):
         canvas.rect(implant, *side)
     contact_ring(canvas, box, RING, rules.LICON, CONTACT, LICON_PITCH)
     contact_ring(canvas, box, RING, rules.MCON, CONTACT, MCON_PITCH)
