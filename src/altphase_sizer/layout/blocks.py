@@ -25,7 +25,7 @@ def _row(size, first, second, source, tie, sides, links=()):
     fingers, regions = abba(size["fingers"], first, second, source, tie, *sides)
     polarity = rules.DEVICES[size["device"]]["polarity"]
     buses = [first[2], source, second[2]]
-    return Row(polarity, finger_w, l_nm, fingers, regions, buses, tie, list(links))
+    return Row(polarity, finger_w, l_nm, fingers, regions, buses, list(links))
 
 
 def _tie_dummies(canvas, drawn, box):

@@ -28,6 +28,7 @@ RING_CLEAR = 600                                    # row content, implants incl
 WELL_MARGIN = 300                                   # n+ ring to the nwell edge
 OUTER_GAP = 400                                     # nwell edge to the outer p+ ring
 
+
 def centred(count, pitch, size, low, high):
     """Lower edges of `count` squares of `size` at `pitch`, centred in [low, high]."""
     span = (count - 1) * pitch + size
@@ -55,14 +56,13 @@ class Finger:
 
 @dataclass
 class Row:
-    """One diffusion strip: gates[i] lies between regions[i] and regions[i + 1]."""
+    """One diffusion strip: fingers[i] lies between regions[i] and regions[i + 1]."""
     polarity: str        # "n" or "p"
     width: int           # finger width (nm)
     length: int          # gate length (nm)
     fingers: list
     regions: list        # net of each source or drain region
     buses: list          # nets carried on met2 over the row, top to bottom
-    tie: str             # net of the ring, which the dummies are tied to
     gate_links: list = field(default_factory=list)   # nets joined from a bus to the gate bars
 
 
