@@ -62,6 +62,7 @@ BAD = [
     ("short pfet", "allpass_pair", changed(PAIR, l=0.3), {}, "below the minimum of 0.35 um"),
     ("odd fingers", "allpass_pair", changed(PAIR, fingers=3), {}, "is odd"),
     ("two fingers", "allpass_mirror", changed(MIRROR, fingers=2), {}, "multiple of 4"),
+    ("off grid", "allpass_pair", changed(PAIR, w=20.01), {}, "does not split into 4 fingers on the grid"),
     ("nokit", "allpass_pair", PAIR, {"kit": "nokit"}, "kit 'nokit' is not supported"),
 ]
 

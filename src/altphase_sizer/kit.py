@@ -2,6 +2,8 @@
 # kit.py  Process kit name and device checks
 # ==============================================================================
 from altphase_sizer import DesignError
+from altphase_sizer.layout import rules
+from altphase_sizer.layout.matching import check_fingers
 from altphase_sizer.layout.rules import DEVICES
 
 KIT = "sky130"
@@ -26,3 +28,14 @@ def check_device(device, w_nm, l_nm, fingers):
     if l_nm < limits["min_l"]:
         raise DesignError(
             f"{device}: length {l_nm / 1000:g} um is below the minimum of {limits['min_l'] / 1000:g} um")
+
+
+def check_size(size):
+    """Refuse a cell size that either writer can't serve; returns W, L and finger width in nm."""
+    w_nm, l_nm = rules.snap(size["w"] * 1000), rules.snap(size["l"] * 1000)
+    check_device(size["device"], w_nm, l_nm, size["fingers"])
+    check_fingers(size["fingers"])
+    finger_w = w_nm // size["fingers"]
+    if finger_w * size["fingers"] != w_nm or finger_w % rules.GRID:
+        raise DesignError(f"W = {size['w']:g} um does not split into {size['fingers']} fingers on the grid")
+    return w_nm, l_nm, finger_w

@@ -4,8 +4,7 @@
 from pathlib import Path
 
 from altphase_sizer import DesignError
-from altphase_sizer.kit import check_device, check_kit
-from altphase_sizer.layout.matching import check_fingers
+from altphase_sizer.kit import check_kit, check_size
 from altphase_sizer.layout.rules import DEVICES
 
 RULE = "* " + "=" * 78
@@ -25,17 +24,12 @@ def fet(name, drain, gate, source, body, device, w_um, l_um):
     return f"{name} {drain} {gate} {source} {body} {model} w={w_um:.4g} l={l_um:.4g}"
 
 
-def _check(size):
-    check_device(size["device"], round(size["w"] * 1000), round(size["l"] * 1000), size["fingers"])
-    check_fingers(size["fingers"])
-
-
 def matched_pair(cell, description, size, terminals):
     """Two matched devices, finger by finger, and one dummy at each end of the row.
 
     `terminals` gives drain, gate, source and body of A, B and the dummies.
     """
-    _check(size)
+    check_size(size)
     device, w, l, n = size["device"], size["w"] / size["fingers"], size["l"], size["fingers"]
     lines = banner(cell, description)
     lines.append(f".subckt {cell} " + " ".join(size["ports"]))

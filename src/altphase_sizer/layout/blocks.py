@@ -1,27 +1,16 @@
 # ==============================================================================
 # blocks.py  Drawn cells of the all-pass section
 # ==============================================================================
-from altphase_sizer import DesignError
-from altphase_sizer.kit import check_device
+from altphase_sizer.kit import check_size
 from altphase_sizer.layout import rules
 from altphase_sizer.layout.canvas import Canvas
 from altphase_sizer.layout.devices import (OUTER_GAP, RING, RING_CLEAR, WELL_MARGIN, Row, draw_row,
                                            guard_ring)
-from altphase_sizer.layout.matching import abba, check_fingers
-from altphase_sizer.layout.rules import snap
-
-
-def nanometres(value_um):
-    return snap(value_um * 1000)
+from altphase_sizer.layout.matching import abba
 
 
 def _row(size, first, second, source, tie, sides, links=()):
-    w_nm, l_nm = nanometres(size["w"]), nanometres(size["l"])
-    check_device(size["device"], w_nm, l_nm, size["fingers"])
-    check_fingers(size["fingers"])
-    finger_w = w_nm // size["fingers"]
-    if finger_w * size["fingers"] != w_nm or finger_w % rules.GRID:
-        raise DesignError(f"W = {size['w']:g} um does not split into {size['fingers']} fingers on the grid")
+    _, l_nm, finger_w = check_size(size)
     fingers, regions = abba(size["fingers"], first, second, source, tie, *sides)
     polarity = rules.DEVICES[size["device"]]["polarity"]
     buses = [first[2], source, second[2]]
