@@ -8,7 +8,7 @@ BIN    := $(VENV)/bin
 CELLS  := allpass_pair allpass_mirror
 LOCK   := ../shared/lock
 
-.PHONY: run test install netlists layouts rebuilt signoff lock clean
+.PHONY: run test install lut lut-timing netlists layouts rebuilt signoff lock clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -25,10 +25,21 @@ $(VENV)/installed: pyproject.toml
 # Main job and tests
 # ------------------------------------------------------------------------------
 
-run: netlists layouts
+run: lut netlists layouts
 
-test: install
+# The kit cross-checks read the tables, so they are swept first
+test: install lut
 	$(BIN)/python -m pytest -q
+
+# ------------------------------------------------------------------------------
+# gm/ID tables
+# ------------------------------------------------------------------------------
+
+lut: install
+	$(BIN)/altphase-sizer lut
+
+lut-timing: install
+	$(BIN)/python tools/time_lut.py
 
 # ------------------------------------------------------------------------------
 # Views

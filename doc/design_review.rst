@@ -63,10 +63,12 @@ marked "not built yet" and names that step.
        near 700 MHz), the R1 Cp pole at 600 MHz or more, gm R1' within 3% over
        corners and mismatch, and one gain budget that adds these terms. The
        sizing tool checks both with a behavioural model before layout.
-     - A unit test of the behavioural model against a closed-form
-       calculation. Not built yet (gm/ID tables and behavioural model). The
-       phase and gain rows come with the section sizing, schematic and op/ac
-       benches.
+     - Unit tests of the behavioural model against a closed-form value for
+       each parasitic (Rn, Rp, Cp, Cn, the conveyor's gain and pole, the
+       stage's pole and the input impedance), and of the budget check just
+       inside and just past each limit, in tests/test_equations.py (Design
+       equations and behavioural model, sections 3 and 4). The phase and gain
+       rows come with the section sizing, schematic and op/ac benches.
    * - DR-4
      - A class-A conveyor clips. Sharing 60 uA among at least three class-A
        branches leaves 20 uA or less of bias in each, so a 20 uA peak cuts a
@@ -132,8 +134,11 @@ marked "not built yet" and names that step.
        vdd, lies outside VSB 0 to 0.4 V, and look-up stops with an error.
      - Blocks sizing
      - The tables are swept over VSB 0 to 0.8 V in 0.2 V steps.
-     - Look-up tests at VSB 0.6 V (a value is returned) and at 0.9 V (a clear
-       error). Not built yet (gm/ID tables and behavioural model).
+     - Look-up at VSB 0.6 V returns a value and 0.9 V is refused with the
+       axis and the table's range, on a table of known values
+       (tests/test_lut.py) and on the pfet's ss -40 C table swept from the kit
+       (tests/test_lut_kit.py), both run by ``make test`` in CI (gm/ID tables,
+       sections 1 and 4).
    * - DR-10
      - The trim floor is too close. With the MIM dw and poly CD terms counted,
        the slow corner needs 0.77 to 0.78 C_nom at 27 C, and 0.1 pF of

@@ -3,11 +3,12 @@
 # ==============================================================================
 import argparse
 import sys
+from pathlib import Path
 
 from altphase_sizer import DesignError
 from altphase_sizer.kit import KIT
+from altphase_sizer import lut, netlist
 from altphase_sizer.layout import write as layout_write
-from altphase_sizer import netlist
 from altphase_sizer.params import CELLS
 
 
@@ -35,6 +36,15 @@ def main(argv=None):
 
     commands.add_parser("cells", help="list the drawn cells and their sizes")
 
+    tables = commands.add_parser("lut", help="sweep the gm/ID tables that are missing or stale")
+    tables.add_argument("--device", action="append", choices=sorted(lut.LENGTHS))
+    tables.add_argument("--corner", action="append", choices=lut.CORNERS)
+    tables.add_argument("--temp", action="append", type=int, choices=lut.TEMPS)
+    tables.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one per core)")
+    tables.add_argument("--out", default="build/lut")
+    tables.add_argument("--plot", action="store_true", help="also write design charts under OUT/plots")
+    tables.add_argument("--kit", default=KIT)
+
     args = parser.parse_args(argv)
     try:
         if args.command == "cells":
@@ -44,6 +54,13 @@ def main(argv=None):
         elif args.command == "netlist":
             for name in _cells(args.cells):
                 print(f"wrote {netlist.write(name, CELLS[name], args.out, kit=args.kit)}")
+        elif args.command == "lut":
+            selected = lut.keys(args.device, args.corner, args.temp)
+            paths = lut.build(selected, args.out, jobs=args.jobs, kit=args.kit)
+            if args.plot:
+                from altphase_sizer.plot import lut_chart
+                for path in paths:
+                    print(f"wrote {lut_chart(lut.Table.load(path), Path(args.out) / 'plots')}")
         elif args.command == "layout":
             for name in _cells(args.cells):
                 print(f"wrote {layout_write.write(name, CELLS[name], args.out, kit=args.kit)}")

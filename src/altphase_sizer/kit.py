@@ -1,17 +1,44 @@
 # ==============================================================================
-# kit.py  Process kit name and device checks
+# kit.py  Process kit, its model library and device checks
 # ==============================================================================
+import os
+from pathlib import Path
+
 from altphase_sizer import DesignError
 from altphase_sizer.layout import rules
 from altphase_sizer.layout.matching import check_fingers
-from altphase_sizer.layout.rules import DEVICES
 
 KIT = "sky130"
+PDK = "sky130A"
+LIBRARY = "libs.tech/combined/sky130.lib.spice"
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# Least sizes (nm) that the kit's models bin for the two transistors in use.
+# No pfet is drawn shorter than 0.35 um, although the model goes lower.
+
+DEVICES = {
+    "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "polarity": "n", "min_w": 420, "min_l": 150},
+    "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "polarity": "p", "min_w": 420, "min_l": 350},
+}
 
 
 def check_kit(name):
     if name != KIT:
         raise DesignError(f"kit '{name}' is not supported: this tool draws and sizes for '{KIT}' only")
+
+
+def model_library(kit=KIT):
+    """The kit's combined model library under PDK_ROOT."""
+    check_kit(kit)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DesignError("PDK_ROOT is not set, so the kit's model library can't be found")
+    path = Path(root) / PDK / LIBRARY
+    if not path.is_file():
+        raise DesignError(f"the kit's model library {path} is missing")
+    return path
 
 
 def check_device(device, w_nm, l_nm, fingers):

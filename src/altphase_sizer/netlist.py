@@ -4,8 +4,7 @@
 from pathlib import Path
 
 from altphase_sizer import DesignError
-from altphase_sizer.kit import check_kit, check_size
-from altphase_sizer.layout.rules import DEVICES
+from altphase_sizer.kit import DEVICES, check_kit, check_size
 
 RULE = "* " + "=" * 78
 

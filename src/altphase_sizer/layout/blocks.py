@@ -1,7 +1,7 @@
 # ==============================================================================
 # blocks.py  Drawn cells of the all-pass section
 # ==============================================================================
-from altphase_sizer.kit import check_size
+from altphase_sizer.kit import DEVICES, check_size
 from altphase_sizer.layout import rules
 from altphase_sizer.layout.canvas import Canvas
 from altphase_sizer.layout.devices import (OUTER_GAP, RING, RING_CLEAR, WELL_MARGIN, Row, draw_row,
@@ -12,7 +12,7 @@ from altphase_sizer.layout.matching import abba
 def _row(size, first, second, source, tie, sides, links=()):
     _, l_nm, finger_w = check_size(size)
     fingers, regions = abba(size["fingers"], first, second, source, tie, *sides)
-    polarity = rules.DEVICES[size["device"]]["polarity"]
+    polarity = DEVICES[size["device"]]["polarity"]
     buses = [first[2], source, second[2]]
     return Row(polarity, finger_w, l_nm, fingers, regions, buses, list(links))
 

@@ -67,17 +67,6 @@ RULES = {
     "lvtn.4b":      180,    # lvtn enclosure of gate
 }
 
-# ------------------------------------------------------------------------------
-# Devices
-# ------------------------------------------------------------------------------
-# Least sizes that the kit's models bin for the two transistors in use.
-
-DEVICES = {
-    "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "polarity": "n", "min_w": 420, "min_l": 150},
-    "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "polarity": "p", "min_w": 420, "min_l": 350},
-}
-
-
 def snap(value):
     """Round a length in nm to the manufacturing grid."""
     return int(round(value / GRID)) * GRID

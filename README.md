@@ -6,6 +6,8 @@
 
 altphase-sizer sizes, draws and netlists current-mode blocks on SkyWater SKY130 at a 1.5 V single supply, using only nfet_01v8_lvt, pfet_01v8_lvt (L of at least 0.35 um), res_high_po and cap_mim_m3_1. Its first block is the first-order MCBTA all-pass section. The instrumentation amplifier and the fourth-order cascade follow.
 
+The tool sweeps its own gm/ID tables of both transistors with ngspice from the kit's model library, at the process corners tt, ss and ff and at -40, 27 and 85 C, and holds the design equations of the all-pass filter and a behavioural model of one section with its parasitics, which checks the section's gain, phase and impedance budgets before any layout. The tables are described in doc/lut.rst and the model in doc/model.rst.
+
 So far the transconductance stage's PMOS input pair (allpass_pair) and its NMOS mirror load (allpass_mirror) are drawn by the tool's own gdstk generator, each in a common-centroid row with end dummies and a guard ring, and each has a SPICE schematic written apart from the layout. Their sizes are kept in src/altphase_sizer/params.py.
 
 ## Commands
@@ -14,10 +16,10 @@ Both commands set up what is missing on a fresh machine (a virtual environment i
 
 | Command | What it does |
 |---|---|
-| `make run` | Writes the cells' schematics to cells/ and their layouts to build/gds/, and prints each file written |
-| `make test` | Runs the unit tests |
+| `make run` | Sweeps the gm/ID tables that are missing or stale into build/lut/, writes the cells' schematics to cells/ and their layouts to build/gds/, and prints each file written |
+| `make test` | Sweeps the tables as `make run` does, then runs the unit tests, among them the tables' cross-check with direct ngspice runs |
 
-`make signoff` builds the layouts and runs the sign-off of the section. `altphase-sizer --help` lists the tool's own subcommands.
+`make signoff` builds the layouts and runs the sign-off of the section. `altphase-sizer lut --plot` also writes design charts of the tables, and `make lut-timing` prints the wall time of a full sweep. `altphase-sizer --help` lists the tool's own subcommands.
 
 ## Sign-off
 
@@ -29,10 +31,11 @@ The specification is signoff/allpass.limits.toml (and cfia.limits.toml for the a
 
 | Path | Content |
 |---|---|
-| src/altphase_sizer/ | The tool: device checks, cell sizes, netlist writers, layout generator (layout/) |
+| src/altphase_sizer/ | The tool: kit and device checks, gm/ID tables (lut.py), design equations and behavioural model (equations.py), figures of sampled responses (measure/), cell sizes, netlist writers, layout generator (layout/) |
 | cells/ | Generated SPICE schematics, each naming its generator in its banner |
 | signoff/ | Sign-off configuration, the specification's copies and the pending list |
 | benches/ | ngspice decks with control scripts, one per bench |
 | tests/ | Unit tests (own inputs go in tests/cases, files taken from elsewhere in tests/fixtures, planted faults in tests/faults) |
-| doc/ | Datasheets and the design review table |
+| doc/ | Datasheets, the tables and the model, and the design review table |
+| tools/ | Scripts that are not part of the flow, such as the sweep timing |
 | .ci/run | The CI script |
