@@ -149,11 +149,11 @@ to build/lut/crosscheck.txt.
 Device       Quantity        Limit     Largest    Where
 ============ =============== ========= ========== ======================
 nfet_01v8    id              1%        0.00%      every table
-nfet_01v8    gm, gds, gmb    1%        0.53%      gds at ff 85 C
+nfet_01v8    gm, gds, gmb    1%        0.37%      gds at ff 85 C
 nfet_01v8    cgg, cgs, cdd   2%        0.33%      cgs at ff 85 C
 nfet_01v8    cgd             10%       0.04%      ff 85 C
 pfet_01v8    id              1%        0.00%      every table
-pfet_01v8    gm, gds, gmb    1%        0.57%      gmb at ff 85 C
+pfet_01v8    gm, gds, gmb    1%        0.51%      gm at ff 85 C
 pfet_01v8    cgg, cgs, cdd   2%        0.46%      cgs at ff 85 C
 pfet_01v8    cgd             10%       3.97%      ff 85 C
 nfet_01v8    gm/ID 15        2%        0.31%      L 1.2 um, tt 27 C
@@ -161,6 +161,11 @@ nfet_01v8    ID/W            3%        1.06%      L 1.2 um, tt 27 C
 pfet_01v8    gm/ID 12        2%        0.29%      L 0.42 um, tt 27 C
 pfet_01v8    ID/W            3%        0.84%      L 0.42 um, tt 27 C
 ============ =============== ========= ========== ======================
+
+The stored gm, gds and gmb are the model's own values, and they lie up to
+0.5% above the differences of the terminal current at ff and 85 C, where the
+current is largest. The differences are taken from currents printed with 12
+digits, so the rounding of the print adds less than 0.01%.
 
 The pfet's cgd is held to 10%, because its overlap part is a tenth of the
 nfet's and the AC gate current also carries the model's body resistor network.

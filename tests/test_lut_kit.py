@@ -79,17 +79,17 @@ def device(name, polarity, point, cell):
 def control(name, polarity, point):
     """Operating point, current differences and AC currents of one device."""
     sign = 1 if polarity == "n" else -1
-    lines = ["op", f"let {name}_current = i(vd{name})", f"echo \"{name}_id = $&{name}_current\""]
+    lines = ["op", f"let {name}_id = i(vd{name})", f"print {name}_id"]
     nodes = {"g": ("vg", point["vgs"]), "d": ("vd", point["vds"]), "b": ("vb", -point["vsb"])}
     for node, (source, value) in nodes.items():
         for label, offset in (("up", STEP), ("down", -STEP)):
             lines += [f"alter {source}{name} dc = {sign * (value + offset):.6f}", "op",
-                      f"let {name}_current = i(vd{name})", f"echo \"{name}_{node}{label} = $&{name}_current\""]
+                      f"let {name}_{node}{label} = i(vd{name})", f"print {name}_{node}{label}"]
         lines.append(f"alter {source}{name} dc = {sign * value:.6f}")
     for node in ("g", "d", "s"):
         lines += [f"alter v{node}{name} ac = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                  f"let {name}_ig = imag(i(vg{name}))", f"let {name}_id = imag(i(vd{name}))",
-                  f"echo \"{name}_ig_{node} = $&{name}_ig\"", f"echo \"{name}_id_{node} = $&{name}_id\"",
+                  f"let {name}_ig_{node} = imag(i(vg{name}))", f"let {name}_id_{node} = imag(i(vd{name}))",
+                  f"print {name}_ig_{node} {name}_id_{node}",
                   f"alter v{node}{name} ac = 0"]
     return lines
 
@@ -99,7 +99,7 @@ def run_deck(folder, corner, temp, devices):
     (folder / ".spiceinit").write_text(lut.SPICEINIT)
     lines = [f"* cross-check of the gm/ID tables at {corner} {temp} C",
              f".lib \"{model_library()}\" {corner}", f".temp {temp}"]
-    checks = [".control"]
+    checks = [".control", "set numdgt=12"]
     for name, (polarity, point, cell) in devices.items():
         lines += device(name, polarity, point, cell)
         checks += control(name, polarity, point)
