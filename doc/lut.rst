@@ -123,7 +123,8 @@ one of VGS, gm/ID and ID/W. The interpolation works as follows.
 
 A request outside the grid in any axis is refused with the axis, its value and
 the table's range, and nothing is extrapolated. The same holds for a missing,
-truncated or garbled table, a table without a quantity or with nan, a missing
+truncated or garbled table, a table without a quantity, with nan, or with a
+current or conductance of zero or less, a missing
 ngspice, an unset PDK_ROOT and a kit other than sky130.
 
 

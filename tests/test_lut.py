@@ -166,6 +166,13 @@ def test_a_missing_table_is_refused(tmp_path):
         lut.load("nfet_01v8_lvt", "tt", 27, tmp_path)
 
 
+def test_a_table_with_a_current_of_zero_is_refused(table):
+    data = dict(table.data, id=table.data["id"].copy())
+    data["id"][0, 0, 0, 0] = 0
+    with pytest.raises(DesignError, match="'id' holds a value of zero or less"):
+        Table(KEY, LENGTHS, lut.VSB, lut.VDS, lut.VGS, data, "0")
+
+
 def test_a_table_with_nan_is_refused(table):
     data = dict(table.data, gm=table.data["gm"].copy())
     data["gm"][0, 0, 0, 3] = np.nan
@@ -297,6 +304,12 @@ def test_a_truncated_raw_file_is_refused(tmp_path):
 def test_a_raw_file_without_data_is_refused(tmp_path):
     (tmp_path / "a.raw").write_text("Title: test\nNo. Points: 3\n")
     with pytest.raises(DesignError, match="not a binary ngspice raw file"):
+        lut.read_raw(tmp_path / "a.raw")
+
+
+def test_a_raw_file_without_its_variables_is_refused(tmp_path):
+    (tmp_path / "a.raw").write_bytes(b"Title: test\nNo. Variables: 1\nNo. Points: 1\nBinary:\n" + bytes(8))
+    with pytest.raises(DesignError, match="no list of variables"):
         lut.read_raw(tmp_path / "a.raw")
 
 

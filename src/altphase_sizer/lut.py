@@ -171,6 +171,8 @@ def read_raw(path):
         raise DesignError(f"{path} has an unreadable header ({error})") from None
     if "complex" in fields.get("Flags", ""):
         raise DesignError(f"{path} holds complex data, where a DC sweep was expected")
+    if "Variables:" not in header:
+        raise DesignError(f"{path} has no list of variables")
     start = header.index("Variables:") + 1
     names = [line.split("\t")[2] for line in header[start:start + count]]
     body = data[marker + len(b"Binary:\n"):]
@@ -261,7 +263,9 @@ class Table:
                 raise DesignError(f"table {key}: '{name}' has shape {data[name].shape}, the grid {shape}")
             if not np.all(np.isfinite(data[name])):
                 raise DesignError(f"table {key}: '{name}' holds nan or inf")
-        self._log = {name: np.log(np.maximum(data[name].astype(np.float64), 1e-30)) for name in LOGARITHMIC}
+            if name in LOGARITHMIC and np.any(data[name] <= 0):
+                raise DesignError(f"table {key}: '{name}' holds a value of zero or less, which has no logarithm")
+        self._log = {name: np.log(data[name].astype(np.float64)) for name in LOGARITHMIC}
 
     # storage
 
