@@ -8,7 +8,7 @@ BIN    := $(VENV)/bin
 CELLS  := allpass_pair allpass_mirror
 LOCK   := ../shared/lock
 
-.PHONY: run test install lut lut-timing netlists layouts rebuilt signoff lock clean
+.PHONY: run test install lut lut-timing size netlists layouts rebuilt signoff lock clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -26,6 +26,7 @@ $(VENV)/installed: pyproject.toml
 # ------------------------------------------------------------------------------
 
 run: lut netlists layouts
+	@cat build/size/allpass.txt
 
 # The kit cross-checks read the tables, so they are swept first
 test: install lut
@@ -42,18 +43,21 @@ lut-timing: install
 	$(BIN)/python tools/time_lut.py
 
 # ------------------------------------------------------------------------------
-# Views
+# Sizing and views
 # ------------------------------------------------------------------------------
 
-netlists: install
-	$(BIN)/altphase-sizer netlist $(CELLS)
+size: lut
+	$(BIN)/altphase-sizer size allpass
+
+netlists: size
+	$(BIN)/altphase-sizer netlist $(CELLS) allpass
 
 layouts: install
 	$(BIN)/altphase-sizer layout $(CELLS)
 
 # Netlists written apart from cells/, which signoff compares with the committed ones
-rebuilt: install
-	$(BIN)/altphase-sizer netlist --out build/cells $(CELLS)
+rebuilt: size
+	$(BIN)/altphase-sizer netlist --out build/cells $(CELLS) allpass
 
 signoff: layouts rebuilt
 	signoff run signoff/allpass.toml

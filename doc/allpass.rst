@@ -57,10 +57,13 @@ The blocks of the section are listed in the following table.
    * - Transconductance stage
      - Plain PMOS input pair near gm/ID 12 without degeneration, placed
        common-centroid with dummies, with cascoded outputs z (into n) and zc
-       (``out``). Any later degeneration keeps gm Rs at 0.5 or less.
+       (``out``). Any later degeneration keeps gm Rs at 0.2 or less.
    * - Current conveyor
-     - Class-AB feedback follower from the reference level to w. Both shunt
-       currents are copied to p and n through cascoded outputs.
+     - Class-AB loop. A cascoded error amplifier holds w at the reference
+       level by driving a complementary common-source output pair at w
+       through a floating class-AB control, and copies of both output devices,
+       cascoded as the pair at w is, feed p and n. A series-RC nulling network
+       sits at each gate node.
    * - Bias
      - Constant-gm generator for the transconductance stage, referenced to a
        res_high_po resistor that is matched to R1 and interleaved with it. A
@@ -78,13 +81,39 @@ to 1.31 of nominal over the kit's res and cap corners, and C1 is trimmed to
 absorb it. The conveyor does not need to follow gm, and its reference current
 grows less with temperature and low resistance.
 
-The starting values are gm = 0.2 mS, R1 = 5 kohm and C1 = 3.18 pF for a 10 MHz
-pole. At 20 uA peak input and 1 MHz, p swings by I R1 (100 mV) and n by about
-2 I R1 (200 mV) around the reference level. The reference level must leave
-room for cascoded outputs at n towards both rails and for the input pair's tail
-at 1.35 V with slow, cold devices. A lower R1 narrows the swings but raises gm,
-the pair's current and the divider's current, and this is the main trade of
-the sizing.
+The sizing starts from gm = 0.33 mS and R1 = 3 kohm. ``altphase-sizer size
+allpass`` then takes each pair as two drawn allpass_pair cells in parallel
+(W = 40 um per side) near gm/ID 13, and sets R1 to the inverse of the stage's
+effective transconductance, which is the pair's gm reduced by its own output
+conductance against the cascode's source. The sizing of the current schematic
+(build/size/allpass.txt, ``make size``) is listed in the following table.
+
+.. list-table:: Sizing of the section at tt
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Quantity
+     - Value
+   * - Pair current per side
+     - 31.2 uA (gm/ID 13.0)
+   * - Pair gm, effective gm
+     - 0.406 mS, 0.354 mS
+   * - R1
+     - 2830 ohm
+   * - Reference level
+     - 0.332 VDD
+   * - C_nom, unit capacitor
+     - 5.57 pF, 8.19 um on a side
+   * - Window at slow, at slow and cold
+     - 148 mV, 78 mV wide
+
+At 20 uA peak input, p swings by I R1 and n by about 2 I R1 around the
+reference level. The reference level must leave room for cascoded outputs at n
+towards both rails and for the input pair's tail at 1.35 V with slow, cold
+devices. A lower R1 narrows the swings but raises gm, the pair's current and
+the divider's current, and this is the main trade of the sizing. Note that the
+reference level of 0.448 V at 1.35 V lies inside the slow corner's window but
+above the slow and cold window, which the crossings must settle.
 
 2.1 Drawn cells
 ---------------
@@ -95,8 +124,8 @@ given in the datasheet Drawn cells of the transconductance stage.
 2.2 Pole trim
 -------------
 
-C1 is drawn as 0.70 C_nom plus 31 steps of 0.0226 C_nom, which covers 0.70 to
-1.40 C_nom. C_nom is the capacitance for a 10 MHz pole at tt, less the
+C1 is drawn as 0.70 C_nom (28 units) plus 31 steps of 0.025 C_nom (a 5-bit
+bank of 1, 2, 4, 8 and 16 whole units), which covers 0.70 to 1.475 C_nom. C_nom is the capacitance for a 10 MHz pole at tt, less the
 extracted capacitance at n. The range covers the R C spread of the corners
 (including the MIM dw and poly CD terms) and the drift after trim. The trim
 inputs are static logic levels, and a part is trimmed once at test, at 27 C.
@@ -166,7 +195,7 @@ p.
      - At most 2.5 degrees from all parasitic poles together
      - phase_at_pole
    * - Pole of R1 with the capacitance on p
-     - 600 MHz or more (Cp at most 53 fF at 5 kohm)
+     - 600 MHz or more (Cp at most 88 fF at 3 kohm)
      - gain_flatness
    * - Conveyor current gain
      - Within 1% of 1 up to 30 MHz

@@ -9,11 +9,14 @@ Design review findings
 altphase-sizer sizes and draws a first-order current-mode all-pass section
 (allpass) and a current-feedback instrumentation amplifier (cfia) on SKY130 at a
 1.5 V supply. The section is an MCBTA with its bias, R1 and a trimmed C1, and
-its pole sits at 10 MHz. So far only the section's input pair (allpass_pair) and
-its mirror load (allpass_mirror) are drawn, and both pass DRC (the kit's KLayout
-deck and Magic's full rules) and LVS in ``signoff run signoff/allpass.toml``.
-Every finding below has a fix in the section's design description, and no
-limit, corner or row was eased to close one.
+its pole sits at 10 MHz. The section's schematic is written by the tool from its
+sizing and is simulated by the op and ac benches of
+``signoff run signoff/allpass.toml`` at the four locked corners in CI. Its
+layout is not drawn yet. Only the input pair (allpass_pair) and the mirror load
+(allpass_mirror) are drawn, and both pass DRC (the kit's KLayout deck and
+Magic's full rules) and LVS in the same run. The amplifier is not designed yet.
+Every finding below has a fix in the design description, and no limit, corner
+or row was eased to close one.
 
 
 1 Findings of the design review
@@ -40,8 +43,9 @@ marked "not built yet" and names that step.
      - The conveyor's voltage input is held at a reference level, which makes
        w a virtual ground. T(s) uses only the conveyed currents and does not
        change. The input impedance budget is 50 ohm at 1 MHz.
-     - The input_impedance row at every corner and a check in the sizing
-       model. Not built yet (section sizing, schematic and op/ac benches).
+     - The input_impedance row (zin_ohm of the ac bench) at the four locked
+       corners in CI. The section's schematic holds w with a class-AB loop.
+       The crossings are not built yet (crossings and planted faults).
    * - DR-2
      - Four class-A drains at n give about 20 kohm, so x = R1/Rn = 0.25 and
        abs(T(0)) = (1 - x)/(1 + x) drops by about 4 dB. At p the output
@@ -50,9 +54,11 @@ marked "not built yet" and names that step.
      - Cascoded outputs at n and p, each with an output resistance of at least
        100 R1. The swing and the reference level are chosen to leave headroom
        for the cascodes.
-     - A study bench that prints the output resistance at n and p at every
-       corner, and the gain rows. Not built yet (section sizing, schematic and
-       op/ac benches).
+     - The gain and phase rows (gain_error_db and phase_deg of the ac bench)
+       at the four locked corners in CI, and the sizing tool's budget of the
+       output resistance at n and p. The study bench of the output resistance
+       is not built yet (section distortion and tuning benches, mismatch and
+       study).
    * - DR-3
      - A rule per parasitic pole is too loose. Three parasitic poles at
        200 MHz put the phase at the pole at about -98.6 degrees
@@ -67,8 +73,9 @@ marked "not built yet" and names that step.
        each parasitic (Rn, Rp, Cp, Cn, the conveyor's gain and pole, the
        stage's pole and the input impedance), and of the budget check just
        inside and just past each limit, in tests/test_equations.py (Design
-       equations and behavioural model, sections 3 and 4). The phase and gain
-       rows come with the section sizing, schematic and op/ac benches.
+       equations and behavioural model, sections 3 and 4). The sizing tool
+       stops on either budget (tests/test_sizing.py), and the ac bench prints
+       the phase and gain rows at the four locked corners in CI.
    * - DR-4
      - A class-A conveyor clips. Sharing 60 uA among at least three class-A
        branches leaves 20 uA or less of bias in each, so a 20 uA peak cuts a
@@ -76,19 +83,20 @@ marked "not built yet" and names that step.
      - Blocks distortion
      - Class-AB conveyor whose two shunt currents are copied to p and n.
        Crossover distortion is checked at 20 uA peak.
-     - The distortion rows and a THD run of the conveyor alone in the
-       section's study. Not built yet (transient and mismatch runs).
+     - Not built yet (section distortion and tuning benches, mismatch and
+       study). The class-AB conveyor is in the section's schematic, but
+       neither the distortion rows nor the conveyor's own THD run exist yet.
    * - DR-5
      - Where ss crosses low res and cap at 1.65 V and 85 C, the constant-gm
        currents grow 1.37 to 1.72 times and the divider current 1.26 times.
        The supply current reaches 392 to 423 uA against 400 uA.
      - Blocks supply_current at that crossing
-     - At most 200 uA of the current at tt tracks gm, and the conveyor is
-       biased from a weak-inversion reference. The crossing is a locked corner
-       (slow_passives_low).
-     - The supply_current row at slow_passives_low in CI. The corner is
-       already in the section's limits. The op bench is not built yet
-       (section sizing, schematic and op/ac benches).
+     - At most 200 uA of the current at tt tracks gm, a share lowered to
+       110 uA by DR-22. The conveyor is biased from a weak-inversion
+       reference. The crossing is a locked corner (slow_passives_low).
+     - The supply_current row (idd_ua of the op bench) at slow_passives_low
+       in CI. The conveyor's weak-inversion reference has its own start-up
+       device in the section's schematic.
    * - DR-6
      - Degeneration hides the halved-pair fault. With gm Rs above about 1.3 to
        2.7, halving W lowers Gm by less than 10%, which the trim absorbs at
@@ -97,14 +105,16 @@ marked "not built yet" and names that step.
      - Blocks the fault check
      - No degeneration by default. The stage uses a plain pair near gm/ID 12
        (or a class-AB input whose gm scales with sqrt(W)), and any
-       degeneration keeps gm Rs at 0.5 or less. The catch is expected at the
-       slow corner.
-     - The halved-pair fault, and THD and tail headroom at slow and cold in
-       the section's study. The input pair is drawn as a plain pair without
-       degeneration (W = 20 um, L = 0.35 um). The study bench pair_gmid gives
-       gm/ID 12.66 at tt and 11.47 at slow at 20 uA per side on the extracted
-       netlist (Drawn cells of the transconductance stage, section 4). The fault
-       itself is not built yet (section layout and faults).
+       degeneration keeps gm Rs at 0.5 or less, a limit lowered to 0.2 by
+       DR-22. The catch is expected at the slow corner.
+     - The section's schematic uses two plain PMOS pairs without
+       degeneration, each of two allpass_pair cells in parallel (W = 20 um,
+       L = 0.35 um). The study bench pair_gmid gives gm/ID 12.66 at tt and
+       11.47 at slow at 20 uA per side on the extracted netlist (Drawn cells
+       of the transconductance stage, section 4). THD and tail headroom at
+       slow and cold are not built yet (section distortion and tuning
+       benches, mismatch and study), nor is the halved-pair fault (crossings
+       and planted faults).
    * - DR-7
      - The start-up row cannot fail. A dead bias core leaves only the divider
        current, which is flat from the end of the ramp, so settle_us is near
@@ -114,9 +124,11 @@ marked "not built yet" and names that step.
        operating point of the same netlist, and the measure fails when the
        current never reaches it. A fault that removes the start-up device must
        fail spec:start_up.
-     - The no-start-up fault. Not built yet (section layout and faults). The
-       settle_us measure comes with the op bench (section sizing, schematic
-       and op/ac benches).
+     - The no-start-up fault (tests/faults/no_start_up.patch) in CI, which
+       must fail spec:start_up. The op bench solves the live-state operating
+       point with node sets on both bias cores, and leaves settle_us out when
+       the supply current ends more than 2% away from it, which fails the
+       row.
    * - DR-8
      - A miss at a crossing cannot be listed. signoff runs only configured
        corners, so a pending row for such a miss covers nothing and has to be
@@ -127,7 +139,7 @@ marked "not built yet" and names that step.
        afterwards.
      - The sign-off configuration and CI. No crossing is run yet, and
        signoff/allpass.toml holds only the locked corners. Not built yet
-       (crossings).
+       (crossings and planted faults).
    * - DR-9
      - The VSB grid is too narrow. An NMOS source at the reference level
        (0.45 to 0.65 V) with its body at vss, or a PMOS pair in a well tied to
@@ -145,13 +157,13 @@ marked "not built yet" and names that step.
        parasitic capacitance at n puts it at code 0 with the pole at 9.4 MHz
        at 85 C.
      - Degrades the pole margin
-     - The trim spans 0.70 to 1.40 C_nom, and C_nom is taken net of the
-       extracted capacitance at n. The halved-pair catch of DR-6 is rechecked
-       with this floor.
-     - The ac bench prints the chosen code, which must be at neither end of
-       the range at any corner. Not built yet (section sizing, schematic and
-       op/ac benches). The recheck comes with the fault run (section layout
-       and faults).
+     - The trim spans 0.70 to 1.40 C_nom, widened to 0.70 to 1.475 C_nom by
+       DR-15, and C_nom is taken net of the extracted capacitance at n. The
+       halved-pair catch of DR-6 is rechecked with this floor.
+     - The ac bench prints trim_code at the four locked corners in CI, and
+       the code must be at neither end of the range. The sizing tool stops
+       when the R C spread of the res and cap corners does not fit the range.
+       The recheck is not built yet (crossings and planted faults).
    * - DR-11
      - A ``reset`` re-reads the deck and returns the temperature to the
        corner's. A trim search that sets 27 C only once measures the later
@@ -159,9 +171,11 @@ marked "not built yet" and names that step.
      - Wrong trim at slow and fast
      - The search sets 27 C after every ``reset``, and the final ``reset``
        restores the corner temperature.
-     - The ac bench log, which shows each search step at 27 C and the figures
-       at the corner temperature. Not built yet (section sizing, schematic and
-       op/ac benches).
+     - The ac bench log, in which ngspice gives the temperature of each
+       analysis and the deck gives the pole of each code. The post script
+       src/altphase_sizer/measure/trim.py recomputes the nearest code from
+       that log and fails the run when the deck chose another
+       (tests/test_trim.py).
 
 One claim was rejected. The kit's res_high_po body resistor does carry a
 temperature coefficient (tc1 = 0.514e-3 per kelvin), so the pole still drifts
@@ -195,7 +209,7 @@ run for either.
        tran). The transconductance stage's peak output current at each
        crossing is a budget of the section, and it must deliver 20 uA peak
        with margin.
-     - Not built yet (crossings). Pending rows
+     - Not built yet (crossings and planted faults). Pending rows
        ``unbuilt:allpass:crossings`` and ``unbuilt:allpass:peak_current``.
    * - SR-2
      - The amplifier's gain is (R2 + 1/gm)/(R1 + 1/gm), not R2/R1. At
@@ -206,6 +220,188 @@ run for either.
      - Blocks gain and gain_mismatch
      - Two identical transconductors, each degenerated by R1, with the output
        fed back through a 10:1 res_high_po divider. The 1/gm terms cancel and
-       the feedback pair sees 60 mV peak-to-peak.
+       the feedback pair sees 60 mV peak-to-peak. The R1-degenerated
+       transconductors were later replaced by the plan of DR-17, DR-19, DR-23
+       and DR-24.
      - Not built yet (comes with the amplifier's design). Pending row
        ``unbuilt:cfia:gain_topology``.
+
+
+3 Later findings
+================
+
+The plan was changed after the first review, and the changed plan was examined
+again. DR-12 to DR-15 came from short ngspice runs that set the plan's headroom
+and passive spread against the kit's device models. DR-16 to DR-20 came from a
+reviewer who was given only the requirements and the changed plan and who worked
+the amplifier and the new budgets, and DR-21 to DR-25 from a second such
+reviewer after those fixes. The findings are listed in the following table with
+the test or run that covers each. Where a later fix replaced an earlier one, the
+earlier row notes it.
+
+.. list-table:: Findings DR-12 to DR-25
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - DR-12
+     - A class-AB conveyor built from complementary source followers into
+       mirrors needs a 1.6 to 1.8 V supply. No reference level fits at any
+       condition, and even the best variant has a window of -293 mV at tt.
+     - Blocks every row
+     - The conveyor is a loop. Its output pair at w is common-source, and the
+       copies are taken from that pair's gates.
+     - The op and ac benches on the section's schematic at the slow corner in
+       CI. The sizing tool stops when the reference-level window is under
+       50 mV at slow or at the slow and cold crossing (tests/test_sizing.py).
+       The op bench at slow and cold is not built yet (crossings and planted
+       faults).
+   * - DR-13
+     - Plain cascodes at n and p leave no room for a reference level. The
+       window is -495 mV at tt and -862 mV at the slow and cold crossing, and
+       a PMOS of L 0.35 to 0.5 um is still far from saturation at 0.24 V.
+     - Blocks every row
+     - Low-voltage cascodes, with PMOS devices of L 1 um or more near
+       gm/ID 15.
+     - Not built yet (section distortion and tuning benches, mismatch and
+       study). A study bench will print the saturation margin of every output
+       device at full swing.
+   * - DR-14
+     - With R1 = 5 kohm, n swings 200 mV either way and the window at the slow
+       and cold crossing shrinks to -16 to +14 mV.
+     - Blocks every row at that crossing
+     - R1 is 3 kohm in the baseline, which leaves a window of about 0.17 V.
+       The divider's current is counted in the supply budget, and the window
+       has a budget of 50 mV.
+     - Not built yet (section distortion and tuning benches, mismatch and
+       study, and crossings and planted faults for the crossings). Until then
+       the window is checked only by the sizing tool (DR-12).
+   * - DR-15
+     - An R1 bar 0.35 um wide with MIM units of 5 um spreads R C down to
+       0.709. The slow passives then need a drawn C1 of 1.41 C_nom, above the
+       top code of 1.40.
+     - Degrades the pole at slow_passives_low
+     - R1 bars at least 1 um wide and C1 units of about 8 um. The trim spans
+       0.70 to 1.475 C_nom in steps of one unit.
+     - In the section's schematic R1 is two res_high_po bars 1 um wide, and
+       C1 is 28 fixed units and a 5-bit bank of 1 to 16 units, 0.70 to
+       1.475 C_nom in steps of 0.025 C_nom. The sizing tool stops when the
+       R C spread does not fit this range, and the ac bench prints trim_code
+       at the four locked corners in CI, at neither end of the range.
+   * - DR-16
+     - A tail of twice the peak output current at the slow and cold crossing
+       pushes the pair toward strong inversion. Its constant-gm current then
+       grows 2.3 times toward slow_passives_low, and the stage and divider
+       alone draw 424 uA.
+     - Blocks supply_current
+     - The stage's linearity budget is its simulated share of THD. It is met
+       with degeneration up to gm Rs = 0.5 (0.2 since DR-22) or with a
+       class-AB input before the tail current is raised. Supply growth is
+       budgeted per branch, and fast and hot at 1.65 V is a crossing.
+     - Not built yet (section distortion and tuning benches, mismatch and
+       study, for the stage's THD study bench, and crossings and planted
+       faults for the crossing runs).
+   * - DR-17
+     - Separate tails for the two transconductors add their noise
+       differentially. One transconductor gives 26.6 nV/rtHz of thermal noise
+       and both together 46 nV/rtHz at 100 kHz, against 40.
+     - Blocks the amplifier's noise
+     - A single tail with R/2 legs (replaced after DR-24), and a noise budget
+       that counts the tails, loads, divider and reference.
+     - Not built yet (the amplifier's design). A noise bench at 85 C will
+       cover it.
+   * - DR-18
+     - A divider whose lower leg is a Thevenin source with a replica draws
+       VDD/(2 Ru), which is 81 uA at tt for Ru = 9 kohm. The output also sits
+       at a fixed fraction of VDD, which limits the PSRR to 26 dB.
+     - Blocks the amplifier's supply_current
+     - The lower leg returns to a single buffered and filtered reference,
+       which also drives the feedback pair's other input.
+     - Not built yet (the amplifier's design). The amplifier's op bench at
+       slow_passives_low will cover it.
+   * - DR-19
+     - At 1.35 V and the slow and cold crossing no single pair accepts an
+       input common mode of 0.6 to 0.9 V. A complementary input whose halves
+       differ from the feedback transconductor gives a gain of about 14 dB.
+     - Blocks the amplifier's gain
+     - A complementary input with the divider's reference taken from the
+       sensed input common mode, replaced after DR-23 by a Gm that does not
+       depend on the common mode.
+     - Not built yet (the amplifier's design). The gain rows at 0.6 V and
+       0.9 V at every corner and crossing will cover it.
+   * - DR-20
+     - With split tails, (gds1 - gds2) R/2 appears at the input. At an input
+       common mode of 0.9 V the input transconductor alone gave a CMRR of
+       39.5 to 59.9 dB over 8 samples.
+     - Blocks cmrr
+     - One tail, long or cascoded, with the match of its conductance in the
+       budget.
+     - Not built yet (the amplifier's design). The cmrr row over the 30
+       samples will cover it.
+   * - DR-21
+     - The conveyor's copies worked at 0.2 to 0.3 V behind low-voltage
+       cascodes while the pair at w worked at 0.4 to 1.2 V. A PMOS copy of
+       L 1 um then carries 0.82 to 0.86 of the original current, T(0) falls
+       by 0.75 to 1.1 dB at tt, and the unequal N and P copies add even-order
+       distortion.
+     - Blocks gain_flatness
+     - The pair at w is cascoded in the same way as its copies, and the
+       conveyor's gain budget calls for equal VDS.
+     - Not built yet (section distortion and tuning benches, mismatch and
+       study). A study bench will print the conveyor's current gain at
+       10 kHz and 30 MHz at every corner.
+   * - DR-22
+     - At the slow and cold crossing the plain pair's third harmonic is 2.2%
+       (0.63% at out). Degeneration at gm Rs = 0.5 removes it but lets the
+       halved-pair fault pass with the pole at 9.1 to 9.2 MHz. A tail 1.2
+       times larger raises the supply current to 418 uA at slow_passives_low
+       and 440 uA at the fast and hot crossing at 1.65 V. The conveyor's
+       reference grows 1.37 times rather than 1.2.
+     - Blocks distortion at a crossing, supply_current or the fault check
+     - Degeneration is limited to gm Rs = 0.2, and class-AB (adaptive) tail
+       biasing comes before any rise in quiescent tail current. The
+       gm-tracking share is at most 110 uA at tt, and the growth is restated
+       for each branch.
+     - Not built yet (section distortion and tuning benches, mismatch and
+       study, for the THD study bench at slow and cold, and crossings and
+       planted faults for the fast and hot crossing and the halved-pair
+       fault). The op bench already prints idd_ua at slow_passives_low in
+       CI.
+   * - DR-23
+     - Taking the divider's reference from the input common mode makes the
+       output follow that common mode with a gain close to 1, and the CMRR
+       falls to about 20 dB. A filter slow enough for 70 dB (5 ms) still
+       holds the reference at 0 V when the supply ramp ends.
+     - Blocks cmrr or start_up
+     - The output level is set by a fixed reference from a resistor ratio,
+       and local feedback makes the transconductors' Gm independent of the
+       common mode.
+     - Not built yet (the amplifier's design). The amplifier's cmrr rows and
+       op bench will cover it.
+   * - DR-24
+     - R/2 legs that carry the bias current drop 100 to 116 mV. An input at
+       0.6 V is then held only by a PMOS pair ten times wider, with 15 mV to
+       spare at the slow and cold crossing, and 0.9 V at tt falls between the
+       limits of the two halves.
+     - Blocks the amplifier's gain at 0.9 V
+     - I R drops of 30 to 40 mV at most, with Gm set by R through local
+       feedback.
+     - Not built yet (the amplifier's design). The gain rows at 0.6 V and
+       0.9 V at every corner and crossing will cover it.
+   * - DR-25
+     - When in is driven from a current source, w (the output pair's ro,
+       about 250 kohm, with 0.1 pF) and the output pair's gates are two
+       high-impedance nodes. A loop fast enough for 50 ohm at 1 MHz crosses
+       over near 180 MHz with about 2 degrees of phase margin, and Miller
+       compensation across the pair at w leaves a 9% error at w at 30 MHz.
+     - Blocks input_impedance, gain_flatness and start_up
+     - A series-RC nulling zero at the gate nodes, and a loop budget of 60
+       degrees of phase margin at every corner and crossing.
+     - Not built yet (section distortion and tuning benches, mismatch and
+       study, for the conveyor's loop gain and phase margin, and crossings and
+       planted faults for the crossings). The op bench's settle_us already
+       runs at the four locked corners in CI.

@@ -6,17 +6,21 @@ import sys
 from pathlib import Path
 
 from altphase_sizer import DesignError
-from altphase_sizer.kit import KIT
+from altphase_sizer.kit import KIT, check_kit
 from altphase_sizer import lut, netlist
 from altphase_sizer.layout import write as layout_write
 from altphase_sizer.params import CELLS
+from altphase_sizer.sizing import allpass as size_allpass
+
+SECTION = "allpass"
 
 
-def _cells(names):
-    unknown = [name for name in names if name not in CELLS]
+def _cells(names, section=False):
+    known = list(CELLS) + ([SECTION] if section else [])
+    unknown = [name for name in names if name not in known]
     if unknown:
-        raise DesignError(f"unknown cell {', '.join(unknown)}: the drawn cells are {', '.join(CELLS)}")
-    return names or list(CELLS)
+        raise DesignError(f"unknown cell {', '.join(unknown)}: the cells are {', '.join(known)}")
+    return names or known
 
 
 def main(argv=None):
@@ -28,6 +32,7 @@ def main(argv=None):
     write_netlist.add_argument("cells", nargs="*")
     write_netlist.add_argument("--out", default="cells")
     write_netlist.add_argument("--kit", default=KIT)
+    write_netlist.add_argument("--sizing", default="build/size/allpass.json")
 
     write_layout = commands.add_parser("layout", help="draw the cells' layouts as GDS")
     write_layout.add_argument("cells", nargs="*")
@@ -35,6 +40,13 @@ def main(argv=None):
     write_layout.add_argument("--kit", default=KIT)
 
     commands.add_parser("cells", help="list the drawn cells and their sizes")
+
+    sizing = commands.add_parser("size", help="size a block from the gm/ID tables")
+    sizing.add_argument("block", choices=[SECTION])
+    sizing.add_argument("--pole", type=float, default=10.0, help="pole frequency in MHz")
+    sizing.add_argument("--tables", default="build/lut")
+    sizing.add_argument("--out", default="build/size")
+    sizing.add_argument("--kit", default=KIT)
 
     tables = commands.add_parser("lut", help="sweep the gm/ID tables that are missing or stale")
     tables.add_argument("--device", action="append", choices=sorted(lut.LENGTHS))
@@ -52,8 +64,14 @@ def main(argv=None):
                 print(f"{name:16} {size['device']:14} W = {size['w']:g} um  L = {size['l']:g} um  "
                       f"{size['fingers']} fingers")
         elif args.command == "netlist":
-            for name in _cells(args.cells):
-                print(f"wrote {netlist.write(name, CELLS[name], args.out, kit=args.kit)}")
+            for name in _cells(args.cells, section=True):
+                size = size_allpass.load(args.sizing) if name == SECTION else CELLS[name]
+                print(f"wrote {netlist.write(name, size, args.out, kit=args.kit)}")
+        elif args.command == "size":
+            check_kit(args.kit)
+            design = size_allpass.size(size_allpass.Request(pole_hz=args.pole * 1e6, tables=args.tables))
+            print(f"wrote {size_allpass.write(design, args.out)}")
+            print(size_allpass.report(design), end="")
         elif args.command == "lut":
             selected = lut.keys(args.device, args.corner, args.temp)
             paths = lut.build(selected, args.out, jobs=args.jobs, kit=args.kit)

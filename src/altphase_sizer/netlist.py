@@ -4,7 +4,7 @@
 from pathlib import Path
 
 from altphase_sizer import DesignError
-from altphase_sizer.kit import DEVICES, check_kit, check_size
+from altphase_sizer.kit import DEVICES, check_device, check_kit, check_size
 
 RULE = "* " + "=" * 78
 
@@ -60,10 +60,188 @@ WRITERS = {"allpass_pair": allpass_pair, "allpass_mirror": allpass_mirror}
 def write(cell, size, folder, kit="sky130"):
     """Write cells/CELL.spice; nothing is written when the request is refused."""
     check_kit(kit)
-    if cell not in WRITERS:
+    if cell == "allpass":
+        text = "\n".join(section(size)) + "\n"
+    elif cell in WRITERS:
+        text = "\n".join(WRITERS[cell](size)) + "\n"
+    else:
         raise DesignError(f"no netlist writer for cell '{cell}'")
-    text = "\n".join(WRITERS[cell](size)) + "\n"
     path = Path(folder) / f"{cell}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+# ------------------------------------------------------------------------------
+# All-pass section
+# ------------------------------------------------------------------------------
+
+SECTION_PORTS = ["vdd", "vss", "in", "out", "trim0", "trim1", "trim2", "trim3", "trim4", "tune"]
+RESISTOR = "sky130_fd_pr__res_high_po"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+class Cell:
+    """Lines of one subcircuit, with kit devices taken from the sizing record."""
+
+    def __init__(self, name, ports, design):
+        self.name, self.design = name, design
+        self.lines = [f".subckt {name} " + " ".join(ports)]
+
+    def fet(self, name, role, drain, gate, source, body=None):
+        size = self.design["devices"][role]
+        kind = size["device"]
+        check_device(kind, round(size["w"] * 1000), round(size["l"] * 1000), 1)
+        if body is None:
+            body = "vdd" if DEVICES[kind]["polarity"] == "p" else "vss"
+        self.lines.append(fet(f"X{name}", drain, gate, source, body, kind, size["w"], size["l"]))
+
+    def resistor(self, name, role, first, second):
+        bar = self.design["resistors"][role]
+        self.lines.append(f"X{name} {first} {second} vss {RESISTOR} w={bar['w']:.4g} l={bar['l']:.4g}")
+
+    def capacitor(self, name, top, bottom, side):
+        self.lines.append(f"X{name} {top} {bottom} {MIM} w={side:.4g} l={side:.4g}")
+
+    def comment(self, text):
+        self.lines.append(f"* {text}")
+
+    def end(self):
+        return self.lines + [f".ends {self.name}", ""]
+
+
+def section_bias(design):
+    cell = Cell("allpass_bias", ["vdd", "vss", "pt", "vcnt", "vcpt", "vrc", "wp", "wn"], design)
+    cell.comment("constant-gm core, drawn NMOS mirror at the bottom")
+    cell.fet("CORE", "core_p", "pg", "pg", "vdd")
+    cell.fet("COREK", "core_wide", "nm", "pg", "rs")
+    cell.resistor("RS", "rs", "vdd", "rs")
+    cell.lines.append("XMIRROR nm pg vss allpass_mirror")
+    cell.comment("start-up of the core")
+    cell.fet("START", "start", "pg", "su", "nm")
+    cell.fet("SENSE", "start_sense", "su", "nm", "vss")
+    cell.fet("PULLUP", "start_pullup", "su", "vss", "vdd")
+    cell.comment("tail line, which is the tune port of the section")
+    cell.fet("TAILCOPY", "tail_copy", "pt", "nm", "vss")
+    cell.fet("TAILDIODE", "tail_diode", "pt", "pt", "vdd")
+    cell.comment("cascode gate of the stage's NMOS mirrors")
+    cell.fet("VCNTFEED", "tail_diode", "vcnt", "pt", "vdd")
+    cell.fet("VCNT", "stage_cascode_bias", "vcnt", "vcnt", "vss")
+    cell.comment("weak-inversion reference of the conveyor")
+    cell.fet("REF", "reference_core", "wn", "wn", "vss")
+    cell.fet("REFK", "reference_wide", "wp", "wn", "rw")
+    cell.resistor("RW", "rw", "rw", "vss")
+    cell.fet("REFP", "reference_p", "wp", "wp", "vdd")
+    cell.fet("REFPCOPY", "reference_p", "wn", "wp", "vdd")
+    cell.fet("STARTW", "start", "wp", "suw", "wn")
+    cell.fet("SENSEW", "start_sense", "suw", "wn", "vss")
+    cell.fet("PULLUPW", "start_pullup", "suw", "vss", "vdd")
+    cell.comment("reference level and PMOS cascode gate, from VDD")
+    cell.resistor("DTOP", "d_top", "vdd", "vrc")
+    cell.resistor("DMID", "d_mid", "vrc", "vcpt")
+    cell.resistor("DLOW", "d_low", "vcpt", "vss")
+    return cell.end()
+
+
+def section_stage(design):
+    pair = design["pair"]
+    cell = Cell("allpass_ta", ["vdd", "vss", "p", "n", "out", "pt", "vcnt", "vcpt"], design)
+    for label, a_out, b_out, mirrored in (("Z", "za", "n", "za"), ("C", "out", "cb", "cb")):
+        cell.comment(f"pair {label}: A gate at p, B gate at n")
+        cell.fet(f"TAIL{label}", "tail", f"t{label.lower()}", "pt", "vdd")
+        for k in range(pair["cells_per_side"]):
+            cell.lines.append(f"XPAIR{label}{k + 1} p n a{label.lower()} b{label.lower()} t{label.lower()} vdd vss "
+                              f"allpass_pair")
+        cell.fet(f"CASA{label}", "cascode_p", a_out, "vcpt", f"a{label.lower()}")
+        cell.fet(f"CASB{label}", "cascode_p", b_out, "vcpt", f"b{label.lower()}")
+        target = "n" if label == "Z" else "out"
+        cell.fet(f"MIRIN{label}", "cascode_n", mirrored, "vcnt", f"{mirrored}s")
+        cell.fet(f"MIRINB{label}", "mirror_n", f"{mirrored}s", mirrored, "vss")
+        cell.fet(f"MIROUT{label}", "mirror_n", f"{mirrored}o", mirrored, "vss")
+        cell.fet(f"MIROUTC{label}", "cascode_n", target, "vcnt", f"{mirrored}o")
+    return cell.end()
+
+
+def section_conveyor(design):
+    cell = Cell("allpass_conveyor", ["vdd", "vss", "in", "p", "n", "vrc", "vcpt", "wp", "wn"], design)
+    cell.comment("error amplifier, w on the diode side")
+    cell.fet("EATAIL", "ea_tail_p", "et", "wp", "vdd")
+    cell.fet("EAA", "ea_pair", "ead", "in", "et")
+    cell.fet("EAB", "ea_pair", "ebd", "vrc", "et")
+    cell.fet("EACA", "ea_cascode_p", "ea", "vcpt", "ead")
+    cell.fet("EACB", "ea_cascode_p", "gn", "vcpt", "ebd")
+    cell.fet("EAMC1", "ea_cascode_n", "ea", "vcn", "eas")
+    cell.fet("EAM1", "ea_mirror_n", "eas", "ea", "vss")
+    cell.fet("EAM2", "ea_mirror_n", "ems", "ea", "vss")
+    cell.fet("EAMC2", "ea_cascode_n", "gn", "vcn", "ems")
+    cell.comment("class-AB control between the gate nodes")
+    cell.fet("ABP", "class_ab_p", "gp", "wp", "vdd")
+    cell.fet("ABN", "class_ab_n", "gn", "wn", "vss")
+    cell.fet("FLOATN", "float_n", "gp", "vbn", "gn")
+    cell.fet("FLOATP", "float_p", "gn", "vbp", "gp")
+    cell.fet("STACKNF", "stack_p", "vbn", "wp", "vdd")
+    cell.fet("STACKN1", "stack_n", "vbn", "vbn", "xn")
+    cell.fet("STACKN2", "stack_n_out", "xn", "xn", "vss")
+    cell.fet("STACKPF", "stack_n", "vbp", "wn", "vss")
+    cell.fet("STACKP1", "stack_p", "vbp", "vbp", "xp")
+    cell.fet("STACKP2", "stack_p_out", "xp", "xp", "vdd")
+    cell.comment("nulling zero at both gate nodes")
+    compensation = design["compensation"]
+    cell.resistor("RCN", "rc", "gn", "gnc")
+    cell.capacitor("CCN", "gnc", "vss", compensation["cc_um"])
+    cell.resistor("RCP", "rc_p", "gp", "gpc")
+    cell.capacitor("CCP", "gpc", "vdd", compensation["cc_gate_p_um"])
+    cell.comment("cascode gates of the output pair")
+    cell.fet("VCPSINK", "cascode_bias_n", "vcp", "wn", "vss")
+    cell.fet("VCP", "cascode_diode_p", "vcp", "vcp", "vdd")
+    cell.fet("VCNFEED", "cascode_bias_p", "vcn", "wp", "vdd")
+    cell.fet("VCN", "cascode_diode_n", "vcn", "vcn", "vss")
+    cell.comment("output pair at w and its copies to p and n, cascoded alike")
+    for net in ("in", "p", "n"):
+        tag = "W" if net == "in" else net.upper()
+        cell.fet(f"OUTP{tag}", "out_p", f"ap{tag.lower()}", "gp", "vdd")
+        cell.fet(f"OUTPC{tag}", "out_pc", net, "vcp", f"ap{tag.lower()}")
+        cell.fet(f"OUTN{tag}", "out_n", f"an{tag.lower()}", "gn", "vss")
+        cell.fet(f"OUTNC{tag}", "out_nc", net, "vcn", f"an{tag.lower()}")
+    return cell.end()
+
+
+def section_r1(design):
+    cell = Cell("allpass_r1", ["vdd", "vss", "p"], design)
+    cell.resistor("RA", "ra", "vdd", "p")
+    cell.resistor("RB", "rb", "p", "vss")
+    return cell.end()
+
+
+def section_c1(design):
+    c1 = design["c1"]
+    cell = Cell("allpass_c1", ["n", "vss", "trim0", "trim1", "trim2", "trim3", "trim4"], design)
+    cell.comment(f"fixed part, {c1['fixed_units']} units")
+    for k in range(c1["fixed_units"]):
+        cell.capacitor(f"CF{k + 1}", "n", "vss", c1["unit_side_um"])
+    for bit, units in enumerate(c1["bits"]):
+        cell.comment(f"trim{bit}, {units} units on a bottom-plate switch")
+        for k in range(units):
+            cell.capacitor(f"CB{bit}_{k + 1}", "n", f"bottom{bit}", c1["unit_side_um"])
+        width = c1["switch_w_um"] * units
+        check_device("nfet_01v8_lvt", round(width * 1000), 150, 1)
+        cell.lines.append(fet(f"XSW{bit}", f"bottom{bit}", f"trim{bit}", "vss", "vss", "nfet_01v8_lvt", width, 0.15))
+    return cell.end()
+
+
+def section(design):
+    """Every subcircuit of the section but the drawn pair and mirror."""
+    lines = banner("allpass", "First-order MCBTA all-pass section")[:3]
+    lines += ["* Written by `altphase-sizer netlist allpass` (src/altphase_sizer/netlist.py) from",
+              "* build/size/allpass.json, which `altphase-sizer size allpass` writes. Do not edit:",
+              "* change the generator or the sizing.", ""]
+    for writer in (section_bias, section_stage, section_conveyor, section_r1, section_c1):
+        lines += writer(design)
+    lines.append(".subckt allpass " + " ".join(SECTION_PORTS))
+    lines += ["XBIAS vdd vss tune vcnt vcpt vrc wp wn allpass_bias",
+              "XTA vdd vss p n out tune vcnt vcpt allpass_ta",
+              "XCONV vdd vss in p n vrc vcpt wp wn allpass_conveyor",
+              "XR1 vdd vss p allpass_r1",
+              "XC1 n vss trim0 trim1 trim2 trim3 trim4 allpass_c1",
+              ".ends allpass"]
+    return lines

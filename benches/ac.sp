@@ -1,0 +1,97 @@
+* ac: trim search at 27 C, then pole, phase, gain, input and output impedance
+* ==============================================================================
+* ac.sp  Small-signal bench of the all-pass section
+* ==============================================================================
+* The trim search runs at 27 C. Each reset re-reads the deck and restores the
+* corner's temperature, so 27 C is set again after every reset, and the last
+* reset returns the corner's temperature for the figures.
+
+.param ref=0.332
+.param b0=0 b1=0 b2=0 b3=0 b4=0
+
+xdut vdd 0 in out trim0 trim1 trim2 trim3 trim4 tune allpass
+vsupply vdd 0 {vdd}
+iin     0 in dc 0 ac 1
+* out into a load held at the section's reference level
+vout    out 0 dc {ref*vdd} ac 0
+vtrim0  trim0 0 {b0*vdd}
+vtrim1  trim1 0 {b1*vdd}
+vtrim2  trim2 0 {b2*vdd}
+vtrim3  trim3 0 {b3*vdd}
+vtrim4  trim4 0 {b4*vdd}
+
+.control
+* trim search
+let best = -1
+let error = 1e30
+let code = 0
+while code < 32
+  let bit0 = code % 2
+  let bit1 = floor(code / 2) % 2
+  let bit2 = floor(code / 4) % 2
+  let bit3 = floor(code / 8) % 2
+  let bit4 = floor(code / 16) % 2
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  alterparam b4 = $&bit4
+  reset
+  option temp = 27
+  ac dec 50 100k 100meg
+  let zn = mag(v(xdut.n))
+  meas ac zlow find zn at=100k
+  let zpole = zlow / sqrt(2)
+  meas ac fpole when zn=zpole fall=1
+  let mhz = fpole / 1e6
+  echo "trim search: code $&code pole_mhz $&mhz"
+  if abs(fpole - 10e6) < error
+    let error = abs(fpole - 10e6)
+    let best = code
+  end
+  destroy all
+  let code = code + 1
+end
+echo "trim search: chosen $&best"
+
+* figures at the corner's temperature with the chosen code
+let bit0 = best % 2
+let bit1 = floor(best / 2) % 2
+let bit2 = floor(best / 4) % 2
+let bit3 = floor(best / 8) % 2
+let bit4 = floor(best / 16) % 2
+alterparam b0 = $&bit0
+alterparam b1 = $&bit1
+alterparam b2 = $&bit2
+alterparam b3 = $&bit3
+alterparam b4 = $&bit4
+reset
+ac dec 50 10k 100meg
+let zn = mag(v(xdut.n))
+let gain = db(i(vout))
+let phase = cph(i(vout)) * 180 / pi
+let phase = phase - phase[0]
+meas ac zlow find zn at=10k
+let zpole = zlow / sqrt(2)
+meas ac fpole when zn=zpole fall=1
+meas ac phase_at_pole find phase at=fpole
+meas ac gain_high max gain from=10k to=30meg
+meas ac gain_low min gain from=10k to=30meg
+meas ac zin find vm(in) at=1meg
+let pole_mhz = fpole / 1e6
+let phase_deg = phase_at_pole
+let gain_error_db = max(abs(gain_high), abs(gain_low))
+let zin_ohm = zin
+echo "pole_mhz = $&pole_mhz"
+echo "phase_deg = $&phase_deg"
+echo "gain_error_db = $&gain_error_db"
+echo "zin_ohm = $&zin_ohm"
+
+* output impedance from a test source on out
+alter iin acmag = 0
+alter vout acmag = 1
+ac lin 1 1meg 1meg
+let zout_kohm = 1 / mag(i(vout)) / 1e3
+echo "zout_kohm = $&zout_kohm"
+.endc
+.end

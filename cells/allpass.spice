@@ -1,0 +1,193 @@
+* ==============================================================================
+* allpass.spice  First-order MCBTA all-pass section
+* ==============================================================================
+* Written by `altphase-sizer netlist allpass` (src/altphase_sizer/netlist.py) from
+* build/size/allpass.json, which `altphase-sizer size allpass` writes. Do not edit:
+* change the generator or the sizing.
+
+.subckt allpass_bias vdd vss pt vcnt vcpt vrc wp wn
+* constant-gm core, drawn NMOS mirror at the bottom
+XCORE pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.15 l=0.35
+XCOREK nm pg rs vdd sky130_fd_pr__pfet_01v8_lvt w=20.6 l=0.35
+XRS vdd rs vss sky130_fd_pr__res_high_po w=1 l=101.7
+XMIRROR nm pg vss allpass_mirror
+* start-up of the core
+XSTART pg su nm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XSENSE su nm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+XPULLUP su vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+* tail line, which is the tune port of the section
+XTAILCOPY pt nm vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
+XTAILDIODE pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=1
+* cascode gate of the stage's NMOS mirrors
+XVCNTFEED vcnt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=1
+XVCNT vcnt vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=2
+* weak-inversion reference of the conveyor
+XREF wn wn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
+XREFK wp wn rw vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2
+XRW rw vss vss sky130_fd_pr__res_high_po w=1 l=90.31
+XREFP wp wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XREFPCOPY wn wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XSTARTW wp suw wn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XSENSEW suw wn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+XPULLUPW suw vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+* reference level and PMOS cascode gate, from VDD
+XDTOP vdd vrc vss sky130_fd_pr__res_high_po w=1 l=522.9
+XDMID vrc vcpt vss sky130_fd_pr__res_high_po w=1 l=220.1
+XDLOW vcpt vss vss sky130_fd_pr__res_high_po w=1 l=38.06
+.ends allpass_bias
+
+.subckt allpass_ta vdd vss p n out pt vcnt vcpt
+* pair Z: A gate at p, B gate at n
+XTAILZ tz pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50.5 l=1
+XPAIRZ1 p n az bz tz vdd vss allpass_pair
+XPAIRZ2 p n az bz tz vdd vss allpass_pair
+XCASAZ za vcpt az vdd sky130_fd_pr__pfet_01v8_lvt w=56.55 l=1
+XCASBZ n vcpt bz vdd sky130_fd_pr__pfet_01v8_lvt w=56.55 l=1
+XMIRINZ za vcnt zas vss sky130_fd_pr__nfet_01v8_lvt w=10.25 l=0.5
+XMIRINBZ zas za vss vss sky130_fd_pr__nfet_01v8_lvt w=22.2 l=1
+XMIROUTZ zao za vss vss sky130_fd_pr__nfet_01v8_lvt w=22.2 l=1
+XMIROUTCZ n vcnt zao vss sky130_fd_pr__nfet_01v8_lvt w=10.25 l=0.5
+* pair C: A gate at p, B gate at n
+XTAILC tc pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50.5 l=1
+XPAIRC1 p n ac bc tc vdd vss allpass_pair
+XPAIRC2 p n ac bc tc vdd vss allpass_pair
+XCASAC out vcpt ac vdd sky130_fd_pr__pfet_01v8_lvt w=56.55 l=1
+XCASBC cb vcpt bc vdd sky130_fd_pr__pfet_01v8_lvt w=56.55 l=1
+XMIRINC cb vcnt cbs vss sky130_fd_pr__nfet_01v8_lvt w=10.25 l=0.5
+XMIRINBC cbs cb vss vss sky130_fd_pr__nfet_01v8_lvt w=22.2 l=1
+XMIROUTC cbo cb vss vss sky130_fd_pr__nfet_01v8_lvt w=22.2 l=1
+XMIROUTCC out vcnt cbo vss sky130_fd_pr__nfet_01v8_lvt w=10.25 l=0.5
+.ends allpass_ta
+
+.subckt allpass_conveyor vdd vss in p n vrc vcpt wp wn
+* error amplifier, w on the diode side
+XEATAIL et wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.33 l=2
+XEAA ead in et vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
+XEAB ebd vrc et vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
+XEACA ea vcpt ead vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
+XEACB gn vcpt ebd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
+XEAMC1 ea vcn eas vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
+XEAM1 eas ea vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+XEAM2 ems ea vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+XEAMC2 gn vcn ems vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
+* class-AB control between the gate nodes
+XABP gp wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.33 l=2
+XABN gn wn vss vss sky130_fd_pr__nfet_01v8_lvt w=5.33 l=2
+XFLOATN gp vbn gn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XFLOATP gn vbp gp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XSTACKNF vbn wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=2
+XSTACKN1 vbn vbn xn vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=2
+XSTACKN2 xn xn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.33 l=0.5
+XSTACKPF vbp wn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=2
+XSTACKP1 vbp vbp xp vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=2
+XSTACKP2 xp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.44 l=1
+* nulling zero at both gate nodes
+XRCN gn gnc vss sky130_fd_pr__res_high_po w=1 l=8.05
+XCCN gnc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRCP gp gpc vss sky130_fd_pr__res_high_po w=1 l=14.2
+XCCP gpc vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* cascode gates of the output pair
+XVCPSINK vcp wn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=2
+XVCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4
+XVCNFEED vcn wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=2
+XVCN vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4
+* output pair at w and its copies to p and n, cascoded alike
+XOUTPW apw gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1
+XOUTPCW in vcp apw vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+XOUTNW anw gn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
+XOUTNCW in vcn anw vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
+XOUTPP app gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1
+XOUTPCP p vcp app vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+XOUTNP anp gn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
+XOUTNCP p vcn anp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
+XOUTPN apn gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1
+XOUTPCN n vcp apn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+XOUTNN ann gn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
+XOUTNCN n vcn ann vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
+.ends allpass_conveyor
+
+.subckt allpass_r1 vdd vss p
+XRA vdd p vss sky130_fd_pr__res_high_po w=1 l=25.03
+XRB p vss vss sky130_fd_pr__res_high_po w=1 l=11.85
+.ends allpass_r1
+
+.subckt allpass_c1 n vss trim0 trim1 trim2 trim3 trim4
+* fixed part, 28 units
+XCF1 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF2 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF3 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF4 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF5 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF6 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF7 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF8 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF9 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF10 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF11 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF12 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF13 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF14 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF15 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF16 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF17 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF18 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF19 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF20 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF21 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF22 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF23 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF24 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF25 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF26 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF27 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF28 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+* trim0, 1 units on a bottom-plate switch
+XCB0_1 n bottom0 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XSW0 bottom0 trim0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+* trim1, 2 units on a bottom-plate switch
+XCB1_1 n bottom1 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB1_2 n bottom1 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XSW1 bottom1 trim1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+* trim2, 4 units on a bottom-plate switch
+XCB2_1 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB2_2 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB2_3 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB2_4 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XSW2 bottom2 trim2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+* trim3, 8 units on a bottom-plate switch
+XCB3_1 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB3_2 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB3_3 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB3_4 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB3_5 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB3_6 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB3_7 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB3_8 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XSW3 bottom3 trim3 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
+* trim4, 16 units on a bottom-plate switch
+XCB4_1 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_2 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_3 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_4 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_5 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_6 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_7 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_8 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_9 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_10 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_11 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_12 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_13 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_14 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_15 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_16 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XSW4 bottom4 trim4 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
+.ends allpass_c1
+
+.subckt allpass vdd vss in out trim0 trim1 trim2 trim3 trim4 tune
+XBIAS vdd vss tune vcnt vcpt vrc wp wn allpass_bias
+XTA vdd vss p n out tune vcnt vcpt allpass_ta
+XCONV vdd vss in p n vrc vcpt wp wn allpass_conveyor
+XR1 vdd vss p allpass_r1
+XC1 n vss trim0 trim1 trim2 trim3 trim4 allpass_c1
+.ends allpass

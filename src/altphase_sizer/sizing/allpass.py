@@ -1,0 +1,432 @@
+# ==============================================================================
+# allpass.py  Sizing of the first-order all-pass section
+# ==============================================================================
+import json
+import math
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from altphase_sizer import DesignError
+from altphase_sizer import lut
+from altphase_sizer.equations import Section, budget_misses, figures
+from altphase_sizer.params import CELLS
+
+# ------------------------------------------------------------------------------
+# Plan of the section
+# ------------------------------------------------------------------------------
+
+PEAK_INPUT_A     = 20e-6
+WINDOW_MIN_V     = 0.05
+TRIM_FLOOR       = 0.70
+TRIM_STEP        = 0.025
+TRIM_CODES       = 32
+PAIR_CELLS       = 2        # drawn pair cells in parallel per pair
+PAIR_GM_ID       = 13.0
+CASCODE_CHOICES  = ((1.0, 10.0), (1.0, 12.0), (1.5, 10.0), (1.5, 12.0), (1.0, 8.0), (1.5, 8.0))   # L um, gm/ID
+PHASE_ROW_DEG    = (-95.0, -85.0)
+GAIN_ROW_DB      = 0.5
+TAIL_GM_ID       = 8.0
+MIRROR_GM_ID     = 15.0
+CORE_CURRENT_A   = 4e-6     # constant-gm core, per branch
+CORE_RATIO       = 4        # wide device of the core
+REFERENCE_A      = 3e-6     # weak-inversion core, per branch
+REFERENCE_RATIO  = 8
+RESISTOR_W_UM    = 1.0
+MIM_CA_F_UM2     = 2e-15
+MIM_DW_UM        = 0.15
+SWITCH_W_UM      = 1.0      # bottom-plate switch width per unit capacitor
+PAIR_VDS_V       = 0.25
+PAIR_VSB_V       = 0.45
+
+# Kit spread of the passives, from the res and cap parameter files
+RES_SHEET        = {"low": 277.0, "nom": 325.0, "high": 370.0}
+MIM_CA           = {"low": 1.78e-15, "nom": 2.0e-15, "high": 2.23e-15}
+MIM_DW           = {"low": 0.055, "nom": 0.15, "high": 0.245}
+HEAD_SHEET       = 345.8312
+
+# Locked corners and the slow and cold crossing, with their supply
+WINDOW_CORNERS = {
+    "slow":      ("ss", 85, 1.35),
+    "slow_cold": ("ss", -40, 1.35),
+    "tt":        ("tt", 27, 1.5),
+    "fast":      ("ff", -40, 1.65),
+}
+
+# Small bias devices set in the plan (device, W um, L um)
+FIXED = {
+    "start":           ("nfet_01v8_lvt", 0.42, 1.0),
+    "start_sense":     ("nfet_01v8_lvt", 2.0, 1.0),
+    "start_pullup":    ("pfet_01v8_lvt", 0.42, 20.0),
+    "reference_core":  ("nfet_01v8_lvt", 4.0, 2.0),
+    "reference_p":     ("pfet_01v8_lvt", 4.0, 2.0),
+    "ea_pair":         ("pfet_01v8_lvt", 8.0, 0.5),
+    "ea_cascode_p":    ("pfet_01v8_lvt", 8.0, 0.5),
+    "ea_mirror_n":     ("nfet_01v8_lvt", 2.0, 1.0),
+    "ea_cascode_n":    ("nfet_01v8_lvt", 2.0, 0.5),
+    "float_n":         ("nfet_01v8_lvt", 1.0, 1.0),
+    "float_p":         ("pfet_01v8_lvt", 2.0, 1.0),
+    "stack_n":         ("nfet_01v8_lvt", 1.0, 1.0),
+    "stack_p":         ("pfet_01v8_lvt", 2.0, 1.0),
+    "out_n":           ("nfet_01v8_lvt", 6.0, 0.5),
+    "out_nc":          ("nfet_01v8_lvt", 6.0, 0.5),
+    "out_p":           ("pfet_01v8_lvt", 20.0, 1.0),
+    "out_pc":          ("pfet_01v8_lvt", 10.0, 1.0),
+    "cascode_diode_p": ("pfet_01v8_lvt", 1.0, 4.0),
+    "cascode_diode_n": ("nfet_01v8_lvt", 1.2, 4.0),
+}
+
+# Conveyor currents as multiples of the reference current
+CONVEYOR_RATIOS = {"ea_tail": 16 / 3, "class_ab": 4 / 3, "stack": 2 / 3, "cascode_bias": 2 / 3}
+QUIESCENT_RATIO = 4.5       # output pair current over the stack current
+
+COMPENSATION = {"cc_um": 16.0, "rc_ohm": 3000.0, "cc_gate_p_um": 4.0, "rc_gate_p_ohm": 5000.0}
+DIVIDER_SCALE = 20          # reference divider against R1's Thevenin pair
+CASCODE_GATE_RATIO = 0.05   # PMOS cascode gate of the stage and error amplifier, over VDD
+
+
+@dataclass(frozen=True)
+class Request:
+    pole_hz:   float = 10e6
+    vdd:       float = 1.5
+    vdd_min:   float = 1.35
+    tables:    str   = "build/lut"
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def round_um(value, step=0.01):
+    return round(round(value / step) * step, 6)
+
+
+def resistor_length(ohm, w=RESISTOR_W_UM, sheet=RES_SHEET["nom"]):
+    """Drawn length of a res_high_po bar, from the kit's body and head model."""
+    width = w - 0.001
+    body = ohm - HEAD_SHEET / (width + 0.1558)
+    length = body * width / sheet - 0.247
+    if length < 0.5:
+        raise DesignError(f"a {ohm:.0f} ohm res_high_po bar of W = {w:g} um would be {length:.2f} um long, "
+                          f"below 0.5 um")
+    return round_um(length)
+
+
+def resistor_value(length, w=RESISTOR_W_UM, sheet=RES_SHEET["nom"]):
+    width = w - 0.001
+    return sheet * (length + 0.247) / width + HEAD_SHEET / (width + 0.1558)
+
+
+def mim_value(side, corner="nom"):
+    return MIM_CA[corner] * (side + MIM_DW[corner]) ** 2
+
+
+def width_for(table, current, l, vds, gm_id, vsb=0.0, name=""):
+    try:
+        density = table.lookup("id/w", l=l, vds=vds, vsb=vsb, gm_id=gm_id)
+    except DesignError as error:
+        raise DesignError(f"{name}: {error}") from None
+    return round_um(current / density, 0.05)
+
+
+def device(kind, w, l):
+    return {"device": kind, "w": w, "l": l}
+
+
+def bias(table, w, l, current, vds, vsb=0.0):
+    """VGS, gm, gds, cgg, cgs, cdd and vdsat of one device at a current."""
+    density = current / w
+    point = {"vgs": table.lookup("vgs", l=l, vds=vds, vsb=vsb, id_w=density)}
+    for quantity in ("gm", "gds", "cgg", "cgs", "cdd", "vdsat"):
+        value = table.at(quantity, l, point["vgs"], vds, vsb)
+        point[quantity] = value * w if quantity not in ("vdsat",) else value
+    return point
+
+
+def copy_ratio(table, w, l, current, vds_diode, vds_copy):
+    """Current of a copy at vds_copy over that of its diode at vds_diode, at equal gate voltage."""
+    gate = table.lookup("vgs", l=l, vds=vds_diode, id_w=current / w)
+    return table.at("id", l, gate, vds_copy) / table.at("id", l, gate, vds_diode)
+
+
+def solve_degenerated(table, w, ratio, current, l, vds, polarity, mirror=None, second_vds=None):
+    """Source resistor of a beta-multiplier core that settles at `current` in its plain device.
+
+    `mirror` is (table, W, L, VDS of the diode, VDS of the copy) of the opposite
+    mirror, whose drains sit apart, so the degenerated device runs at the copy's
+    share of the current rather than at exactly `current`.
+    """
+    first = table.lookup("vgs", l=l, vds=vds, id_w=current / w)
+    share = 1.0
+    if mirror is not None:
+        other, width, length, diode_vds, copy_vds = mirror
+        gate = other.lookup("vgs", l=length, vds=diode_vds, id_w=current / width)
+        share = other.at("id", length, gate, diode_vds) / other.at("id", length, gate, copy_vds)
+    second_current = current * share
+    resistor = 1e3
+    for _ in range(60):
+        drop = second_current * resistor
+        drain = (vds if second_vds is None else second_vds) - drop
+        second = table.lookup("vgs", l=l, vds=max(drain, 0.05), vsb=min(drop, 0.8),
+                              id_w=second_current / (ratio * w))
+        updated = (first - second) / second_current
+        if abs(updated - resistor) < 0.01:
+            break
+        resistor = updated
+    if not resistor > 0:
+        raise DesignError(f"the {polarity} core has no operating point at {current * 1e6:g} uA")
+    return resistor
+
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+def size(request=Request()):
+    if not 1e6 <= request.pole_hz <= 100e6:
+        raise DesignError(f"pole: {request.pole_hz / 1e6:g} MHz is outside the 1 to 100 MHz that the "
+                          f"section's trim and loop can serve")
+    tables = {(kind, corner, temp): lut.load(kind, corner, temp, request.tables)
+              for kind in ("nfet_01v8_lvt", "pfet_01v8_lvt") for corner, temp in
+              (("tt", 27), ("ss", 85), ("ss", -40), ("ff", -40))}
+    nfet, pfet = tables[("nfet_01v8_lvt", "tt", 27)], tables[("pfet_01v8_lvt", "tt", 27)]
+    pair_cell = CELLS["allpass_pair"]
+    pair_w = PAIR_CELLS * pair_cell["w"]
+
+    # pair current and gm
+    side = pair_w * pfet.lookup("id/w", l=pair_cell["l"], vds=PAIR_VDS_V, vsb=PAIR_VSB_V,
+                                       gm_id=PAIR_GM_ID)
+    side = round(side * 1e7) / 1e7
+    pair = bias(pfet, pair_w, pair_cell["l"], side, PAIR_VDS_V, PAIR_VSB_V)
+
+    tried = []
+    for cascode_l, cascode_gm_id in CASCODE_CHOICES:
+        design = _size_at(request, tables, pair, side, cascode_l, cascode_gm_id)
+        misses = design["budget_misses"]
+        tried.append((cascode_l, cascode_gm_id, misses))
+        if not misses:
+            return design
+    names = "; ".join(f"cascode L {l:g} um gm/ID {gm_id:g}: "
+                      + ", ".join(f"{name} {value:.3g} against {limit:g}" for name, value, limit in misses)
+                      for l, gm_id, misses in tried)
+    raise DesignError(f"the tables can't meet the section's gain and phase budgets ({names})")
+
+
+def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
+    nfet, pfet = tables[("nfet_01v8_lvt", "tt", 27)], tables[("pfet_01v8_lvt", "tt", 27)]
+    pair_cell = CELLS["allpass_pair"]
+    pair_w = PAIR_CELLS * pair_cell["w"]
+    devices = {}
+
+    # stage
+    devices["tail"] = device("pfet_01v8_lvt", width_for(pfet, 2 * side, 1.0, 0.3, TAIL_GM_ID, name="tail"), 1.0)
+    devices["cascode_p"] = device("pfet_01v8_lvt", width_for(pfet, side, cascode_l, 0.3, cascode_gm_id, 0.6,
+                                                             "cascode_p"), cascode_l)
+    devices["mirror_n"] = device("nfet_01v8_lvt", width_for(nfet, side, 1.0, 0.15, MIRROR_GM_ID,
+                                                            name="mirror_n"), 1.0)
+    devices["cascode_n"] = device("nfet_01v8_lvt", width_for(nfet, side, 0.5, 0.2, MIRROR_GM_ID, 0.15,
+                                                             "cascode_n"), 0.5)
+    cascode = bias(pfet, devices["cascode_p"]["w"], cascode_l, side, 0.3, 0.6)
+    mirror = bias(nfet, devices["mirror_n"]["w"], 1.0, side, 0.15)
+    cascode_n = bias(nfet, devices["cascode_n"]["w"], 0.5, side, 0.2, 0.15)
+
+    # Effective transconductance: the pair's own output conductance shares
+    # the signal with the cascode's source.
+    gm_effective = pair["gm"] * (1 / pair["gds"]) / (1 / pair["gds"] + 1 / cascode["gm"])
+    r1 = round(1 / gm_effective / 10) * 10
+
+    # constant-gm core at the pair's current density
+    core_w = round_um(pair_w * CORE_CURRENT_A / side, 0.05)
+    devices["core_p"] = device("pfet_01v8_lvt", core_w, pair_cell["l"])
+    devices["core_wide"] = device("pfet_01v8_lvt", round_um(CORE_RATIO * core_w, 0.05), pair_cell["l"])
+    drawn_mirror = CELLS["allpass_mirror"]
+    core_vsg = pfet.lookup("vgs", l=pair_cell["l"], vds=0.43, id_w=CORE_CURRENT_A / core_w)
+    core_vgs = nfet.lookup("vgs", l=drawn_mirror["l"], vds=0.5, id_w=CORE_CURRENT_A / drawn_mirror["w"])
+    bias_resistor = solve_degenerated(pfet, core_w, CORE_RATIO, CORE_CURRENT_A, pair_cell["l"], core_vsg, "pfet",
+                                      (nfet, drawn_mirror["w"], drawn_mirror["l"], core_vgs,
+                                       request.vdd - core_vsg), request.vdd - core_vgs)
+    devices["tail_copy"] = device(drawn_mirror["device"], drawn_mirror["w"], drawn_mirror["l"])
+
+    # Each copy runs at another drain voltage than its diode, so the tail
+    # line's current is followed through the mirrors before the diode is sized.
+    reference_v = 0.33 * request.vdd
+    core_second = CORE_CURRENT_A * copy_ratio(nfet, drawn_mirror["w"], drawn_mirror["l"], CORE_CURRENT_A,
+                                              request.vdd - core_vsg, core_vgs)
+    tail_vsg = pfet.lookup("vgs", l=1.0, vds=0.65, id_w=2 * side / devices["tail"]["w"])
+    line = core_second * copy_ratio(nfet, drawn_mirror["w"], drawn_mirror["l"], core_second, core_vgs,
+                                    request.vdd - tail_vsg)
+    tail_vsd = request.vdd - reference_v - pair["vgs"]
+    gain = copy_ratio(pfet, devices["tail"]["w"], 1.0, 2 * side, tail_vsg, tail_vsd)
+    devices["tail_diode"] = device("pfet_01v8_lvt",
+                                   round_um(devices["tail"]["w"] * line * gain / (2 * side), 0.05), 1.0)
+    vcn_stage = cascode_n["vgs"] + mirror["vdsat"] + 0.05
+    devices["stage_cascode_bias"] = device("nfet_01v8_lvt", round_um(
+        CORE_CURRENT_A / nfet.lookup("id/w", l=2.0, vds=vcn_stage, vgs=vcn_stage), 0.05), 2.0)
+
+    # weak-inversion reference of the conveyor
+    reference_w = FIXED["reference_core"][1]
+    reference_resistor = solve_degenerated(nfet, reference_w, REFERENCE_RATIO, REFERENCE_A, 2.0, 0.5, "nfet")
+    for name, spec in FIXED.items():
+        devices[name] = device(*spec)
+    devices["reference_wide"] = device("nfet_01v8_lvt", REFERENCE_RATIO * reference_w, 2.0)
+    quiescent = QUIESCENT_RATIO * CONVEYOR_RATIOS["stack"] * REFERENCE_A
+    devices["stack_n_out"] = device("nfet_01v8_lvt", round_um(devices["out_n"]["w"] / QUIESCENT_RATIO, 0.01), 0.5)
+    devices["stack_p_out"] = device("pfet_01v8_lvt", round_um(devices["out_p"]["w"] / QUIESCENT_RATIO, 0.01), 1.0)
+    for name, ratio in CONVEYOR_RATIOS.items():
+        devices[f"{name}_p"] = device("pfet_01v8_lvt", round_um(ratio * FIXED["reference_p"][1], 0.01), 2.0)
+        devices[f"{name}_n"] = device("nfet_01v8_lvt", round_um(ratio * reference_w, 0.01), 2.0)
+
+    # capacitance at n and p
+    out_n = bias(nfet, devices["out_nc"]["w"], 0.5, quiescent, 0.3, 0.15)
+    out_p = bias(pfet, devices["out_pc"]["w"], 1.0, quiescent, 0.3, 0.3)
+    cn = 2 * pair["cgs"] / 2 + cascode["cdd"] + cascode_n["cdd"] + out_n["cdd"] + out_p["cdd"]
+    cp = 2 * pair["cgs"] / 2 + out_n["cdd"] + out_p["cdd"]
+
+    # C1 and its trim
+    c_total = gm_effective / (2 * math.pi * request.pole_hz)
+    c_nom = c_total - cn
+    unit = TRIM_STEP * c_nom
+    if c_nom <= 0 or unit < MIM_CA_F_UM2 * (2 + MIM_DW_UM) ** 2:
+        raise DesignError(f"pole: {request.pole_hz / 1e6:g} MHz needs C1 = {c_total * 1e12:.3g} pF, which "
+                          f"leaves no trim unit of at least 2 um after {cn * 1e12:.3g} pF at n")
+    unit_side = round_um(math.sqrt(unit / MIM_CA_F_UM2) - MIM_DW_UM, 0.01)
+    fixed_units = round(TRIM_FLOOR / TRIM_STEP)
+    spread = {}
+    for res, cap in (("high", "high"), ("low", "low")):
+        r_ratio = RES_SHEET[res] / RES_SHEET["nom"]
+        c_ratio = mim_value(unit_side, cap) / mim_value(unit_side)
+        spread[f"res_{res}_cap_{cap}"] = 1 / (r_ratio * c_ratio)
+    low, high = min(spread.values()), max(spread.values())
+    top = TRIM_FLOOR + (TRIM_CODES - 1) * TRIM_STEP
+    if low < TRIM_FLOOR or high > top:
+        raise DesignError(f"pole: the R C spread needs {low:.3f} to {high:.3f} of C_nom, beyond the trim's "
+                          f"{TRIM_FLOOR:.2f} to {top:.3f}")
+
+    # output resistance at n and p
+    conveyor_rout = 1 / (out_n["gds"] / (out_n["gm"] / out_n["gds"])) if out_n["gds"] else math.inf
+    stage_p_rout = (1 / pair["gds"]) * cascode["gm"] / cascode["gds"]
+    stage_n_rout = (1 / mirror["gds"]) * cascode_n["gm"] / cascode_n["gds"]
+    conveyor_p_rout = (out_p["gm"] / out_p["gds"]) / out_p["gds"]
+    rn = 1 / (1 / stage_p_rout + 1 / stage_n_rout + 1 / conveyor_rout + 1 / conveyor_p_rout)
+    rp = 1 / (1 / conveyor_rout + 1 / conveyor_p_rout)
+
+    # stage pole at the PMOS cascode's source
+    stage_pole = cascode["gm"] / (2 * math.pi * (cascode["cgs"] + pair["cdd"]))
+
+    section = Section(gm=gm_effective, r1=r1, c1=c_nom, rn=rn, rp=rp, cp=cp, cn=cn, stage_pole_hz=stage_pole)
+    model = figures(section)
+    misses = budget_misses(section)
+    if not PHASE_ROW_DEG[0] < model["phase_deg"] < PHASE_ROW_DEG[1]:
+        misses.append(("phase_deg", model["phase_deg"], PHASE_ROW_DEG[0]))
+    if model["gain_error_db"] > GAIN_ROW_DB:
+        misses.append(("gain_error_db", model["gain_error_db"], GAIN_ROW_DB))
+
+    # reference-level window at each corner
+    windows = {}
+    for name, (corner, temp, vdd) in WINDOW_CORNERS.items():
+        p = tables[("pfet_01v8_lvt", corner, temp)]
+        n = tables[("nfet_01v8_lvt", corner, temp)]
+        swing = 2 * PEAK_INPUT_A * r1
+        vsg = p.lookup("vgs", l=pair_cell["l"], vds=PAIR_VDS_V, vsb=PAIR_VSB_V, id_w=side / pair_w)
+        tail_sat = p.lookup("vdsat", l=1.0, vds=0.3, id_w=2 * side / devices["tail"]["w"])
+        n_sat = (n.lookup("vdsat", l=1.0, vds=0.15, id_w=side / devices["mirror_n"]["w"])
+                 + n.lookup("vdsat", l=0.5, vds=0.15, vsb=0.15, id_w=side / devices["cascode_n"]["w"]))
+        windows[name] = {"vdd": vdd, "lower_v": n_sat + swing, "upper_v": vdd - tail_sat - vsg - swing}
+    narrow = {name: w["upper_v"] - w["lower_v"] for name, w in windows.items()}
+    worst = min(("slow", "slow_cold"), key=lambda name: narrow[name])
+    if narrow[worst] < WINDOW_MIN_V:
+        raise DesignError(f"reference-level window: {narrow[worst] * 1e3:.0f} mV at {worst} against the "
+                          f"{WINDOW_MIN_V * 1e3:.0f} mV budget with R1 = {r1:.0f} ohm")
+    slow = windows["slow"]
+    reference_ratio = round((slow["lower_v"] + slow["upper_v"]) / 2 / slow["vdd"], 3)
+    for name, window in windows.items():
+        window["reference_v"] = reference_ratio * window["vdd"]
+        window["width_v"] = window["upper_v"] - window["lower_v"]
+
+    # resistors
+    resistors = {
+        "ra":      resistor_length(r1 / reference_ratio),
+        "rb":      resistor_length(r1 / (1 - reference_ratio)),
+        "rs":      resistor_length(bias_resistor),
+        "rw":      resistor_length(reference_resistor),
+        "rc":      resistor_length(COMPENSATION["rc_ohm"]),
+        "rc_p":    resistor_length(COMPENSATION["rc_gate_p_ohm"]),
+        "d_top":   resistor_length(DIVIDER_SCALE * r1 / reference_ratio),
+        "d_mid":   resistor_length(DIVIDER_SCALE * r1 / (1 - reference_ratio)
+                                   * (1 - CASCODE_GATE_RATIO / reference_ratio)),
+        "d_low":   resistor_length(DIVIDER_SCALE * r1 / (1 - reference_ratio)
+                                   * CASCODE_GATE_RATIO / reference_ratio),
+    }
+
+    return {
+        "request": asdict(request),
+        "pair": {"cell": "allpass_pair", "cells_per_side": PAIR_CELLS, "current_a": side,
+                 "gm_s": pair["gm"], "gm_id": pair["gm"] / side},
+        "cascode_gm_id": cascode_gm_id,
+        "cascode_l_um": cascode_l,
+        "gm_effective_s": gm_effective,
+        "r1_ohm": r1,
+        "reference_ratio": reference_ratio,
+        "bias_resistor_ohm": bias_resistor,
+        "reference_resistor_ohm": reference_resistor,
+        "quiescent_a": quiescent,
+        "c1": {"c_nom_f": c_nom, "c_parasitic_f": cn, "unit_side_um": unit_side, "fixed_units": fixed_units,
+               "bits": [1, 2, 4, 8, 16], "switch_w_um": SWITCH_W_UM, "spread": spread},
+        "compensation": COMPENSATION,
+        "windows": windows,
+        "model": model,
+        "budget_misses": misses,
+        "section": asdict(section),
+        "devices": devices,
+        "resistors": {name: {"w": RESISTOR_W_UM, "l": length} for name, length in resistors.items()},
+    }
+
+
+# ------------------------------------------------------------------------------
+# Report and files
+# ------------------------------------------------------------------------------
+
+def report(design):
+    model = design["model"]
+    lines = [
+        "All-pass section sizing",
+        f"  pole                {design['request']['pole_hz'] / 1e6:8.3f} MHz",
+        f"  pair current        {design['pair']['current_a'] * 1e6:8.2f} uA per side "
+        f"(gm/ID {design['pair']['gm_id']:.2f}, {design['pair']['cells_per_side']} cells per side)",
+        f"  pair gm             {design['pair']['gm_s'] * 1e3:8.4f} mS",
+        f"  effective gm        {design['gm_effective_s'] * 1e3:8.4f} mS (cascode gm/ID "
+        f"{design['cascode_gm_id']:g} at L {design['cascode_l_um']:g} um)",
+        f"  R1                  {design['r1_ohm']:8.0f} ohm",
+        f"  reference level     {design['reference_ratio']:8.3f} of VDD",
+        f"  C_nom               {design['c1']['c_nom_f'] * 1e12:8.3f} pF, unit "
+        f"{design['c1']['unit_side_um']:.2f} um on a side, {design['c1']['fixed_units']} fixed units",
+        f"  bias resistor       {design['bias_resistor_ohm']:8.0f} ohm",
+        f"  reference resistor  {design['reference_resistor_ohm']:8.0f} ohm",
+        "Reference-level window",
+    ]
+    for name, window in design["windows"].items():
+        lines.append(f"  {name:12} {window['vdd']:.2f} V  {window['lower_v']:.3f} to {window['upper_v']:.3f} V, "
+                     f"width {window['width_v'] * 1e3:5.0f} mV, reference {window['reference_v']:.3f} V")
+    lines.append("Behavioural model at tt")
+    for name in ("pole_mhz", "phase_deg", "gain_error_db", "excess_phase_deg", "gm_r1_eff", "r1_cp_pole_mhz"):
+        lines.append(f"  {name:18} {model[name]:10.4g}")
+    lines.append("  every gain and phase budget met" if not design["budget_misses"] else
+                 "  misses: " + ", ".join(name for name, _, _ in design["budget_misses"]))
+    return "\n".join(lines) + "\n"
+
+
+def write(design, folder="build/size"):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "allpass.json").write_text(json.dumps(design, indent=1, sort_keys=True) + "\n")
+    (folder / "allpass.txt").write_text(report(design))
+    return folder / "allpass.json"
+
+
+def load(path="build/size/allpass.json"):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path} is missing: run `altphase-sizer size allpass` first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DesignError(f"{path} is garbled ({error})") from None

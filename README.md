@@ -8,7 +8,7 @@ altphase-sizer sizes, draws and netlists current-mode blocks on SkyWater SKY130 
 
 The tool sweeps its own gm/ID tables of both transistors with ngspice from the kit's model library, at the process corners tt, ss and ff and at -40, 27 and 85 C, and holds the design equations of the all-pass filter and a behavioural model of one section with its parasitics, which checks the section's gain, phase and impedance budgets before any layout. The tables are described in doc/lut.rst and the model in doc/model.rst.
 
-So far the transconductance stage's PMOS input pair (allpass_pair) and its NMOS mirror load (allpass_mirror) are drawn by the tool's own gdstk generator, each in a common-centroid row with end dummies and a guard ring, and each has a SPICE schematic written apart from the layout. Their sizes are kept in src/altphase_sizer/params.py.
+`altphase-sizer size allpass` sizes the section from the tables (build/size/allpass.json and the report build/size/allpass.txt), and `altphase-sizer netlist allpass` writes its schematic, cells/allpass.spice, with the transconductance stage, the current conveyor, the bias, R1 and the trimmed C1. The section's op and ac benches are in benches/. So far only the transconductance stage's PMOS input pair (allpass_pair) and the bias core's NMOS mirror (allpass_mirror) are drawn by the tool's own gdstk generator, each in a common-centroid row with end dummies and a guard ring. Their sizes are kept in src/altphase_sizer/params.py.
 
 ## Commands
 
@@ -16,7 +16,7 @@ Both commands set up what is missing on a fresh machine (a virtual environment i
 
 | Command | What it does |
 |---|---|
-| `make run` | Sweeps the gm/ID tables that are missing or stale into build/lut/, writes the cells' schematics to cells/ and their layouts to build/gds/, and prints each file written |
+| `make run` | Sweeps the gm/ID tables that are missing or stale into build/lut/, sizes the section, writes the schematics to cells/ and the drawn cells' layouts to build/gds/, and prints the sizing report |
 | `make test` | Sweeps the tables as `make run` does, then runs the unit tests, among them the tables' cross-check with direct ngspice runs |
 
 `make signoff` builds the layouts and runs the sign-off of the section. `altphase-sizer lut --plot` also writes design charts of the tables, and `make lut-timing` prints the wall time of a full sweep. `altphase-sizer --help` lists the tool's own subcommands.
