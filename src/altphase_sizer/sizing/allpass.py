@@ -52,7 +52,7 @@ WINDOW_CORNERS = {
     "fast":      ("ff", -40, 1.65),
 }
 
-# Small bias devices set in the plan (device, W um, L um)
+# Small bias devices sized by hand (device, W um, L um)
 FIXED = {
     "start":           ("nfet_01v8_lvt", 0.42, 1.0),
     "start_sense":     ("nfet_01v8_lvt", 2.0, 1.0),
