@@ -1,0 +1,47 @@
+* op_branches: supply current of each branch, and the stage's bias
+* ==============================================================================
+* op_branches.sp  Study bench of the section's supply and stage bias
+* ==============================================================================
+* Device names are those of the schematic, so run it with --schematic. The
+* resistor currents are those of the kit model's head element.
+
+.param ref=0.332
+
+xdut vdd 0 in out 0 0 vdd vdd 0 tune allpass
+vsupply vdd 0 {vdd}
+iin     0 in dc 0
+vout    out 0 dc {ref*vdd}
+
+.control
+op
+let idd_ua = -i(vsupply) * 1e6
+let stage_tails_ua = (abs(@m.xdut.xta.xtailz.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xta.xtailc.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
+let stage_bias_ua = (abs(@m.xdut.xbias.xcore.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xcorek.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xpullup.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xtaildiode.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xvcntfeed.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
+let conveyor_reference_ua = (abs(@m.xdut.xbias.xrefp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xrefpcopy.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xpullupw.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
+let conveyor_ua = (abs(@m.xdut.xconv.xeatail.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xabp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xstacknf.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xstackp2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xvcp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xvcnfeed.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xoutpw.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xoutpp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xoutpn.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
+let r1_pair_ua = abs(@r.xdut.xr1.xra.rhead[i]) * 1e6
+let divider_ua = abs(@r.xdut.xbias.xdtop.rhead[i]) * 1e6
+let rest_ua = idd_ua - stage_tails_ua - stage_bias_ua - conveyor_reference_ua - conveyor_ua - r1_pair_ua - divider_ua
+* pair A side of the z pair, and its cascode
+let pair_gm_us = (@m.xdut.xta.xpairz1.xa1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xta.xpairz1.xa2.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xta.xpairz1.xa3.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xta.xpairz1.xa4.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xta.xpairz2.xa1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xta.xpairz2.xa2.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xta.xpairz2.xa3.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xta.xpairz2.xa4.msky130_fd_pr__pfet_01v8_lvt[gm]) * 1e6
+let pair_gds_us = (@m.xdut.xta.xpairz1.xa1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xta.xpairz1.xa2.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xta.xpairz1.xa3.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xta.xpairz1.xa4.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xta.xpairz2.xa1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xta.xpairz2.xa2.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xta.xpairz2.xa3.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xta.xpairz2.xa4.msky130_fd_pr__pfet_01v8_lvt[gds]) * 1e6
+let cascode_gm_us = @m.xdut.xta.xcasaz.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e6
+let pair_id_ua = abs(@m.xdut.xta.xpairz1.xa1.msky130_fd_pr__pfet_01v8_lvt[id]) * 8e6
+let pair_vsd_v = v(xdut.xta.tz) - v(xdut.xta.az)
+let core_ua = abs(@m.xdut.xbias.xcore.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+echo "idd_ua = $&idd_ua"
+echo "stage_tails_ua = $&stage_tails_ua"
+echo "stage_bias_ua = $&stage_bias_ua"
+echo "conveyor_reference_ua = $&conveyor_reference_ua"
+echo "conveyor_ua = $&conveyor_ua"
+echo "r1_pair_ua = $&r1_pair_ua"
+echo "divider_ua = $&divider_ua"
+echo "rest_ua = $&rest_ua"
+echo "pair_gm_us = $&pair_gm_us"
+echo "pair_gds_us = $&pair_gds_us"
+echo "cascode_gm_us = $&cascode_gm_us"
+echo "pair_id_ua = $&pair_id_ua"
+echo "pair_vsd_v = $&pair_vsd_v"
+echo "core_ua = $&core_ua"
+.endc
+.end
