@@ -2,8 +2,10 @@
 * ==============================================================================
 * op.sp  Supply and start-up bench of the all-pass section
 * ==============================================================================
-* The live-state operating point is solved first, with both bias cores started
-* by node sets, so that a core that never starts can't set its own reference.
+* The live-state operating point is solved first, with the servo and the
+* reference set near their working point by node sets, so that a bias that
+* never starts can't set its own reference, and the servo's second state
+* (tails far above their value) is not taken.
 
 .param ref=0.332
 
@@ -12,7 +14,7 @@ vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 iin     0 in dc 0
 vout    out 0 dc {ref*vdd}
 
-.nodeset v(xdut.xbias.pg)=1.0 v(xdut.xbias.nm)=0.5
+.nodeset v(xdut.xservo.x)=0.5 v(tune)=0.85
 .nodeset v(xdut.xbias.wp)=0.8 v(xdut.xbias.wn)=0.55
 
 .control

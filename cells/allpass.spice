@@ -6,21 +6,11 @@
 * change the generator or the sizing.
 
 .subckt allpass_bias vdd vss pt vcnt vcpt vrc wp wn
-* constant-gm core, drawn NMOS mirror at the bottom
-XCORE pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.15 l=0.35
-XCOREK nm pg rs vdd sky130_fd_pr__pfet_01v8_lvt w=20.6 l=0.35
-XRS vdd rs vss sky130_fd_pr__res_high_po w=1 l=101.7
-XMIRROR nm pg vss allpass_mirror
-* start-up of the core
-XSTART pg su nm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
-XSENSE su nm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
-XPULLUP su vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 * tail line, which is the tune port of the section
-XTAILCOPY pt nm vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
-XTAILDIODE pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=1
+XTAILDIODE pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.25 l=1
 * cascode gate of the stage's NMOS mirrors
-XVCNTFEED vcnt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.95 l=1
-XVCNT vcnt vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=2
+XVCNTFEED vcnt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.25 l=1
+XVCNT vcnt vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=1.05 l=4
 * weak-inversion reference of the conveyor
 XREF wn wn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 XREFK wp wn rw vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2
@@ -35,6 +25,31 @@ XDTOP vdd vrc vss sky130_fd_pr__res_high_po w=1 l=522.9
 XDMID vrc vcpt vss sky130_fd_pr__res_high_po w=1 l=220.1
 XDLOW vcpt vss vss sky130_fd_pr__res_high_po w=1 l=38.06
 .ends allpass_bias
+
+.subckt allpass_servo vdd vss pt vcnt vcpt vrc wp wn
+* drop across the servo resistor, returned to the reference level
+XSRC sa wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=2
+XSRCC ga vcpt sa vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=1
+XRSERVO ga vrc vss sky130_fd_pr__res_high_po w=1 l=70.51
+XSINK vrc wn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=2
+* replica of one pair, its cascodes and its mirror
+XRTAIL rt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.3 l=1
+XRA ra ga rt vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+XRB rb vrc rt vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+XRCASA x vcpt ra vdd sky130_fd_pr__pfet_01v8_lvt w=7.05 l=1
+XRCASB rm vcpt rb vdd sky130_fd_pr__pfet_01v8_lvt w=7.05 l=1
+XRMIRIN rm vcnt rms vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.5
+XRMIRINB rms rm vss vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=1
+XRMIROUT rmo rm vss vss sky130_fd_pr__nfet_01v8_lvt w=2.75 l=1
+XRMIROUTC x vcnt rmo vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.5
+* copy of the drop current, compared with the replica's at x
+XCMP sb wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=2
+XCMPC x vcpt sb vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=1
+XCX x vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* x sets the tail line
+XTAILCOPY pt x xs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
+XRLIMIT xs vss vss sky130_fd_pr__res_high_po w=1 l=60.31
+.ends allpass_servo
 
 .subckt allpass_ta vdd vss p n out pt vcnt vcpt
 * pair Z: A gate at p, B gate at n
@@ -113,79 +128,80 @@ XRB p vss vss sky130_fd_pr__res_high_po w=1 l=11.85
 
 .subckt allpass_c1 n vss trim0 trim1 trim2 trim3 trim4
 * fixed part, 28 units
-XCF1 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF2 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF3 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF4 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF5 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF6 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF7 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF8 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF9 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF10 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF11 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF12 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF13 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF14 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF15 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF16 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF17 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF18 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF19 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF20 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF21 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF22 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF23 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF24 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF25 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF26 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF27 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCF28 n vss sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCF1 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF2 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF3 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF4 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF5 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF6 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF7 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF8 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF9 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF10 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF11 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF12 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF13 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF14 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF15 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF16 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF17 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF18 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF19 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF20 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF21 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF22 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF23 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF24 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF25 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF26 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF27 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCF28 n vss sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
 * trim0, 1 units on a bottom-plate switch
-XCB0_1 n bottom0 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB0_1 n bottom0 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
 XSW0 bottom0 trim0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 * trim1, 2 units on a bottom-plate switch
-XCB1_1 n bottom1 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB1_2 n bottom1 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB1_1 n bottom1 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB1_2 n bottom1 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
 XSW1 bottom1 trim1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 * trim2, 4 units on a bottom-plate switch
-XCB2_1 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB2_2 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB2_3 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB2_4 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB2_1 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB2_2 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB2_3 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB2_4 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
 XSW2 bottom2 trim2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 * trim3, 8 units on a bottom-plate switch
-XCB3_1 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB3_2 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB3_3 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB3_4 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB3_5 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB3_6 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB3_7 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB3_8 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB3_1 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB3_2 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB3_3 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB3_4 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB3_5 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB3_6 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB3_7 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB3_8 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
 XSW3 bottom3 trim3 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
 * trim4, 16 units on a bottom-plate switch
-XCB4_1 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB4_2 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB4_3 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB4_4 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB4_5 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB4_6 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB4_7 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB4_8 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB4_9 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB4_10 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB4_11 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB4_12 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB4_13 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB4_14 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB4_15 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
-XCB4_16 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.19 l=8.19
+XCB4_1 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB4_2 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB4_3 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB4_4 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB4_5 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB4_6 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB4_7 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB4_8 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB4_9 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB4_10 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB4_11 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB4_12 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB4_13 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB4_14 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB4_15 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
+XCB4_16 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06
 XSW4 bottom4 trim4 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
 .ends allpass_c1
 
 .subckt allpass vdd vss in out trim0 trim1 trim2 trim3 trim4 tune
 XBIAS vdd vss tune vcnt vcpt vrc wp wn allpass_bias
+XSERVO vdd vss tune vcnt vcpt vrc wp wn allpass_servo
 XTA vdd vss p n out tune vcnt vcpt allpass_ta
 XCONV vdd vss in p n vrc vcpt wp wn allpass_conveyor
 XR1 vdd vss p allpass_r1

@@ -65,9 +65,12 @@ The blocks of the section are listed in the following table.
        cascoded as the pair at w is, feed p and n. A series-RC nulling network
        sits at each gate node.
    * - Bias
-     - Constant-gm generator for the transconductance stage, referenced to a
-       res_high_po resistor that is matched to R1 and interleaved with it. A
-       weak-inversion reference for the conveyor. Start-up for both.
+     - A gm servo for the transconductance stage. A replica of one pair at
+       1/8 of its width sees the drop of 2 uA across a res_high_po resistor
+       of 8.24 R1 at its gates, and its output current is compared with the
+       same 2 uA. The difference sets the tail line of both pairs and of the
+       replica. A weak-inversion reference with its own start-up biases the
+       conveyor and the servo.
    * - R1
      - res_high_po, split into Ra to vdd and Rb to vss. Their Thevenin
        equivalent is R1 at the reference level.
@@ -75,8 +78,16 @@ The blocks of the section are listed in the following table.
      - cap_mim_m3_1, a fixed part and a 5-bit binary bank switched at its
        bottom plate to vss.
 
-The constant-gm bias makes gm follow 1/R of a resistor of the same type as R1,
-so gm R1 stays near 1 over the corners. The R C product still spreads from 0.73
+The servo makes the stage's effective gm, the pair's gm as reduced by its own
+output conductance against the cascode, follow 1/R of a resistor of the same
+type and width as R1, so gm R1 stays at 0.97 over the corners. A constant-gm
+core was tried first and dropped, because its gm R1 moved from -12% to +16%
+over the locked corners and took the pole at fast and the gain at fast and
+slow out of their rows. The servo's resistor is 3% above 8 R1, which offsets
+part of the stage's excess phase and the conveyor's rise near 30 MHz within
+the 3% budget on gm R1. A 20 kohm resistor in the source of the tail line's
+driver bounds the tails, because without it the servo found a second state
+with the tails several times their value in one of 30 mismatch samples. The R C product still spreads from 0.73
 to 1.31 of nominal over the kit's res and cap corners, and C1 is trimmed to
 absorb it. The conveyor does not need to follow gm, and its reference current
 grows less with temperature and low resistance.
@@ -96,14 +107,16 @@ conductance against the cascode's source. The sizing of the current schematic
      - Value
    * - Pair current per side
      - 31.2 uA (gm/ID 13.0)
-   * - Pair gm, effective gm
+   * - Pair gm, effective gm from the tables
      - 0.406 mS, 0.354 mS
    * - R1
      - 2830 ohm
+   * - Stage gm set by the servo
+     - 0.343 mS
    * - Reference level
      - 0.332 VDD
    * - C_nom, unit capacitor
-     - 5.57 pF, 8.19 um on a side
+     - 5.40 pF, 8.06 um on a side
    * - Window at slow, at slow and cold
      - 148 mV, 78 mV wide
 
@@ -129,6 +142,84 @@ bank of 1, 2, 4, 8 and 16 whole units), which covers 0.70 to 1.475 C_nom. C_nom 
 extracted capacitance at n. The range covers the R C spread of the corners
 (including the MIM dw and poly CD terms) and the drift after trim. The trim
 inputs are static logic levels, and a part is trimmed once at test, at 27 C.
+
+
+2.3 Results on the schematic
+----------------------------
+
+The rows of the op and ac benches on the schematic are listed in the following
+table, from ``signoff sim signoff/allpass.toml op ac --schematic --samples 0``
+and ``signoff run signoff/allpass.toml`` for the mismatch rows, on the sizing
+of section 2. The layout is not drawn, so every row is still open in
+signoff/pending.
+
+.. list-table:: Rows on the schematic
+   :header-rows: 1
+   :widths: 24 14 14 14 20 14
+
+   * - Row
+     - tt
+     - slow
+     - fast
+     - slow_passives_low
+     - Limit
+   * - supply_current (uA)
+     - 330
+     - 284
+     - 373
+     - 438
+     - 400
+   * - start_up (us)
+     - 0.11
+     - 0.35
+     - 0.11
+     - 0.06
+     - 10
+   * - trim_code
+     - 13
+     - 5
+     - 26
+     - 30
+     - 0 to 31
+   * - pole (MHz)
+     - 10.04
+     - 9.16
+     - 10.72
+     - 9.44
+     - 9 to 11
+   * - phase_at_pole (deg)
+     - -93.1
+     - -93.2
+     - -93.2
+     - -92.7
+     - -95 to -85
+   * - gain_flatness (dB)
+     - 0.15
+     - 0.34
+     - 0.11
+     - 0.14
+     - 0.5
+   * - input_impedance (ohm)
+     - 292
+     - 756
+     - 166
+     - 199
+     - 200
+   * - output_impedance (kohm)
+     - 566
+     - 474
+     - 671
+     - 423
+     - 50
+
+Over the 30 mismatch samples at tt the pole stays within 9.83 to 10.93 MHz,
+but the phase at the pole reaches -107 deg (9 samples outside) and the gain
+error 3.7 dB (23 samples outside), because the two pairs and the servo's
+replica mismatch independently. The input impedance misses at tt and slow,
+because the conveyor's loop needs 0.52 pF with a 3 kohm nulling resistor at
+its NMOS gate node to stay stable with ``in`` driven from a current source,
+and a smaller capacitor made the loop oscillate at 24 to 56 MHz in a
+transient run.
 
 
 3 Ports
@@ -208,7 +299,7 @@ p.
      - distortion
 
 The currents that follow gm grow 1.37 to 1.72 times at slow_passives_low, which
-is why only 200 uA of them is allowed at tt. The constant-gm tail shrinks at
+is why only 110 uA of them is allowed at tt. The constant-gm tail shrinks at
 slow and cold, which is why the stage's peak output current is a budget of its
 own (Design review findings, section 2, SR-1). The sizing tool checks the gain
 and phase budgets with a behavioural model of T(s) and its parasitics before

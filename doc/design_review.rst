@@ -95,8 +95,10 @@ marked "not built yet" and names that step.
        110 uA by DR-22. The conveyor is biased from a weak-inversion
        reference. The crossing is a locked corner (slow_passives_low).
      - The supply_current row (idd_ua of the op bench) at slow_passives_low
-       in CI. The conveyor's weak-inversion reference has its own start-up
-       device in the section's schematic.
+       in CI, and the study bench op_branches, which splits the supply
+       current by branch. The stage's tails are set by a gm servo (a replica
+       of one pair against a res_high_po resistor of 8.24 R1), not by a
+       constant-gm core.
    * - DR-6
      - Degeneration hides the halved-pair fault. With gm Rs above about 1.3 to
        2.7, halving W lowers Gm by less than 10%, which the trim absorbs at
@@ -125,10 +127,13 @@ marked "not built yet" and names that step.
        current never reaches it. A fault that removes the start-up device must
        fail spec:start_up.
      - The no-start-up fault (tests/faults/no_start_up.patch) in CI, which
-       must fail spec:start_up. The op bench solves the live-state operating
-       point with node sets on both bias cores, and leaves settle_us out when
-       the supply current ends more than 2% away from it, which fails the
-       row.
+       removes the start-up device of the conveyor's weak-inversion reference.
+       The reference also feeds the stage's gm servo, so every tail stays off,
+       and ``signoff run signoff/allpass.toml`` reports the fault caught by
+       spec:start_up on the schematic. The op bench solves the live-state
+       operating point with node sets on the servo and on the reference, and
+       leaves settle_us out when the supply current ends more than 2% away
+       from it, which fails the row.
    * - DR-8
      - A miss at a crossing cannot be listed. signoff runs only configured
        corners, so a pending row for such a miss covers nothing and has to be

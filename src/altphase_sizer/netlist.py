@@ -112,17 +112,7 @@ class Cell:
 
 def section_bias(design):
     cell = Cell("allpass_bias", ["vdd", "vss", "pt", "vcnt", "vcpt", "vrc", "wp", "wn"], design)
-    cell.comment("constant-gm core, drawn NMOS mirror at the bottom")
-    cell.fet("CORE", "core_p", "pg", "pg", "vdd")
-    cell.fet("COREK", "core_wide", "nm", "pg", "rs")
-    cell.resistor("RS", "rs", "vdd", "rs")
-    cell.lines.append("XMIRROR nm pg vss allpass_mirror")
-    cell.comment("start-up of the core")
-    cell.fet("START", "start", "pg", "su", "nm")
-    cell.fet("SENSE", "start_sense", "su", "nm", "vss")
-    cell.fet("PULLUP", "start_pullup", "su", "vss", "vdd")
     cell.comment("tail line, which is the tune port of the section")
-    cell.fet("TAILCOPY", "tail_copy", "pt", "nm", "vss")
     cell.fet("TAILDIODE", "tail_diode", "pt", "pt", "vdd")
     cell.comment("cascode gate of the stage's NMOS mirrors")
     cell.fet("VCNTFEED", "tail_diode", "vcnt", "pt", "vdd")
@@ -140,6 +130,33 @@ def section_bias(design):
     cell.resistor("DTOP", "d_top", "vdd", "vrc")
     cell.resistor("DMID", "d_mid", "vrc", "vcpt")
     cell.resistor("DLOW", "d_low", "vcpt", "vss")
+    return cell.end()
+
+
+def section_servo(design):
+    cell = Cell("allpass_servo", ["vdd", "vss", "pt", "vcnt", "vcpt", "vrc", "wp", "wn"], design)
+    cell.comment("drop across the servo resistor, returned to the reference level")
+    cell.fet("SRC", "servo_source_p", "sa", "wp", "vdd")
+    cell.fet("SRCC", "servo_cascode_p", "ga", "vcpt", "sa")
+    cell.resistor("RSERVO", "r_servo", "ga", "vrc")
+    cell.fet("SINK", "servo_sink_n", "vrc", "wn", "vss")
+    cell.comment("replica of one pair, its cascodes and its mirror")
+    cell.fet("RTAIL", "replica_tail", "rt", "pt", "vdd")
+    cell.fet("RA", "replica_pair", "ra", "ga", "rt")
+    cell.fet("RB", "replica_pair", "rb", "vrc", "rt")
+    cell.fet("RCASA", "replica_cascode", "x", "vcpt", "ra")
+    cell.fet("RCASB", "replica_cascode", "rm", "vcpt", "rb")
+    cell.fet("RMIRIN", "replica_cascode_n", "rm", "vcnt", "rms")
+    cell.fet("RMIRINB", "replica_mirror_n", "rms", "rm", "vss")
+    cell.fet("RMIROUT", "replica_mirror_n", "rmo", "rm", "vss")
+    cell.fet("RMIROUTC", "replica_cascode_n", "x", "vcnt", "rmo")
+    cell.comment("copy of the drop current, compared with the replica's at x")
+    cell.fet("CMP", "servo_source_p", "sb", "wp", "vdd")
+    cell.fet("CMPC", "servo_cascode_p", "x", "vcpt", "sb")
+    cell.capacitor("CX", "x", "vss", design["servo"]["cap_um"])
+    cell.comment("x sets the tail line")
+    cell.fet("TAILCOPY", "tail_copy", "pt", "x", "xs")
+    cell.resistor("RLIMIT", "r_limit", "xs", "vss")
     return cell.end()
 
 
@@ -235,10 +252,11 @@ def section(design):
     lines += ["* Written by `altphase-sizer netlist allpass` (src/altphase_sizer/netlist.py) from",
               "* build/size/allpass.json, which `altphase-sizer size allpass` writes. Do not edit:",
               "* change the generator or the sizing.", ""]
-    for writer in (section_bias, section_stage, section_conveyor, section_r1, section_c1):
+    for writer in (section_bias, section_servo, section_stage, section_conveyor, section_r1, section_c1):
         lines += writer(design)
     lines.append(".subckt allpass " + " ".join(SECTION_PORTS))
     lines += ["XBIAS vdd vss tune vcnt vcpt vrc wp wn allpass_bias",
+              "XSERVO vdd vss tune vcnt vcpt vrc wp wn allpass_servo",
               "XTA vdd vss p n out tune vcnt vcpt allpass_ta",
               "XCONV vdd vss in p n vrc vcpt wp wn allpass_conveyor",
               "XR1 vdd vss p allpass_r1",

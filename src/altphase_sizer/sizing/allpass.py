@@ -9,6 +9,7 @@ from pathlib import Path
 from altphase_sizer import DesignError
 from altphase_sizer import lut
 from altphase_sizer.equations import Section, budget_misses, figures
+from altphase_sizer.kit import DEVICES
 from altphase_sizer.params import CELLS
 
 # ------------------------------------------------------------------------------
@@ -27,8 +28,12 @@ PHASE_ROW_DEG    = (-95.0, -85.0)
 GAIN_ROW_DB      = 0.5
 TAIL_GM_ID       = 8.0
 MIRROR_GM_ID     = 15.0
-CORE_CURRENT_A   = 4e-6     # constant-gm core, per branch
-CORE_RATIO       = 4        # wide device of the core
+LINE_A           = 4e-6     # tail line at tt
+SERVO_SCALE      = 8        # main pair over the servo's replica
+SERVO_DROP_A     = 2e-6     # current through the servo resistor
+SERVO_CAP_UM     = 22.0
+SERVO_RATIO      = 1.03     # servo resistor over SERVO_SCALE R1
+LIMIT_OHM        = 20e3     # source resistor of the tail line's driver
 REFERENCE_A      = 3e-6     # weak-inversion core, per branch
 REFERENCE_RATIO  = 8
 RESISTOR_W_UM    = 1.0
@@ -234,33 +239,32 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
     gm_effective = pair["gm"] * (1 / pair["gds"]) / (1 / pair["gds"] + 1 / cascode["gm"])
     r1 = round(1 / gm_effective / 10) * 10
 
-    # constant-gm core at the pair's current density
-    core_w = round_um(pair_w * CORE_CURRENT_A / side, 0.05)
-    devices["core_p"] = device("pfet_01v8_lvt", core_w, pair_cell["l"])
-    devices["core_wide"] = device("pfet_01v8_lvt", round_um(CORE_RATIO * core_w, 0.05), pair_cell["l"])
+    # Tail line and its servo. A replica at 1/SERVO_SCALE of one pair sees
+    # SERVO_DROP_A through the servo resistor at its gates and must deliver the
+    # same current, so the stage's effective gm is 1/R1 whatever the corner.
     drawn_mirror = CELLS["allpass_mirror"]
-    core_vsg = pfet.lookup("vgs", l=pair_cell["l"], vds=0.43, id_w=CORE_CURRENT_A / core_w)
-    core_vgs = nfet.lookup("vgs", l=drawn_mirror["l"], vds=0.5, id_w=CORE_CURRENT_A / drawn_mirror["w"])
-    bias_resistor = solve_degenerated(pfet, core_w, CORE_RATIO, CORE_CURRENT_A, pair_cell["l"], core_vsg, "pfet",
-                                      (nfet, drawn_mirror["w"], drawn_mirror["l"], core_vgs,
-                                       request.vdd - core_vsg), request.vdd - core_vgs)
     devices["tail_copy"] = device(drawn_mirror["device"], drawn_mirror["w"], drawn_mirror["l"])
-
-    # Each copy runs at another drain voltage than its diode, so the tail
-    # line's current is followed through the mirrors before the diode is sized.
-    reference_v = 0.33 * request.vdd
-    core_second = CORE_CURRENT_A * copy_ratio(nfet, drawn_mirror["w"], drawn_mirror["l"], CORE_CURRENT_A,
-                                              request.vdd - core_vsg, core_vgs)
-    tail_vsg = pfet.lookup("vgs", l=1.0, vds=0.65, id_w=2 * side / devices["tail"]["w"])
-    line = core_second * copy_ratio(nfet, drawn_mirror["w"], drawn_mirror["l"], core_second, core_vgs,
-                                    request.vdd - tail_vsg)
-    tail_vsd = request.vdd - reference_v - pair["vgs"]
-    gain = copy_ratio(pfet, devices["tail"]["w"], 1.0, 2 * side, tail_vsg, tail_vsd)
     devices["tail_diode"] = device("pfet_01v8_lvt",
-                                   round_um(devices["tail"]["w"] * line * gain / (2 * side), 0.05), 1.0)
+                                   round_um(devices["tail"]["w"] * LINE_A / (2 * side), 0.05), 1.0)
+    for name, role in (("replica_pair", None), ("replica_tail", "tail"), ("replica_cascode", "cascode_p"),
+                       ("replica_mirror_n", "mirror_n"), ("replica_cascode_n", "cascode_n")):
+        if role is None:
+            devices[name] = device("pfet_01v8_lvt", round_um(pair_w / SERVO_SCALE, 0.05), pair_cell["l"])
+        else:
+            # the replica's NMOS mirror needs only to copy, so it may stay at the kit's least width
+            least = DEVICES[devices[role]["device"]]["min_w"] / 1000
+            devices[name] = device(devices[role]["device"],
+                                   max(round_um(devices[role]["w"] / SERVO_SCALE, 0.05), least), devices[role]["l"])
+    servo_w = round_um(SERVO_DROP_A / REFERENCE_A * FIXED["reference_p"][1], 0.01)
+    devices["servo_source_p"] = device("pfet_01v8_lvt", servo_w, 2.0)
+    devices["servo_cascode_p"] = device("pfet_01v8_lvt", servo_w, 1.0)
+    devices["servo_sink_n"] = device("nfet_01v8_lvt", round_um(SERVO_DROP_A / REFERENCE_A * FIXED["reference_core"][1],
+                                                               0.01), 2.0)
+    servo_resistor = SERVO_SCALE * r1 * SERVO_RATIO
+
     vcn_stage = cascode_n["vgs"] + mirror["vdsat"] + 0.05
     devices["stage_cascode_bias"] = device("nfet_01v8_lvt", round_um(
-        CORE_CURRENT_A / nfet.lookup("id/w", l=2.0, vds=vcn_stage, vgs=vcn_stage), 0.05), 2.0)
+        LINE_A / nfet.lookup("id/w", l=4.0, vds=vcn_stage, vgs=vcn_stage), 0.05), 4.0)
 
     # weak-inversion reference of the conveyor
     reference_w = FIXED["reference_core"][1]
@@ -282,7 +286,8 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
     cp = 2 * pair["cgs"] / 2 + out_n["cdd"] + out_p["cdd"]
 
     # C1 and its trim
-    c_total = gm_effective / (2 * math.pi * request.pole_hz)
+    stage_gm = 1 / (SERVO_RATIO * r1)
+    c_total = stage_gm / (2 * math.pi * request.pole_hz)
     c_nom = c_total - cn
     unit = TRIM_STEP * c_nom
     if c_nom <= 0 or unit < MIM_CA_F_UM2 * (2 + MIM_DW_UM) ** 2:
@@ -312,7 +317,7 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
     # stage pole at the PMOS cascode's source
     stage_pole = cascode["gm"] / (2 * math.pi * (cascode["cgs"] + pair["cdd"]))
 
-    section = Section(gm=gm_effective, r1=r1, c1=c_nom, rn=rn, rp=rp, cp=cp, cn=cn, stage_pole_hz=stage_pole)
+    section = Section(gm=stage_gm, r1=r1, c1=c_nom, rn=rn, rp=rp, cp=cp, cn=cn, stage_pole_hz=stage_pole)
     model = figures(section)
     misses = budget_misses(section)
     if not PHASE_ROW_DEG[0] < model["phase_deg"] < PHASE_ROW_DEG[1]:
@@ -346,7 +351,8 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
     resistors = {
         "ra":      resistor_length(r1 / reference_ratio),
         "rb":      resistor_length(r1 / (1 - reference_ratio)),
-        "rs":      resistor_length(bias_resistor),
+        "r_servo": resistor_length(servo_resistor),
+        "r_limit": resistor_length(LIMIT_OHM),
         "rw":      resistor_length(reference_resistor),
         "rc":      resistor_length(COMPENSATION["rc_ohm"]),
         "rc_p":    resistor_length(COMPENSATION["rc_gate_p_ohm"]),
@@ -364,9 +370,11 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
         "cascode_gm_id": cascode_gm_id,
         "cascode_l_um": cascode_l,
         "gm_effective_s": gm_effective,
+        "stage_gm_s": stage_gm,
         "r1_ohm": r1,
         "reference_ratio": reference_ratio,
-        "bias_resistor_ohm": bias_resistor,
+        "servo_resistor_ohm": servo_resistor,
+        "servo": {"scale": SERVO_SCALE, "drop_a": SERVO_DROP_A, "cap_um": SERVO_CAP_UM},
         "reference_resistor_ohm": reference_resistor,
         "quiescent_a": quiescent,
         "c1": {"c_nom_f": c_nom, "c_parasitic_f": cn, "unit_side_um": unit_side, "fixed_units": fixed_units,
@@ -396,10 +404,11 @@ def report(design):
         f"  effective gm        {design['gm_effective_s'] * 1e3:8.4f} mS (cascode gm/ID "
         f"{design['cascode_gm_id']:g} at L {design['cascode_l_um']:g} um)",
         f"  R1                  {design['r1_ohm']:8.0f} ohm",
+        f"  stage gm (servo)    {design['stage_gm_s'] * 1e3:8.4f} mS",
         f"  reference level     {design['reference_ratio']:8.3f} of VDD",
         f"  C_nom               {design['c1']['c_nom_f'] * 1e12:8.3f} pF, unit "
         f"{design['c1']['unit_side_um']:.2f} um on a side, {design['c1']['fixed_units']} fixed units",
-        f"  bias resistor       {design['bias_resistor_ohm']:8.0f} ohm",
+        f"  servo resistor      {design['servo_resistor_ohm']:8.0f} ohm",
         f"  reference resistor  {design['reference_resistor_ohm']:8.0f} ohm",
         "Reference-level window",
     ]
