@@ -299,7 +299,7 @@ p.
      - distortion
 
 The currents that follow gm grow 1.37 to 1.72 times at slow_passives_low, which
-is why only 110 uA of them is allowed at tt. The constant-gm tail shrinks at
+is why only 110 uA of them is allowed at tt. The servo's tail shrinks at
 slow and cold, which is why the stage's peak output current is a budget of its
 own (Design review findings, section 2, SR-1). The sizing tool checks the gain
 and phase budgets with a behavioural model of T(s) and its parasitics before

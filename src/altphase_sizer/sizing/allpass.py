@@ -57,7 +57,7 @@ WINDOW_CORNERS = {
     "fast":      ("ff", -40, 1.65),
 }
 
-# Small bias devices sized by hand (device, W um, L um)
+# Small bias devices of fixed size (device, W um, L um)
 FIXED = {
     "start":           ("nfet_01v8_lvt", 0.42, 1.0),
     "start_sense":     ("nfet_01v8_lvt", 2.0, 1.0),
@@ -147,33 +147,15 @@ def bias(table, w, l, current, vds, vsb=0.0):
     return point
 
 
-def copy_ratio(table, w, l, current, vds_diode, vds_copy):
-    """Current of a copy at vds_copy over that of its diode at vds_diode, at equal gate voltage."""
-    gate = table.lookup("vgs", l=l, vds=vds_diode, id_w=current / w)
-    return table.at("id", l, gate, vds_copy) / table.at("id", l, gate, vds_diode)
-
-
-def solve_degenerated(table, w, ratio, current, l, vds, polarity, mirror=None, second_vds=None):
-    """Source resistor of a beta-multiplier core that settles at `current` in its plain device.
-
-    `mirror` is (table, W, L, VDS of the diode, VDS of the copy) of the opposite
-    mirror, whose drains sit apart, so the degenerated device runs at the copy's
-    share of the current rather than at exactly `current`.
-    """
+def solve_degenerated(table, w, ratio, current, l, vds, polarity):
+    """Source resistor of a beta-multiplier core that settles at `current`."""
     first = table.lookup("vgs", l=l, vds=vds, id_w=current / w)
-    share = 1.0
-    if mirror is not None:
-        other, width, length, diode_vds, copy_vds = mirror
-        gate = other.lookup("vgs", l=length, vds=diode_vds, id_w=current / width)
-        share = other.at("id", length, gate, diode_vds) / other.at("id", length, gate, copy_vds)
-    second_current = current * share
     resistor = 1e3
     for _ in range(60):
-        drop = second_current * resistor
-        drain = (vds if second_vds is None else second_vds) - drop
-        second = table.lookup("vgs", l=l, vds=max(drain, 0.05), vsb=min(drop, 0.8),
-                              id_w=second_current / (ratio * w))
-        updated = (first - second) / second_current
+        drop = current * resistor
+        second = table.lookup("vgs", l=l, vds=max(vds - drop, 0.05), vsb=min(drop, 0.8),
+                              id_w=current / (ratio * w))
+        updated = (first - second) / current
         if abs(updated - resistor) < 0.01:
             break
         resistor = updated
