@@ -4,8 +4,8 @@
 * ==============================================================================
 * The live-state operating point is solved first, with the servo and the
 * reference set near their working point by node sets, so that a bias that
-* never starts can't set its own reference, and the servo's second state
-* (tails far above their value) is not taken.
+* never starts can't set its own reference. The figures are taken from the
+* waveform by the bench's post script.
 
 .param ref=0.332
 
@@ -20,23 +20,11 @@ vout    out 0 dc {ref*vdd}
 .control
 op
 let live = -i(vsupply)
+echo "op live current: $&live A"
 tran 20n 50u
 let idd = -i(vsupply)
-let deviation = abs(idd - op1.live) / op1.live
+wrdata idd.txt idd
+* ngspice's own average, beside the post script's idd_ua
 meas tran idd_mean avg idd from=40u to=50u
-meas tran deviation_end find deviation at=50u
-let outside = (deviation gt 0.02) * time
-let last_out = vecmax(outside)
-let idd_ua = idd_mean * 1e6
-echo "idd_ua = $&idd_ua"
-if deviation_end < 0.02
-  let settle_us = (last_out - 1u) * 1e6
-  if settle_us < 0
-    let settle_us = 0
-  end
-  echo "settle_us = $&settle_us"
-else
-  echo "op: the supply current ends more than 2% from the live state, so settle_us has no value"
-end
 .endc
 .end

@@ -132,8 +132,9 @@ marked "not built yet" and names that step.
        and ``signoff run signoff/allpass.toml`` reports the fault caught by
        spec:start_up on the schematic. The op bench solves the live-state
        operating point with node sets on the servo and on the reference, and
-       leaves settle_us out when the supply current ends more than 2% away
-       from it, which fails the row.
+       its post script (src/altphase_sizer/measure/settle.py, tested in
+       tests/test_settle.py) leaves settle_us out when the supply current
+       ends more than 2% away from it, which fails the row.
    * - DR-8
      - A miss at a crossing cannot be listed. signoff runs only configured
        corners, so a pending row for such a miss covers nothing and has to be
