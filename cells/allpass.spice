@@ -2,8 +2,7 @@
 * allpass.spice  First-order MCBTA all-pass section
 * ==============================================================================
 * Written by `altphase-sizer netlist allpass` (src/altphase_sizer/netlist.py) from
-* build/size/allpass.json, which `altphase-sizer size allpass` writes. Do not edit:
-* change the generator or the sizing.
+* build/size/allpass.json (`altphase-sizer size allpass`). Do not edit: change the generator or the sizing.
 
 .subckt allpass_bias vdd vss pt vcnt vcpt vrc wp wn
 * tail line, which is the tune port of the section

@@ -1,5 +1,5 @@
 * ==============================================================================
-* allpass_mirror.spice  NMOS mirror load of the transconductance stage
+* allpass_mirror.spice  Matched NMOS mirror
 * ==============================================================================
 * Written by `altphase-sizer netlist` (src/altphase_sizer/netlist.py) from
 * src/altphase_sizer/params.py. Do not edit: change the generator or the sizes.

@@ -12,9 +12,11 @@ current conveyor) with its bias, a resistor R1 and a trimmed capacitor C1, and
 its pole is trimmed to 10 MHz. With gm R1 = 1 the transfer function is
 T(s) = (s - wp)/(s + wp), where wp = gm/C1.
 
-Only the transconductance stage's input pair (allpass_pair) and its mirror load
-(allpass_mirror) are drawn so far. The conveyor, bias, R1, C1 and the top cell
-are not designed yet.
+The section's schematic (cells/allpass.spice) holds the transconductance stage,
+the conveyor, the bias and servo, R1 and C1. Only the stage's input pair
+(allpass_pair) and an NMOS mirror (allpass_mirror) are drawn so far, and the
+schematic no longer uses the mirror, since the constant-gm core that it served
+was dropped.
 
 
 1 Signal convention
@@ -131,7 +133,7 @@ above the slow and cold window, which the crossings must settle.
 2.1 Drawn cells
 ---------------
 
-The input pair and the mirror load, their sizes, ports and sign-off results are
+The input pair and the mirror, their sizes, ports and sign-off results are
 given in the datasheet Drawn cells of the transconductance stage.
 
 2.2 Pole trim

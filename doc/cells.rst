@@ -9,7 +9,7 @@ Drawn cells of the transconductance stage
 1 Design
 ========
 
-The transconductance stage's input pair and its mirror load are the first cells
+The transconductance stage's input pair and an NMOS mirror are the first cells
 drawn by the tool's gdstk generator. Each is a single diffusion row in which two
 matched devices are placed in units of two fingers that share a drain, in the
 order A B B A, so both devices have their centroid at the centre of the cell and

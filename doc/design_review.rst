@@ -12,8 +12,8 @@ altphase-sizer sizes and draws a first-order current-mode all-pass section
 its pole sits at 10 MHz. The section's schematic is written by the tool from its
 sizing and is simulated by the op and ac benches of
 ``signoff run signoff/allpass.toml`` at the four locked corners in CI. Its
-layout is not drawn yet. Only the input pair (allpass_pair) and the mirror load
-(allpass_mirror) are drawn, and both pass DRC (the kit's KLayout deck and
+layout is not drawn yet. Only the input pair (allpass_pair) and an NMOS mirror
+(allpass_mirror, not used by the schematic) are drawn, and both pass DRC (the kit's KLayout deck and
 Magic's full rules) and LVS in the same run. The amplifier is not designed yet.
 Every finding below has a fix in the design description, and no limit, corner
 or row was eased to close one.

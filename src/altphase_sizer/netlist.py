@@ -9,12 +9,13 @@ from altphase_sizer.kit import DEVICES, check_device, check_kit, check_size
 RULE = "* " + "=" * 78
 
 
-def banner(cell, description):
+def banner(cell, description, command="altphase-sizer netlist", source="src/altphase_sizer/params.py",
+           sizes="sizes"):
     return [RULE,
             f"* {cell}.spice  {description}",
             RULE,
-            "* Written by `altphase-sizer netlist` (src/altphase_sizer/netlist.py) from",
-            "* src/altphase_sizer/params.py. Do not edit: change the generator or the sizes.",
+            f"* Written by `{command}` (src/altphase_sizer/netlist.py) from",
+            f"* {source}. Do not edit: change the generator or the {sizes}.",
             ""]
 
 
@@ -48,7 +49,7 @@ def allpass_pair(size):
 
 
 def allpass_mirror(size):
-    return matched_pair("allpass_mirror", "NMOS mirror load of the transconductance stage", size,
+    return matched_pair("allpass_mirror", "Matched NMOS mirror", size,
                         {"A": ("diode", "diode", "vss", "vss"),
                          "B": ("out", "diode", "vss", "vss"),
                          "dummy": ("vss", "vss", "vss", "vss")})
@@ -91,10 +92,13 @@ class Cell:
     def fet(self, name, role, drain, gate, source, body=None):
         size = self.design["devices"][role]
         kind = size["device"]
-        check_device(kind, round(size["w"] * 1000), round(size["l"] * 1000), 1)
         if body is None:
             body = "vdd" if DEVICES[kind]["polarity"] == "p" else "vss"
-        self.lines.append(fet(f"X{name}", drain, gate, source, body, kind, size["w"], size["l"]))
+        self.device(name, drain, gate, source, body, kind, size["w"], size["l"])
+
+    def device(self, name, drain, gate, source, body, kind, w_um, l_um):
+        check_device(kind, round(w_um * 1000), round(l_um * 1000), 1)
+        self.lines.append(fet(f"X{name}", drain, gate, source, body, kind, w_um, l_um))
 
     def resistor(self, name, role, first, second):
         bar = self.design["resistors"][role]
@@ -240,18 +244,15 @@ def section_c1(design):
         cell.comment(f"trim{bit}, {units} units on a bottom-plate switch")
         for k in range(units):
             cell.capacitor(f"CB{bit}_{k + 1}", "n", f"bottom{bit}", c1["unit_side_um"])
-        width = c1["switch_w_um"] * units
-        check_device("nfet_01v8_lvt", round(width * 1000), 150, 1)
-        cell.lines.append(fet(f"XSW{bit}", f"bottom{bit}", f"trim{bit}", "vss", "vss", "nfet_01v8_lvt", width, 0.15))
+        cell.device(f"SW{bit}", f"bottom{bit}", f"trim{bit}", "vss", "vss", "nfet_01v8_lvt",
+                    c1["switch_w_um"] * units, 0.15)
     return cell.end()
 
 
 def section(design):
-    """Every subcircuit of the section but the drawn pair and mirror."""
-    lines = banner("allpass", "First-order MCBTA all-pass section")[:3]
-    lines += ["* Written by `altphase-sizer netlist allpass` (src/altphase_sizer/netlist.py) from",
-              "* build/size/allpass.json, which `altphase-sizer size allpass` writes. Do not edit:",
-              "* change the generator or the sizing.", ""]
+    """Every subcircuit of the section but the drawn pair."""
+    lines = banner("allpass", "First-order MCBTA all-pass section", "altphase-sizer netlist allpass",
+                   "build/size/allpass.json (`altphase-sizer size allpass`)", "sizing")
     for writer in (section_bias, section_servo, section_stage, section_conveyor, section_r1, section_c1):
         lines += writer(design)
     lines.append(".subckt allpass " + " ".join(SECTION_PORTS))

@@ -58,7 +58,7 @@ def allpass_pair(size):
 
 
 def allpass_mirror(size):
-    """NMOS mirror load, A B B A with end dummies, in a p+ ring."""
+    """NMOS mirror, A B B A with end dummies, in a p+ ring."""
     row = _row(size, ("A", "diode", "diode"), ("B", "diode", "out"), "vss", "vss", ("both", "both"),
                links=["diode"])
     canvas = Canvas("allpass_mirror")

@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from altphase_sizer import DesignError
+from altphase_sizer.measure import run_folder
 
 WAVEFORM    = "idd.txt"
 LOG         = "run.log"
@@ -169,16 +170,6 @@ def settle_time(time, current, live, tolerance=TOLERANCE, ramp_end=RAMP_END):
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
-
-def run_folder(given):
-    folder = given or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise DesignError("no run folder given and SIGNOFF_DIR is not set")
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise DesignError(f"no run folder at {folder}")
-    return folder
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m altphase_sizer.measure.settle",

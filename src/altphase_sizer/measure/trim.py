@@ -15,6 +15,7 @@ import sys
 from pathlib import Path
 
 from altphase_sizer import DesignError
+from altphase_sizer.measure import run_folder
 
 PREFIX    = "trim search:"
 CODES     = range(32)
@@ -101,19 +102,6 @@ def nearest_code(search, target_hz=TARGET_HZ):
 # Command line
 # ------------------------------------------------------------------------------
 
-def log_path(given):
-    if given:
-        path = Path(given)
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise DesignError("no log given and SIGNOFF_DIR is not set")
-        path = Path(folder) / "run.log"
-    if not path.is_file():
-        raise DesignError(f"no bench log at {path}")
-    return path
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m altphase_sizer.measure.trim",
                                      description="Check the trim code kept by the ac bench.")
@@ -121,7 +109,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        path = log_path(args.log)
+        path = Path(args.log) if args.log else run_folder() / "run.log"
         search, chosen = parse_search(path.read_text(encoding="utf-8", errors="replace"))
         code = nearest_code(search)
     except (DesignError, OSError) as error:
