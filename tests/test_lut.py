@@ -1,6 +1,10 @@
 # ==============================================================================
 # test_lut.py  Look-up, storage and refusals of the gm/ID tables
 # ==============================================================================
+import io
+import struct
+import zipfile
+
 import numpy as np
 import pytest
 
@@ -145,13 +149,6 @@ def test_a_truncated_table_is_refused(tmp_path, table):
         Table.load(path)
 
 
-def test_a_garbled_table_is_refused(tmp_path):
-    path = tmp_path / "t.npz"
-    path.write_bytes(b"not a table" * 100)
-    with pytest.raises(DesignError, match="garbled or truncated"):
-        Table.load(path)
-
-
 def test_a_table_without_a_quantity_is_refused(tmp_path, table):
     arrays = {name: table.data[name] for name in lut.QUANTITIES if name != "gmb"}
     path = tmp_path / "t.npz"
@@ -181,6 +178,136 @@ def test_a_table_with_nan_is_refused(table):
 
 
 # ------------------------------------------------------------------------------
+# Damaged table files
+# ------------------------------------------------------------------------------
+
+GARBLE = b"GARBLED"
+
+
+def garble(path, offset):
+    data = bytearray(path.read_bytes())
+    start = offset % len(data)
+    data[start:start + len(GARBLE)] = GARBLE
+    path.write_bytes(bytes(data))
+    return path
+
+
+def with_member(path, name, content):
+    """A copy of the table file at `path` with one member replaced under a valid CRC."""
+    copy = path.with_name("rewritten.npz")
+    with zipfile.ZipFile(path) as source, zipfile.ZipFile(copy, "w", zipfile.ZIP_DEFLATED) as target:
+        for info in source.infolist():
+            target.writestr(info.filename, content if info.filename == name else source.read(info.filename))
+    return copy
+
+
+def npy(value):
+    stream = io.BytesIO()
+    np.lib.format.write_array(stream, np.asarray(value), allow_pickle=False)
+    return stream.getvalue()
+
+
+def npy_header(text):
+    header = text.encode("latin1")
+    return b"\x93NUMPY\x01\x00" + struct.pack("<H", len(header)) + header
+
+
+# Offsets into a saved synthetic table, negative ones counted from its end. The
+# comment on a line names the exception that escaped there while Table.load
+# still read the archive through np.load. A cause that no longer matches means
+# that the compressed bytes have changed, and the offsets must be probed again.
+@pytest.mark.parametrize("offset, cause", [
+    (30,    "File name in directory"),
+    (60,    "zlib.error"),                                # zlib.error
+    (200,   "zlib.error"),                                # zlib.error
+    (1560,  "zlib.error"),                                # zlib.error
+    (1900,  "zlib.error"),                                # zlib.error
+    (1988,  "zlib.error"),                                # zlib.error
+    (1929,  "Bad CRC-32 for file 'id.npy'"),              # tokenize.TokenError
+    (1941,  "Bad CRC-32 for file 'id.npy'"),              # tokenize.TokenError
+    (1982,  "Bad CRC-32 for file 'id.npy'"),              # tokenize.TokenError
+    (1935,  "Bad CRC-32 for file 'id.npy'"),
+    (5000,  "Bad CRC-32 for file 'id.npy'"),
+    (-1160, "Bad magic number for central directory"),
+    (-1150, "NotImplementedError: zip file version"),     # NotImplementedError
+    (-909,  "There is no item named"),
+])
+def test_a_garbled_table_is_refused(tmp_path, table, offset, cause):
+    path = garble(table.save(tmp_path / "t.npz"), offset)
+    with pytest.raises(DesignError, match="is garbled or truncated") as refusal:
+        Table.load(path)
+    assert str(path) in str(refusal.value)
+    assert cause in str(refusal.value)
+
+
+FLOAT = "'descr': '<f4', 'fortran_order': False"
+
+
+@pytest.mark.parametrize("header, cause", [
+    ("{'descr': '<f4'\n",                                          "tokenize.TokenError"),
+    ("shape\n    (1,)\n  (2,)\n",                                  "SyntaxError"),
+    ("{['descr']: '<f4'}\n",                                       "TypeError"),
+    (f"{{{FLOAT}, 'shape': ({10 ** 30},), }}\n",                   "OverflowError"),
+    (f"{{{FLOAT}, 'shape': ({2 ** 46},), }}\n",                    "MemoryError"),
+    ("{'descr': '|O', 'fortran_order': False, 'shape': (1,), }\n", "ValueError"),
+], ids=["unterminated", "indented", "unhashable", "overflowing shape", "huge shape", "object"])
+def test_a_damaged_array_header_is_refused(tmp_path, table, header, cause):
+    path = with_member(table.save(tmp_path / "t.npz"), "id.npy", npy_header(header))
+    with pytest.raises(DesignError, match="is garbled or truncated") as refusal:
+        Table.load(path)
+    assert str(path) in str(refusal.value)
+    assert cause in str(refusal.value)
+
+
+@pytest.mark.parametrize("method, cause", [
+    (zipfile.ZIP_BZIP2, "OSError"),
+    (zipfile.ZIP_LZMA,  "lzma.LZMAError"),
+    (99,                "NotImplementedError: That compression method is not supported"),
+])
+def test_a_damaged_compression_method_is_refused(tmp_path, table, method, cause):
+    path = table.save(tmp_path / "t.npz")
+    data = bytearray(path.read_bytes())
+    entry = data.rfind(b"id.npy") - 46
+    assert data[entry:entry + 4] == b"PK\x01\x02"
+    data[entry + 10:entry + 12] = struct.pack("<H", method)
+    path.write_bytes(bytes(data))
+    with pytest.raises(DesignError, match="is garbled or truncated") as refusal:
+        Table.load(path)
+    assert str(path) in str(refusal.value)
+    assert cause in str(refusal.value)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("l.npy",      np.array(["0.35", "0.5"]), "'l' does not hold floating-point values"),
+    ("vgs.npy",    lut.VGS.reshape(1, -1),    "the vgs axis has 2 dimensions"),
+    ("device.npy", np.array(7),               "'device' is not a scalar"),
+    ("temp.npy",   np.array([27]),            "'temp' is not a scalar"),
+    ("format.npy", np.array(2),               "has format 2, the tool reads 1"),
+])
+def test_a_member_of_the_wrong_type_is_refused(tmp_path, table, name, value, message):
+    path = with_member(table.save(tmp_path / "t.npz"), name, npy(value))
+    with pytest.raises(DesignError, match=message) as refusal:
+        Table.load(path)
+    assert str(path) in str(refusal.value)
+
+
+@pytest.mark.parametrize("content", [b"device, corner, temp\n" * 40, b""], ids=["text", "empty"])
+def test_a_file_that_is_not_a_table_is_refused(tmp_path, content):
+    path = tmp_path / "t.npz"
+    path.write_bytes(content)
+    with pytest.raises(DesignError, match=r"is not a table file \(no npz archive\)") as refusal:
+        Table.load(path)
+    assert str(refusal.value).startswith(str(path))
+
+
+def test_loading_for_sizing_stops_at_a_garbled_table(tmp_path, table):
+    path = garble(table.save(lut.table_path(tmp_path, KEY)), 1929)
+    with pytest.raises(DesignError, match="is garbled or truncated") as refusal:
+        lut.load(KEY.device, KEY.corner, KEY.temp, tmp_path)
+    assert str(path) in str(refusal.value)
+
+
+# ------------------------------------------------------------------------------
 # Stale tables are rebuilt
 # ------------------------------------------------------------------------------
 
@@ -205,6 +332,19 @@ def test_a_truncated_table_is_stale(tmp_path, table):
     path = table.save(tmp_path / "t.npz")
     path.write_bytes(path.read_bytes()[:1000])
     assert "garbled or truncated" in lut.stale(path, KEY, table.checksum)
+
+
+@pytest.mark.parametrize("offset", [60, 1929, -1150])
+def test_a_garbled_table_is_stale(tmp_path, table, offset):
+    path = garble(table.save(tmp_path / "t.npz"), offset)
+    reason = lut.stale(path, KEY, table.checksum)
+    assert str(path) in reason and "is garbled or truncated" in reason
+
+
+def test_a_text_file_at_a_table_path_is_stale(tmp_path):
+    path = tmp_path / "t.npz"
+    path.write_text("device, corner, temp\n")
+    assert lut.stale(path, KEY, "0" * 64) == f"{path} is not a table file (no npz archive)"
 
 
 def test_a_table_of_another_device_is_stale(tmp_path):
@@ -347,3 +487,10 @@ def test_a_chart_is_written_for_a_table(tmp_path, table):
     path = lut_chart(table, tmp_path)
     assert path.name == "pfet_01v8_lvt_tt_27.png"
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_loading_for_sizing_refuses_a_table_saved_under_another_name(tmp_path, table):
+    # the tt table copied to the ss file name, as a hand copy would leave it
+    table.save(lut.table_path(tmp_path, TableKey(KEY.device, "ss", KEY.temp)))
+    with pytest.raises(DesignError, match=r"pfet_01v8_lvt_ss_27.npz holds pfet_01v8_lvt tt 27 C, not"):
+        lut.load(KEY.device, "ss", KEY.temp, tmp_path)

@@ -2,13 +2,17 @@
 # lut.py  gm/ID tables: ngspice sweeps, storage and look-up
 # ==============================================================================
 import hashlib
+import io
+import lzma
 import os
 import re
 import shutil
 import subprocess
 import threading
 import time
+import tokenize
 import zipfile
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -241,6 +245,24 @@ AXES = ("l", "vsb", "vds", "vgs")
 AXIS_UNITS = {"l": "um", "vsb": "V", "vds": "V", "vgs": "V"}
 DERIVED = ("gm/id", "gm/gds", "ft", "id/w")
 
+# Stored scalars and their dtype kinds
+SCALARS = {"format": "i", "device": "U", "corner": "U", "temp": "i", "checksum": "U"}
+
+ARCHIVE_SIGNATURE = b"PK\x03\x04"
+
+# Raised by zipfile, zlib and lzma on a damaged archive and by the .npy header
+# parser on a damaged header. MemoryError and OverflowError are caught because
+# a damaged shape asks for an impossible allocation, which is refused at once.
+GARBLED = (zipfile.BadZipFile, zlib.error, lzma.LZMAError, NotImplementedError, OSError, EOFError, KeyError,
+           tokenize.TokenError, SyntaxError, ValueError, TypeError, OverflowError, MemoryError)
+
+
+def _cause(error):
+    kind = next(kind for kind in GARBLED if isinstance(error, kind))
+    module = kind.__module__.lstrip("_")
+    name = kind.__qualname__ if module == "builtins" else f"{module}.{kind.__qualname__}"
+    return f"{name}: {error}"
+
 
 class Table:
     """One device at one corner and temperature, per micron of width."""
@@ -287,19 +309,41 @@ class Table:
         path = Path(path)
         if not path.is_file():
             raise DesignError(f"table {path} is missing: build it with `altphase-sizer lut`")
+        with open(path, "rb") as handle:
+            if handle.read(len(ARCHIVE_SIGNATURE)) != ARCHIVE_SIGNATURE:
+                raise DesignError(f"{path} is not a table file (no npz archive)")
+
+        # Every member is read whole before it is parsed, so that its CRC is
+        # checked even where a garbled header asks for fewer bytes than stored.
         try:
-            with np.load(path, allow_pickle=False) as stored:
-                if int(stored["format"]) != FORMAT:
-                    raise DesignError(f"table {path} has format {int(stored['format'])}, the tool reads {FORMAT}")
-                key = TableKey(str(stored["device"]), str(stored["corner"]), int(stored["temp"]))
-                data = {name: stored[name] for name in QUANTITIES}
-                grid = [stored[axis] for axis in AXES]
-                checksum = str(stored["checksum"])
+            with zipfile.ZipFile(path) as archive:
+                def read(name):
+                    member = io.BytesIO(archive.read(f"{name}.npy"))
+                    return np.lib.format.read_array(member, allow_pickle=False)
+
+                version = read("format")
+                if version.dtype.kind == "i" and version.ndim == 0 and int(version) != FORMAT:
+                    raise DesignError(f"table {path} has format {int(version)}, the tool reads {FORMAT}")
+                stored = {name: read(name) for name in (*SCALARS, *AXES, *QUANTITIES)}
         except DesignError:
             raise
-        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
-            raise DesignError(f"table {path} is garbled or truncated ({type(error).__name__}: {error})") from None
-        return cls(key, *grid, data, checksum)
+        except GARBLED as error:
+            raise DesignError(f"table {path} is garbled or truncated ({_cause(error)})") from None
+
+        # types and ranks
+        for name, kind in SCALARS.items():
+            if stored[name].dtype.kind != kind or stored[name].ndim != 0:
+                raise DesignError(f"table {path} is garbled: '{name}' is not a scalar of kind '{kind}'")
+        for name in (*AXES, *QUANTITIES):
+            if stored[name].dtype.kind != "f":
+                raise DesignError(f"table {path} is garbled: '{name}' does not hold floating-point values")
+        for axis in AXES:
+            if stored[axis].ndim != 1:
+                raise DesignError(f"table {path} is garbled: the {axis} axis has {stored[axis].ndim} dimensions")
+
+        key = TableKey(str(stored["device"]), str(stored["corner"]), int(stored["temp"]))
+        return cls(key, *(stored[axis] for axis in AXES), {name: stored[name] for name in QUANTITIES},
+                   str(stored["checksum"]))
 
     # look-up
 
@@ -516,4 +560,9 @@ def build(selected, folder="build/lut", jobs=None, kit="sky130", report=print):
 
 
 def load(device, corner, temp, folder="build/lut"):
-    return Table.load(table_path(folder, TableKey(device, corner, int(temp))))
+    key = TableKey(device, corner, int(temp))
+    path = table_path(folder, key)
+    table = Table.load(path)
+    if table.key != key:
+        raise DesignError(f"table {path} holds {table.key}, not {key}: sweep it again with `altphase-sizer lut`")
+    return table
