@@ -5,7 +5,7 @@
 PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
-CELLS  := allpass_pair allpass_mirror
+CELLS  := allpass_pair
 LOCK   := ../shared/lock
 
 .PHONY: run test install lut lut-timing size netlists layouts rebuilt signoff lock clean
@@ -14,19 +14,17 @@ LOCK   := ../shared/lock
 # Set-up
 # ------------------------------------------------------------------------------
 
-install: $(VENV)/installed
-
-$(VENV)/installed: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(BIN)/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
-	touch $@
+# Phony on purpose, because the script compares the stamp in .venv with the
+# interpreter and pyproject.toml on every run and makes .venv again on a change
+install:
+	@bash tools/setup_venv.sh '$(PYTHON)' '$(VENV)'
 
 # ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 
+# The sizing step prints the report, which stays in build/size/allpass.txt
 run: lut netlists layouts
-	@cat build/size/allpass.txt
 
 # The kit cross-checks read the tables, so they are swept first
 test: install lut

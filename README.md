@@ -8,16 +8,18 @@ altphase-sizer sizes, draws and netlists current-mode blocks on SkyWater SKY130 
 
 The tool sweeps its own gm/ID tables of both transistors with ngspice from the kit's model library, at the process corners tt, ss and ff and at -40, 27 and 85 C, and holds the design equations of the all-pass filter and a behavioural model of one section with its parasitics, which checks the section's gain, phase and impedance budgets before any layout. The tables are described in doc/lut.rst and the model in doc/model.rst.
 
-`altphase-sizer size allpass` sizes the section from the tables (build/size/allpass.json and the report build/size/allpass.txt), and `altphase-sizer netlist allpass` writes its schematic, cells/allpass.spice, with the transconductance stage, the current conveyor, the bias, R1 and the trimmed C1. The section's benches are in benches/: op, ac, tran and tune hold the specification's rows, and op_branches and the study_* benches serve the section's study (doc/allpass_study.rst), which `signoff sim signoff/allpass.toml BENCH --schematic` runs. So far only the transconductance stage's PMOS input pair (allpass_pair) and the bias core's NMOS mirror (allpass_mirror) are drawn by the tool's own gdstk generator, each in a common-centroid row with end dummies and a guard ring. Their sizes are kept in src/altphase_sizer/params.py.
+`altphase-sizer size allpass` sizes the section from the tables (build/size/allpass.json and the report build/size/allpass.txt), and `altphase-sizer netlist allpass` writes its schematic, cells/allpass.spice, with the transconductance stage, the current conveyor, the bias, R1 and the trimmed C1. The section's benches are in benches/: op, ac, tran and tune hold the specification's rows, and op_branches and the study_* benches serve the section's study (doc/allpass_study.rst), which `signoff sim signoff/allpass.toml BENCH --schematic` runs. `altphase-sizer size allpass --pole MHZ` sizes the section for another pole, from 1 to 45 MHz, and the netlist step writes that target with the reference level into cells/allpass_targets.spice, which every bench includes. So far only the transconductance stage's PMOS input pair (allpass_pair) is drawn by the tool's own gdstk generator, in a common-centroid row with end dummies and a guard ring. Its size is kept in src/altphase_sizer/params.py.
 
 ## Commands
 
-Both commands set up what is missing on a fresh machine (a virtual environment in .venv with the Python packages of pyproject.toml).
+The tool runs on Python 3.11, 3.12 and 3.13 (requires-python in pyproject.toml). Both commands below set up what is missing on a fresh machine, which is a virtual environment in .venv holding the Python packages of pyproject.toml, made with the `python3` on the PATH or with the interpreter given as `make PYTHON=...`.
 
 | Command | What it does |
 |---|---|
 | `make run` | Sweeps the gm/ID tables that are missing or stale into build/lut/, sizes the section, writes the schematics to cells/ and the drawn cells' layouts to build/gds/, and prints the sizing report |
 | `make test` | Sweeps the tables as `make run` does, then runs the unit tests, among them the tables' cross-check with direct ngspice runs |
+
+The set-up stops at once with a message when the interpreter is outside that range. A .venv whose install did not finish, or that was made by another interpreter or for an older pyproject.toml, is removed and made again, while a finished and current one is left as it is.
 
 `make signoff` builds the layouts and runs the sign-off of the section. `altphase-sizer lut --plot` also writes design charts of the tables, and `make lut-timing` prints the wall time of a full sweep. `altphase-sizer --help` lists the tool's own subcommands.
 
@@ -37,5 +39,5 @@ The specification is signoff/allpass.limits.toml (and cfia.limits.toml for the a
 | benches/ | ngspice decks with control scripts, one per bench |
 | tests/ | Unit tests (own inputs go in tests/cases, files taken from elsewhere in tests/fixtures, planted faults in tests/faults) |
 | doc/ | Datasheets, the tables and the model, and the design review table |
-| tools/ | Scripts that are not part of the flow, such as the sweep timing |
+| tools/ | The set-up script of the Makefile's virtual environment, and scripts outside the flow, such as the sweep timing |
 | .ci/run | The CI script |
