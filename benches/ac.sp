@@ -5,7 +5,8 @@
 * The trim search of trim_search.inc runs first and leaves the chosen code
 * applied at the corner's temperature.
 
-.param ref=0.332
+* pole target and reference level from the sizing
+.include ../cells/allpass_targets.spice
 
 xdut vdd 0 in out trim0 trim1 trim2 trim3 trim4 tune allpass
 vsupply vdd 0 {vdd}
@@ -17,19 +18,14 @@ vout    out 0 dc {ref*vdd} ac 0
 
 .control
 * figures with the chosen code
-ac dec 50 10k 100meg
-let zn = mag(v(xdut.n))
+.include pole.inc
 let gain = db(i(vout))
 let phase = cph(i(vout)) * 180 / pi
 let phase = phase - phase[0]
-meas ac zlow find zn at=10k
-let zpole = zlow / sqrt(2)
-meas ac fpole when zn=zpole fall=1
 meas ac phase_at_pole find phase at=fpole
 meas ac gain_high max gain from=10k to=30meg
 meas ac gain_low min gain from=10k to=30meg
 meas ac zin find vm(in) at=1meg
-let pole_mhz = fpole / 1e6
 let phase_deg = phase_at_pole
 let gain_error_db = max(abs(gain_high), abs(gain_low))
 let zin_ohm = zin

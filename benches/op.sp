@@ -7,7 +7,8 @@
 * never starts can't set its own reference. The figures are taken from the
 * waveform by the bench's post script.
 
-.param ref=0.332
+* pole target and reference level from the sizing
+.include ../cells/allpass_targets.spice
 
 xdut vdd 0 in out 0 0 0 0 0 tune allpass
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})

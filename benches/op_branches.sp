@@ -5,7 +5,8 @@
 * Device names are those of the schematic, so run it with --schematic. The
 * resistor currents are those of the kit model's head element.
 
-.param ref=0.332
+* pole target and reference level from the sizing
+.include ../cells/allpass_targets.spice
 
 xdut vdd 0 in out 0 0 vdd vdd 0 tune allpass
 vsupply vdd 0 {vdd}

@@ -8,7 +8,8 @@
 * current source (iinject), after Middlebrook's double injection. w is driven
 * from an ideal current source throughout.
 
-.param ref=0.332
+* pole target and reference level from the sizing
+.include ../cells/allpass_targets.spice
 .param bias=0
 
 xdut vdd 0 in out 0 0 0 0 0 tune allpass

@@ -13,7 +13,8 @@
 * PMOS cascodes and the tail). The bottom devices of the low-voltage
 * cascodes keep a VDS that the reference level does not move.
 
-.param ref=0.332
+* pole target and reference level from the sizing
+.include ../cells/allpass_targets.spice
 
 xdut vdd 0 in out trim0 trim1 trim2 trim3 trim4 tune allpass
 vsupply vdd 0 {vdd}
@@ -35,13 +36,9 @@ vforcer fr 0 dc 0 ac 0
 .control
 
 * excess phase of V(n)/I(in) over a single pole
-ac dec 50 10k 100meg
-let zn = mag(v(xdut.n))
+.include pole.inc
 let zn_deg = cph(v(xdut.n)) * 180 / pi
 let zn_deg = zn_deg - zn_deg[0]
-meas ac zlow find zn at=10k
-let zpole = zlow / sqrt(2)
-meas ac fpole when zn=zpole fall=1
 meas ac phase_n find zn_deg at=fpole
 let excess_phase_deg = -45 - phase_n
 echo "excess_phase_deg = $&excess_phase_deg"

@@ -7,7 +7,8 @@
 * a virtual ground. The THD of its output current is the stage's share at
 * out. The trim search of trim_search.inc runs on the section first.
 
-.param ref=0.332
+* pole target and reference level from the sizing
+.include ../cells/allpass_targets.spice
 
 xdut vdd 0 in out trim0 trim1 trim2 trim3 trim4 tune allpass
 vsupply vdd 0 {vdd}

@@ -6,7 +6,8 @@
 * the post script takes the THD of the last three from iout.txt. ngspice's own
 * fourier of the last period is logged beside it.
 
-.param ref=0.332
+* pole target and reference level from the sizing
+.include ../cells/allpass_targets.spice
 
 xdut vdd 0 in out trim0 trim1 trim2 trim3 trim4 tune allpass
 vsupply vdd 0 {vdd}

@@ -6,7 +6,8 @@
 * tail current and the pole, and a current pushed into it lowers them, once the
 * servo's own range is used up. The range is -10 uA to +10 uA, drawn positive.
 
-.param ref=0.332
+* pole target and reference level from the sizing
+.include ../cells/allpass_targets.spice
 .param itune=0
 
 xdut vdd 0 in out trim0 trim1 trim2 trim3 trim4 tune allpass
@@ -24,18 +25,13 @@ let lowest = 1e30
 foreach drawn -10e-6 -5e-6 0 5e-6 10e-6
   alterparam itune = $drawn
   reset
-  ac dec 50 100k 100meg
-  let zn = mag(v(xdut.n))
-  meas ac zlow find zn at=100k
-  let zpole = zlow / sqrt(2)
-  meas ac fpole when zn=zpole fall=1
-  let mhz = fpole / 1e6
-  echo "tune: drawn $drawn A pole_mhz $&mhz"
-  if mhz gt highest
-    let highest = mhz
+  .include pole.inc
+  echo "tune: drawn $drawn A pole_mhz $&pole_mhz"
+  if pole_mhz gt highest
+    let highest = pole_mhz
   end
-  if mhz lt lowest
-    let lowest = mhz
+  if pole_mhz lt lowest
+    let lowest = pole_mhz
   end
   destroy all
 end

@@ -14,9 +14,7 @@ T(s) = (s - wp)/(s + wp), where wp = gm/C1.
 
 The section's schematic (cells/allpass.spice) holds the transconductance stage,
 the conveyor, the bias and servo, R1 and C1. Only the stage's input pair
-(allpass_pair) and an NMOS mirror (allpass_mirror) are drawn so far, and the
-schematic no longer uses the mirror, since the constant-gm core that it served
-was dropped.
+(allpass_pair) is drawn so far.
 
 
 1 Signal convention
@@ -137,15 +135,19 @@ sizing stops if it leaves the slow corner's window. Note that 0.448 V at
 2.1 Drawn cells
 ---------------
 
-The input pair and the mirror, their sizes, ports and sign-off results are
-given in the datasheet Drawn cells of the transconductance stage.
+The input pair, its size, ports and sign-off results are given in the
+datasheet Drawn cells of the transconductance stage.
 
 2.2 Pole trim
 -------------
 
 C1 is drawn as 0.70 C_nom (28 units) plus 31 steps of 0.025 C_nom (a 5-bit
-bank of 1, 2, 4, 8 and 16 whole units), which covers 0.70 to 1.475 C_nom. C_nom is the capacitance for a 10 MHz pole at tt, less the
-extracted capacitance at n. The range covers the R C spread of the corners
+bank of 1, 2, 4, 8 and 16 whole units), which covers 0.70 to 1.475 C_nom.
+C_nom is the capacitance for the target pole at tt, less the extracted
+capacitance at n. The target is the sizing's ``--pole`` (10 MHz by default, 1
+to 45 MHz accepted, because the gain and phase budgets fail from about
+47 MHz). ``altphase-sizer netlist allpass`` writes it with the reference level
+into cells/allpass_targets.spice, which every bench includes. The range covers the R C spread of the corners
 (including the MIM dw and poly CD terms) and the drift after trim. The trim
 inputs are static logic levels, and a part is trimmed once at test, at 27 C.
 
@@ -408,10 +410,14 @@ crossing that misses a row becomes a [[corner]] of signoff/allpass.toml. It
 stays pending until it is mended and is kept afterwards.
 
 Every bench trims as a part is trimmed at test. It sets 27 C, searches the code
-whose pole is nearest 10 MHz and then measures every figure with that code at
-the corner's temperature. ``reset`` re-reads the deck and restores the corner's
-temperature, so the search sets 27 C again after every ``reset``. The bench
-prints the chosen code.
+whose pole is nearest the target and then measures every figure with that code
+at the corner's temperature. C1 rises with the code, so the search
+approximates the code bit by bit from the top, measures the code above its
+result, and then both neighbours of the nearer of the two, which takes 5 to 7
+AC analyses. The pole is measured by one include (benches/pole.inc) in the
+search and in the ac, tune and study benches alike. ``reset`` re-reads the
+deck and restores the corner's temperature, so the search sets 27 C again
+after every ``reset``. The bench prints the chosen code.
 
 Three planted faults are added with the parts they test: a halved input pair
 (must fail spec:pole), a shortened R1 with the bias resistor left alone (must

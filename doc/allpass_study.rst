@@ -57,7 +57,7 @@ the servo's own range is used up.
 ======
 
 The figures of this study come from the runs in the following table. Runs A,
-A2, B and C simulate the committed schematic. Runs D and E were made on copies of
+A2, B, C and F simulate the committed schematic. Runs D and E were made on copies of
 the project while the design was changed, and neither their edits nor their
 draft benches are committed. Their figures describe the variants of section 7
 and the earlier schematic, not the committed one.
@@ -92,6 +92,16 @@ and the earlier schematic, not the committed one.
      - A copy of benches/tran.sp that also wrote V(in), V(p), V(n) and the
        conveyor's gate nodes, and a draft of the conveyor's loop bench
      - The schematic before the changes of this study
+   * - F
+     - ``signoff run signoff/allpass.toml -v``, after the trim search became
+       a successive approximation and the pole measurement one include
+       (benches/pole.inc)
+     - The rows of run B. All 72 trimmed runs (ac and tran at the four
+       corners and the 30 samples, tune at the four corners) kept the codes
+       of run B, in 398 AC analyses of the search in place of 2304. Every
+       figure of run B is unchanged but pole_tuning, which moved in the
+       fourth digit (1.74662 to 1.74677 at slow_passives_low), because tune
+       now measures its pole against 10 kHz as ac does, not against 100 kHz
 
 The study benches that no row uses are listed in the following table. Each
 runs the trim search of the ac bench where it needs C1, and each takes its

@@ -9,23 +9,22 @@ Drawn cells of the transconductance stage
 1 Design
 ========
 
-The transconductance stage's input pair and an NMOS mirror are the first cells
-drawn by the tool's gdstk generator. Each is a single diffusion row in which two
-matched devices are placed in units of two fingers that share a drain, in the
-order A B B A, so both devices have their centroid at the centre of the cell and
+The transconductance stage's input pair is the first cell drawn by the tool's
+gdstk generator. It is a single diffusion row in which two matched devices are
+placed in units of two fingers that share a drain, in the order A B B A, so
+both devices have their centroid at the centre of the cell and
 every region that the two devices share is the common source. A dummy gate
 closes each end of the row and is tied, with its outer diffusion, to the ring.
 The sources and drains are carried on met2 buses over the row, and the gates on
 met1 bars above and below it.
 
-The sizes are kept in src/altphase_sizer/params.py until the sizing step sets
-them. They are listed in the following table.
+The sizes are kept in src/altphase_sizer/params.py, from which the sizing
+takes the pair. They are listed in the following table.
 
 ============== ============== ======= ====== ======= =================================
 Cell           Device         W (um)  L (um) Fingers Guard ring
 ============== ============== ======= ====== ======= =================================
 allpass_pair   pfet_01v8_lvt  24      0.5    4       n-well ring to vdd, p+ ring to vss
-allpass_mirror nfet_01v8_lvt  8       1      4       p+ ring to vss
 ============== ============== ======= ====== ======= =================================
 
 The schematics in cells/ are written by ``altphase-sizer netlist`` from the same
@@ -34,7 +33,7 @@ sizes, one instance per finger, and apart from the layout code.
 2 Ports
 =======
 
-The ports of the two cells are listed in the following table. Every port is
+The ports of the cell are listed in the following table. Every port is
 labelled on metal in the top cell.
 
 ============== ======= ===== ==============================================
@@ -47,29 +46,33 @@ allpass_pair   dn      met2  Drain of device B
 allpass_pair   tail    met2  Common source
 allpass_pair   vdd     met1  n-well ring, body of both devices and dummies
 allpass_pair   vss     met1  Outer p+ ring, the substrate
-allpass_mirror diode   met2  Drain and gate of device A, gate of device B
-allpass_mirror out     met2  Drain of device B
-allpass_mirror vss     met1  p+ ring, common source and body
 ============== ======= ===== ==============================================
 
 The pair's dummies are off devices between tail and vdd, so they appear in the
-schematic. The mirror's dummies have every terminal on vss.
+schematic.
+
+An NMOS mirror cell (allpass_mirror, a diode-connected device A and a copy B)
+was drawn beside the pair and passed DRC and LVS, but no schematic used it.
+Every matched NMOS mirror of the section is the bottom pair of a low-voltage
+cascode mirror, whose shared gate is the cascode's drain and not device A's
+own drain, so the cell was dropped from the build. The stage's mirrors are
+drawn with the section's layout.
 
 3 Sign-off
 ==========
 
 ``signoff run signoff/allpass.toml`` (signoff 1.6c) on 2026-12-25 gave the
-following results for the two cells. DRC runs the kit's KLayout deck and Magic's
+following results for the cell. DRC runs the kit's KLayout deck and Magic's
 full rules, and LVS extracts with Magic and compares with Netgen.
 
 ============== ============ ============ =========== ============
 Cell           DRC          LVS          Area (um2)  Wiring (fF)
 ============== ============ ============ =========== ============
 allpass_pair   no violation 10 devices   158.44      33.0
-allpass_mirror no violation 10 devices   93.81       10.5
 ============== ============ ============ =========== ============
 
-DRC of both cells took 3 to 4 s and LVS under 1 s in that run.
+DRC of both cells took 3 to 4 s and LVS under 1 s in that run, when the
+mirror cell was still drawn (93.81 um2, 10.5 fF of wiring).
 
 4 Input pair operating point
 ============================

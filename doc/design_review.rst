@@ -13,9 +13,9 @@ its pole sits at 10 MHz. The section's schematic is written by the tool from its
 sizing and is simulated by the op, ac and tran benches of
 ``signoff run signoff/allpass.toml`` at the four locked corners and on 30
 mismatch samples in CI, and by the study benches of the section's study. Its
-layout is not drawn yet. Only the input pair (allpass_pair) and an NMOS mirror
-(allpass_mirror, not used by the schematic) are drawn, and both pass DRC (the kit's KLayout deck and
-Magic's full rules) and LVS in the same run. The amplifier is not designed yet.
+layout is not drawn yet. Only the input pair (allpass_pair) is drawn, and it
+passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in the same
+run. The amplifier is not designed yet.
 Every finding below has a fix in the design description, and no limit, corner
 or row was eased to close one.
 
@@ -187,10 +187,12 @@ marked "not built yet" and names that step.
      - The search sets 27 C after every ``reset``, and the final ``reset``
        restores the corner temperature.
      - The ac bench log, in which ngspice gives the temperature of each
-       analysis and the deck gives the pole of each code. The post script
-       src/altphase_sizer/measure/trim.py recomputes the nearest code from
-       that log and fails the run when the deck chose another
-       (tests/test_trim.py).
+       analysis and the deck gives the pole of each code it measures. The
+       post script src/altphase_sizer/measure/trim.py recomputes the nearest
+       code from that log, checks that its neighbours were measured and that
+       the pole falls as the code rises, and fails the run otherwise
+       (tests/test_trim.py, which also runs the benches' search in ngspice on
+       an RC node with a known pole for each code).
 
 One claim was rejected. The kit's res_high_po body resistor does carry a
 temperature coefficient (tc1 = 0.514e-3 per kelvin), so the pole still drifts

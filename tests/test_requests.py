@@ -13,7 +13,6 @@ import gds_probe
 
 WRITERS = [write_netlist, write_layout]
 PAIR = CELLS["allpass_pair"]
-MIRROR = CELLS["allpass_mirror"]
 
 
 def changed(size, **values):
@@ -58,10 +57,10 @@ def test_an_unknown_device_is_refused():
 # ------------------------------------------------------------------------------
 
 BAD = [
-    ("narrow", "allpass_mirror", changed(MIRROR, w=1.0), {}, "below the kit's minimum"),
+    ("narrow", "allpass_pair", changed(PAIR, w=1.6), {}, "below the kit's minimum"),
     ("short pfet", "allpass_pair", changed(PAIR, l=0.3), {}, "below the minimum of 0.35 um"),
     ("odd fingers", "allpass_pair", changed(PAIR, fingers=3), {}, "is odd"),
-    ("two fingers", "allpass_mirror", changed(MIRROR, fingers=2), {}, "multiple of 4"),
+    ("two fingers", "allpass_pair", changed(PAIR, fingers=2), {}, "multiple of 4"),
     ("off grid", "allpass_pair", changed(PAIR, w=20.01), {}, "does not split into 4 fingers on the grid"),
     ("nokit", "allpass_pair", PAIR, {"kit": "nokit"}, "kit 'nokit' is not supported"),
 ]
@@ -92,8 +91,8 @@ def test_the_command_line_refuses_an_unknown_cell(tmp_path, capsys):
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_a_netlist_written_twice_is_identical(tmp_path, cell):
-    first = write_netlist(cell, CELLS[cell], tmp_path / "first").read_bytes()
-    second = write_netlist(cell, CELLS[cell], tmp_path / "second").read_bytes()
+    first = [path.read_bytes() for path in write_netlist(cell, CELLS[cell], tmp_path / "first")]
+    second = [path.read_bytes() for path in write_netlist(cell, CELLS[cell], tmp_path / "second")]
     assert first == second
 
 
@@ -109,5 +108,18 @@ def test_a_layout_written_twice_has_the_same_polygons(tmp_path, cell):
 
 def test_the_committed_netlists_are_the_generator_output(tmp_path):
     for cell in CELLS:
-        written = write_netlist(cell, CELLS[cell], tmp_path).read_text()
-        assert written == (gds_probe.ROOT / "cells" / f"{cell}.spice").read_text(), f"cells/{cell}.spice is stale"
+        [path] = write_netlist(cell, CELLS[cell], tmp_path)
+        assert path.read_text() == (gds_probe.ROOT / "cells" / f"{cell}.spice").read_text(), f"cells/{cell}.spice is stale"
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
+def test_a_table_sweep_with_no_runs_at_once_is_refused(tmp_path, capsys, jobs):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["lut", "--jobs", jobs, "--out", str(tmp_path / "lut")])
+    assert stop.value.code == 2
+    assert "--jobs" in capsys.readouterr().err
+    assert not (tmp_path / "lut").exists()
+
+
+def test_one_run_at_once_is_accepted():
+    assert cli.positive_count("1") == 1

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_sizing.py  Sizing of the all-pass section
 # ==============================================================================
+import json
 import re
 import shutil
 import subprocess
@@ -38,10 +39,18 @@ def test_default_section_meets_its_budgets(design):
         assert design["windows"][name]["width_v"] >= allpass.WINDOW_MIN_V
 
 
-def test_the_benches_hold_out_at_the_reference_level(design):
+def test_the_benches_take_the_level_and_the_target_from_the_sizing(design):
+    targets = (gds_probe.ROOT / "cells" / "allpass_targets.spice").read_text()
+    assert re.findall(r"^\.param ref = (\S+)$", targets, re.M) == [f"{design['reference_ratio']:.6g}"]
+    assert re.findall(r"^\.param pole_target_hz = (\S+)$", targets, re.M) == [
+        f"{design['request']['pole_hz']:.6g}"]
     for deck in sorted(BENCHES.glob("*.sp")):
-        levels = re.findall(r"^\.param ref=(\S+)", deck.read_text(), re.M)
-        assert levels in ([], [str(design["reference_ratio"])]), deck.name
+        text = deck.read_text()
+        if "{ref*vdd}" in text or "trim_search.inc" in text:
+            assert re.findall(r"^\.include (\S+)$", text, re.M)[0] == "../cells/allpass_targets.spice", deck.name
+        assert not re.findall(r"^\.param (ref|pole_target_hz)\b", text, re.M), deck.name
+    for include in sorted(BENCHES.glob("*.inc")):
+        assert "10e6" not in include.read_text() and "100k" not in include.read_text(), include.name
 
 
 def test_a_reference_level_outside_the_slow_window_is_refused(monkeypatch):
@@ -60,10 +69,24 @@ def test_trim_covers_the_passive_spread(design):
 # Refused requests
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("pole", [0.99e6, 100.01e6])
+@pytest.mark.parametrize("pole", [0.99e6, 45.01e6])
 def test_a_pole_just_outside_the_range_is_refused(pole):
-    with pytest.raises(DesignError, match="pole"):
+    with pytest.raises(DesignError, match="outside the 1 to 45 MHz"):
         allpass.size(allpass.Request(pole_hz=pole, tables=TABLES))
+
+
+@pytest.mark.parametrize("pole", [1e6, 45e6])
+def test_a_pole_at_either_end_of_the_range_meets_its_budgets(pole):
+    design = allpass.size(allpass.Request(pole_hz=pole, tables=TABLES))
+    assert design["budget_misses"] == []
+    assert design["model"]["pole_mhz"] == pytest.approx(pole / 1e6, rel=0.06)
+
+
+def test_the_gain_and_phase_budgets_fail_just_above_the_range(monkeypatch):
+    # with the range opened, 48 MHz misses the excess phase budget at every cascode choice
+    monkeypatch.setattr(allpass, "POLE_RANGE_HZ", (1e6, 100e6))
+    with pytest.raises(DesignError, match="can't meet the section's gain and phase budgets"):
+        allpass.size(allpass.Request(pole_hz=48e6, tables=TABLES))
 
 
 def test_a_narrow_window_names_the_budget(monkeypatch):
@@ -126,7 +149,6 @@ def test_model_pole_matches_the_schematic_at_the_nominal_code(design, tmp_path):
     deck.write_text(f"""* pole of the sized section at tt
 .lib {model_library()} tt
 .include {cells / 'allpass_pair.spice'}
-.include {cells / 'allpass_mirror.spice'}
 .include {cells / 'allpass.spice'}
 .temp 27
 xdut vdd 0 in out 0 0 vdd vdd 0 tune allpass
@@ -146,3 +168,121 @@ wrdata {tmp_path / 'zn.txt'} zn
     data = np.loadtxt(tmp_path / "zn.txt")
     pole = pole_frequency(data[:, 0], data[:, 1])
     assert pole == pytest.approx(design["model"]["pole_mhz"] * 1e6, rel=0.10)
+
+
+# ------------------------------------------------------------------------------
+# Cascode choice
+# ------------------------------------------------------------------------------
+
+def fake_design(misses):
+    return {"budget_misses": misses}
+
+
+def test_the_first_choice_that_meets_every_budget_is_kept():
+    designs = {(0.5, 14.0): fake_design([("excess_phase_deg", 2.6, 2.5)]), (1.0, 12.0): fake_design([]),
+               (1.5, 10.0): fake_design([])}
+    kept = allpass.first_met(list(designs), lambda l, gm_id: designs[(l, gm_id)])
+    assert kept is designs[(1.0, 12.0)]
+
+
+def test_no_choice_that_meets_the_budgets_names_every_miss():
+    designs = {(0.5, 14.0): fake_design([("excess_phase_deg", 2.57, 2.5)]),
+               (1.0, 12.0): fake_design([("phase_deg", -103.0, -95.0)])}
+    with pytest.raises(DesignError) as error:
+        allpass.first_met(list(designs), lambda l, gm_id: designs[(l, gm_id)])
+    message = str(error.value)
+    assert "can't meet" in message
+    assert "cascode L 0.5 um gm/ID 14: excess_phase_deg 2.57 against 2.5" in message
+    assert "cascode L 1 um gm/ID 12: phase_deg -103 against -95" in message
+
+
+def test_the_sizing_falls_back_to_the_next_cascode(monkeypatch):
+    # a cascode of L 2 um at gm/ID 12 misses the excess phase budget at 10 MHz
+    monkeypatch.setattr(allpass, "CASCODE_CHOICES", ((2.0, 12.0), (0.5, 14.0)))
+    design = allpass.size(allpass.Request(tables=TABLES))
+    assert (design["cascode_l_um"], design["cascode_gm_id"]) == (0.5, 14.0)
+
+
+def test_the_sizing_stops_when_no_cascode_meets_the_budgets(monkeypatch):
+    monkeypatch.setattr(allpass, "CASCODE_CHOICES", ((2.0, 12.0),))
+    with pytest.raises(DesignError, match="cascode L 2 um gm/ID 12: excess_phase_deg 3.96 against 2.5"):
+        allpass.size(allpass.Request(tables=TABLES))
+
+
+# ------------------------------------------------------------------------------
+# Windows
+# ------------------------------------------------------------------------------
+
+def window(lower, upper, level):
+    return {"lower_v": lower, "upper_v": upper, "reference_v": level}
+
+
+@pytest.mark.parametrize("names", [("slow", "slow_cold"), ("slow_cold", "slow")])
+@pytest.mark.parametrize("narrow", ["slow", "slow_cold"])
+def test_the_narrowest_window_is_found_in_either_order(names, narrow):
+    windows = {name: window(0.30, 0.40 if name == narrow else 0.48, 0.35) for name in names}
+    assert allpass.narrowest(windows, names) == narrow
+
+
+def test_a_window_that_is_not_compared_is_not_picked():
+    windows = {"slow": window(0.3, 0.5, 0.4), "slow_cold": window(0.3, 0.45, 0.4), "tt": window(0.3, 0.31, 0.3)}
+    assert allpass.narrowest(windows, ("slow", "slow_cold")) == "slow_cold"
+
+
+def test_a_level_outside_a_window_is_a_miss_on_its_side():
+    windows = {"inside": window(0.30, 0.50, 0.50), "above": window(0.24, 0.313, 0.3131),
+               "below": window(0.31, 0.48, 0.3099)}
+    misses = allpass.level_misses(windows)
+    assert sorted(misses) == ["above", "below"]
+    assert misses["above"] == pytest.approx(0.0001) and misses["below"] == pytest.approx(-0.0001)
+
+
+def test_the_report_names_the_level_miss_at_slow_and_cold(design):
+    # 0.448 V against the window of 0.243 to 0.313 V that the sizing gives at slow and cold
+    assert list(design["level_misses"]) == ["slow_cold"]
+    assert "miss: the reference level is 135 mV above the slow_cold window" in allpass.report(design)
+    assert allpass.report(design).count("miss:") == 1
+
+
+# ------------------------------------------------------------------------------
+# Sizing record
+# ------------------------------------------------------------------------------
+
+@pytest.fixture()
+def record(tmp_path, design):
+    out = tmp_path / "size"
+    allpass.write(design, out)
+    return out / "allpass.json"
+
+
+def edited(path, change):
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("label, change, message", [
+    ("no devices", lambda data: data.pop("devices"), "no 'devices'"),
+    ("no tail", lambda data: data["devices"].pop("tail"), "no 'devices.tail'"),
+    ("no bar length", lambda data: data["resistors"]["ra"].pop("l"), "no 'resistors.ra.l'"),
+    ("no pole", lambda data: data["request"].pop("pole_hz"), "no 'request.pole_hz'"),
+    ("text width", lambda data: data["devices"]["tail"].update(w="95"), "'devices.tail.w' is '95'"),
+    ("fraction of units", lambda data: data["c1"].update(fixed_units=28.5), "not a whole number"),
+    ("four bits", lambda data: data["c1"]["bits"].pop(), "'c1.bits'"),
+    ("unknown device", lambda data: data["devices"]["tail"].update(device="pfet_01v8"), "not one of"),
+], ids=lambda value: value if isinstance(value, str) else "")
+def test_a_sizing_record_without_a_key_names_the_file_and_key(tmp_path, capsys, record, label, change, message):
+    edited(record, change)
+    out = tmp_path / "cells"
+    assert cli.main(["netlist", "allpass", "--sizing", str(record), "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert str(record) in error and message in error
+    assert not out.exists()
+
+
+def test_a_sizing_record_that_is_not_a_mapping_is_refused(tmp_path):
+    path = tmp_path / "allpass.json"
+    path.write_text("[1, 2]\n")
+    with pytest.raises(DesignError, match="holds a list, not a sizing record"):
+        allpass.load(path)

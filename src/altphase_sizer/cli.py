@@ -23,6 +23,16 @@ def _cells(names, section=False):
     return names or known
 
 
+def positive_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} runs at once: give 1 or more")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="altphase-sizer",
                                      description="Sizing, netlists and layouts of the all-pass blocks.")
@@ -43,7 +53,9 @@ def main(argv=None):
 
     sizing = commands.add_parser("size", help="size a block from the gm/ID tables")
     sizing.add_argument("block", choices=[SECTION])
-    sizing.add_argument("--pole", type=float, default=10.0, help="pole frequency in MHz")
+    low, high = (limit / 1e6 for limit in size_allpass.POLE_RANGE_HZ)
+    sizing.add_argument("--pole", type=float, default=10.0,
+                        help=f"pole frequency in MHz, {low:g} to {high:g} (default 10)")
     sizing.add_argument("--tables", default="build/lut")
     sizing.add_argument("--out", default="build/size")
     sizing.add_argument("--kit", default=KIT)
@@ -52,7 +64,8 @@ def main(argv=None):
     tables.add_argument("--device", action="append", choices=sorted(lut.LENGTHS))
     tables.add_argument("--corner", action="append", choices=lut.CORNERS)
     tables.add_argument("--temp", action="append", type=int, choices=lut.TEMPS)
-    tables.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one per core)")
+    tables.add_argument("--jobs", type=positive_count, default=None,
+                        help="ngspice runs at once (default: one per core)")
     tables.add_argument("--out", default="build/lut")
     tables.add_argument("--plot", action="store_true", help="also write design charts under OUT/plots")
     tables.add_argument("--kit", default=KIT)
@@ -65,8 +78,16 @@ def main(argv=None):
                       f"{size['fingers']} fingers")
         elif args.command == "netlist":
             for name in _cells(args.cells, section=True):
-                size = size_allpass.load(args.sizing) if name == SECTION else CELLS[name]
-                print(f"wrote {netlist.write(name, size, args.out, kit=args.kit)}")
+                if name == SECTION:
+                    design = size_allpass.load(args.sizing)
+                    try:
+                        paths = netlist.write(name, design, args.out, kit=args.kit)
+                    except DesignError as error:
+                        raise DesignError(f"{args.sizing}: {error}") from None
+                else:
+                    paths = netlist.write(name, CELLS[name], args.out, kit=args.kit)
+                for path in paths:
+                    print(f"wrote {path}")
         elif args.command == "size":
             check_kit(args.kit)
             design = size_allpass.size(size_allpass.Request(pole_hz=args.pole * 1e6, tables=args.tables))

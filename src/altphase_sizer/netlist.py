@@ -1,6 +1,7 @@
 # ==============================================================================
 # netlist.py  SPICE writers for the cells
 # ==============================================================================
+import math
 from pathlib import Path
 
 from altphase_sizer import DesignError
@@ -48,29 +49,28 @@ def allpass_pair(size):
                          "dummy": ("vdd", "vdd", "tail", "vdd")})
 
 
-def allpass_mirror(size):
-    return matched_pair("allpass_mirror", "Matched NMOS mirror", size,
-                        {"A": ("diode", "diode", "vss", "vss"),
-                         "B": ("out", "diode", "vss", "vss"),
-                         "dummy": ("vss", "vss", "vss", "vss")})
-
-
-WRITERS = {"allpass_pair": allpass_pair, "allpass_mirror": allpass_mirror}
+WRITERS = {"allpass_pair": allpass_pair}
 
 
 def write(cell, size, folder, kit="sky130"):
-    """Write cells/CELL.spice; nothing is written when the request is refused."""
+    """Write cells/CELL.spice, and the section's bench targets beside it.
+
+    Returns the paths written. Nothing is written when the request is refused.
+    """
     check_kit(kit)
     if cell == "allpass":
-        text = "\n".join(section(size)) + "\n"
+        texts = {cell: section(size), f"{cell}_targets": section_targets(size)}
     elif cell in WRITERS:
-        text = "\n".join(WRITERS[cell](size)) + "\n"
+        texts = {cell: WRITERS[cell](size)}
     else:
         raise DesignError(f"no netlist writer for cell '{cell}'")
-    path = Path(folder) / f"{cell}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+    paths = []
+    for name, lines in texts.items():
+        path = Path(folder) / f"{name}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(lines) + "\n")
+        paths.append(path)
+    return paths
 
 
 # ------------------------------------------------------------------------------
@@ -82,6 +82,30 @@ RESISTOR = "sky130_fd_pr__res_high_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
+def sizing_value(design, *keys):
+    """One entry of the sizing record, refused by its dotted name when missing."""
+    value = design
+    for depth, key in enumerate(keys):
+        held = (key in value) if isinstance(value, dict) else (
+            isinstance(value, list) and isinstance(key, int) and 0 <= key < len(value))
+        if not held:
+            name = ".".join(str(part) for part in keys[:depth + 1])
+            raise DesignError(f"the sizing record has no '{name}'")
+        value = value[key]
+    return value
+
+
+def sizing_number(design, *keys, whole=False):
+    """A positive number of the sizing record, refused by name when garbled."""
+    value = sizing_value(design, *keys)
+    name = ".".join(str(part) for part in keys)
+    kinds = (int,) if whole else (int, float)
+    if isinstance(value, bool) or not isinstance(value, kinds) or not math.isfinite(value) or value <= 0:
+        wanted = "a whole number" if whole else "a number"
+        raise DesignError(f"the sizing record's '{name}' is {value!r}, not {wanted} above zero")
+    return value
+
+
 class Cell:
     """Lines of one subcircuit, with kit devices taken from the sizing record."""
 
@@ -90,19 +114,22 @@ class Cell:
         self.lines = [f".subckt {name} " + " ".join(ports)]
 
     def fet(self, name, role, drain, gate, source, body=None):
-        size = self.design["devices"][role]
-        kind = size["device"]
+        kind = sizing_value(self.design, "devices", role, "device")
+        w_um, l_um = (sizing_number(self.design, "devices", role, key) for key in ("w", "l"))
+        if kind not in DEVICES:
+            raise DesignError(f"the sizing record's device '{role}' is a '{kind}', which is not one of "
+                              f"{', '.join(sorted(DEVICES))}")
         if body is None:
             body = "vdd" if DEVICES[kind]["polarity"] == "p" else "vss"
-        self.device(name, drain, gate, source, body, kind, size["w"], size["l"])
+        self.device(name, drain, gate, source, body, kind, w_um, l_um)
 
     def device(self, name, drain, gate, source, body, kind, w_um, l_um):
         check_device(kind, round(w_um * 1000), round(l_um * 1000), 1)
         self.lines.append(fet(f"X{name}", drain, gate, source, body, kind, w_um, l_um))
 
     def resistor(self, name, role, first, second):
-        bar = self.design["resistors"][role]
-        self.lines.append(f"X{name} {first} {second} vss {RESISTOR} w={bar['w']:.4g} l={bar['l']:.4g}")
+        w_um, l_um = (sizing_number(self.design, "resistors", role, key) for key in ("w", "l"))
+        self.lines.append(f"X{name} {first} {second} vss {RESISTOR} w={w_um:.4g} l={l_um:.4g}")
 
     def capacitor(self, name, top, bottom, side):
         self.lines.append(f"X{name} {top} {bottom} {MIM} w={side:.4g} l={side:.4g}")
@@ -157,7 +184,7 @@ def section_servo(design):
     cell.comment("copy of the drop current, compared with the replica's at x")
     cell.fet("CMP", "servo_source_p", "sb", "wp", "vdd")
     cell.fet("CMPC", "servo_cascode_p", "x", "vcpt", "sb")
-    cell.capacitor("CX", "x", "vss", design["servo"]["cap_um"])
+    cell.capacitor("CX", "x", "vss", sizing_number(design, "servo", "cap_um"))
     cell.comment("x sets the tail line")
     cell.fet("TAILCOPY", "tail_copy", "pt", "x", "xs")
     cell.resistor("RLIMIT", "r_limit", "xs", "vss")
@@ -165,12 +192,12 @@ def section_servo(design):
 
 
 def section_stage(design):
-    pair = design["pair"]
+    cells_per_side = sizing_number(design, "pair", "cells_per_side", whole=True)
     cell = Cell("allpass_ta", ["vdd", "vss", "p", "n", "out", "pt", "vcnt", "vcpt"], design)
     for label, a_out, b_out, mirrored in (("Z", "za", "n", "za"), ("C", "out", "cb", "cb")):
         cell.comment(f"pair {label}: A gate at p, B gate at n")
         cell.fet(f"TAIL{label}", "tail", f"t{label.lower()}", "pt", "vdd")
-        for k in range(pair["cells_per_side"]):
+        for k in range(cells_per_side):
             cell.lines.append(f"XPAIR{label}{k + 1} p n a{label.lower()} b{label.lower()} t{label.lower()} vdd vss "
                               f"allpass_pair")
         cell.fet(f"CASA{label}", "cascode_p", a_out, "vcpt", f"a{label.lower()}")
@@ -208,7 +235,7 @@ def section_conveyor(design):
     cell.fet("STACKP2", "stack_p_out", "xp", "xp", "vdd")
     cell.comment("nulling zero at gn")
     cell.resistor("RCN", "rc", "gn", "gnc")
-    cell.capacitor("CCN", "gnc", "vss", design["compensation"]["cc_um"])
+    cell.capacitor("CCN", "gnc", "vss", sizing_number(design, "compensation", "cc_um"))
     cell.comment("shunt at w, copied to p and n")
     cell.comment("The shunt keeps w from acting as a second integrator in the loop. Its current is")
     cell.comment("conveyed, and the error amplifier compares w with the shunt's own replica (sref),")
@@ -247,18 +274,36 @@ def section_r1(design):
 
 
 def section_c1(design):
-    c1 = design["c1"]
+    fixed_units = sizing_number(design, "c1", "fixed_units", whole=True)
+    unit_side, switch_w = (sizing_number(design, "c1", key) for key in ("unit_side_um", "switch_w_um"))
+    bits = sizing_value(design, "c1", "bits")
+    if not isinstance(bits, list) or len(bits) != 5:
+        raise DesignError(f"the sizing record's 'c1.bits' is {bits!r}, not the units of the five trim bits")
+    bits = [sizing_number(design, "c1", "bits", bit, whole=True) for bit in range(5)]
     cell = Cell("allpass_c1", ["n", "vss", "trim0", "trim1", "trim2", "trim3", "trim4"], design)
-    cell.comment(f"fixed part, {c1['fixed_units']} units")
-    for k in range(c1["fixed_units"]):
-        cell.capacitor(f"CF{k + 1}", "n", "vss", c1["unit_side_um"])
-    for bit, units in enumerate(c1["bits"]):
+    cell.comment(f"fixed part, {fixed_units} units")
+    for k in range(fixed_units):
+        cell.capacitor(f"CF{k + 1}", "n", "vss", unit_side)
+    for bit, units in enumerate(bits):
         cell.comment(f"trim{bit}, {units} units on a bottom-plate switch")
         for k in range(units):
-            cell.capacitor(f"CB{bit}_{k + 1}", "n", f"bottom{bit}", c1["unit_side_um"])
+            cell.capacitor(f"CB{bit}_{k + 1}", "n", f"bottom{bit}", unit_side)
         cell.device(f"SW{bit}", f"bottom{bit}", f"trim{bit}", "vss", "vss", "nfet_01v8_lvt",
-                    c1["switch_w_um"] * units, 0.15)
+                    switch_w * units, 0.15)
     return cell.end()
+
+
+def section_targets(design):
+    """Parameters that the section's benches take from its sizing."""
+    pole_hz, level = sizing_number(design, "request", "pole_hz"), sizing_number(design, "reference_ratio")
+    lines = banner("allpass_targets", "Bench targets of the all-pass section", "altphase-sizer netlist allpass",
+                   "build/size/allpass.json (`altphase-sizer size allpass`)", "sizing")
+    lines += ["* pole that the trim search aims at, and the load's level at out as a share of vdd",
+              f".param pole_target_hz = {pole_hz:.6g}",
+              f".param ref = {level:.6g}",
+              "* the trim search reads the target as a vector",
+              ".csparam pole_target_hz = {pole_target_hz}"]
+    return lines
 
 
 def section(design):

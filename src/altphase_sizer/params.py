@@ -1,10 +1,12 @@
 # ==============================================================================
 # params.py  Device sizes of the drawn cells
 # ==============================================================================
-"""Sizes of the drawn cells, in um, until the sizing step sets them.
+"""Sizes of the drawn cells, in um.
 
-The input pair runs near gm/ID 12 at 20 uA per side. Width and length are
-per device, and the device is drawn as `fingers` equal fingers.
+Width and length are per device, and the device is drawn as `fingers` equal
+fingers. The sizing places two pair cells in parallel per side and sets their
+current for gm/ID 12.8; the servo holds it at 29 uA per side at tt in the
+section's study (run A).
 """
 
 CELLS = {
@@ -14,12 +16,5 @@ CELLS = {
         "l":       0.5,
         "fingers": 4,
         "ports":   ["inp", "inn", "dp", "dn", "tail", "vdd", "vss"],
-    },
-    "allpass_mirror": {
-        "device":  "nfet_01v8_lvt",
-        "w":       8.0,
-        "l":       1.0,
-        "fingers": 4,
-        "ports":   ["diode", "out", "vss"],
     },
 }

@@ -9,12 +9,12 @@ from altphase_sizer.layout.devices import (OUTER_GAP, RING, RING_CLEAR, WELL_MAR
 from altphase_sizer.layout.matching import abba
 
 
-def _row(size, first, second, source, tie, sides, links=()):
+def _row(size, first, second, source, tie, sides):
     _, l_nm, finger_w = check_size(size)
     fingers, regions = abba(size["fingers"], first, second, source, tie, *sides)
     polarity = DEVICES[size["device"]]["polarity"]
     buses = [first[2], source, second[2]]
-    return Row(polarity, finger_w, l_nm, fingers, regions, buses, list(links))
+    return Row(polarity, finger_w, l_nm, fingers, regions, buses)
 
 
 def _tie_dummies(canvas, drawn, box):
@@ -57,17 +57,4 @@ def allpass_pair(size):
     return canvas, drawn
 
 
-def allpass_mirror(size):
-    """NMOS mirror, A B B A with end dummies, in a p+ ring."""
-    row = _row(size, ("A", "diode", "diode"), ("B", "diode", "out"), "vss", "vss", ("both", "both"),
-               links=["diode"])
-    canvas = Canvas("allpass_mirror")
-    drawn = draw_row(canvas, row)
-    inner = grow(canvas.bbox(), RING_CLEAR)
-    _tie_dummies(canvas, drawn, inner)
-    _label_row(canvas, drawn, size["ports"])
-    guard_ring(canvas, inner, "vss", "p")
-    return canvas, drawn
-
-
-CELLS = {"allpass_pair": allpass_pair, "allpass_mirror": allpass_mirror}
+CELLS = {"allpass_pair": allpass_pair}

@@ -1,7 +1,7 @@
 # ==============================================================================
 # devices.py  Transistor rows, contacts, taps and guard rings
 # ==============================================================================
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from altphase_sizer import DesignError
 from altphase_sizer.layout import rules
@@ -63,7 +63,6 @@ class Row:
     fingers: list
     regions: list        # net of each source or drain region
     buses: list          # nets carried on met2 over the row, top to bottom
-    gate_links: list = field(default_factory=list)   # nets joined from a bus to the gate bars
 
 
 def draw_row(canvas, row):
@@ -108,14 +107,7 @@ def draw_row(canvas, row):
         canvas.rect(rules.LI, x0, li_low, x0 + CONTACT, li_high)
         for y in mcon_y:
             canvas.rect(rules.MCON, x0, y, x0 + CONTACT, y + CONTACT)
-        low, high = strap_low, strap_high
-        if net in row.gate_links:
-            sides = {finger.side for finger in row.fingers if finger.gate == net}
-            if "top" in sides or "both" in sides:
-                high = contact_low["top"] + CONTACT + R["m1.4"]
-            if "bottom" in sides or "both" in sides:
-                low = contact_low["bottom"] - R["m1.4"]
-        straps.append(canvas.rect(rules.MET1, centre - STRAP // 2, low, centre + STRAP // 2, high))
+        straps.append(canvas.rect(rules.MET1, centre - STRAP // 2, strap_low, centre + STRAP // 2, strap_high))
 
     # gates and their contacts
     fingers_by_device = {}

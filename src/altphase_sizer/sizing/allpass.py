@@ -17,6 +17,7 @@ from altphase_sizer.params import CELLS
 # ------------------------------------------------------------------------------
 
 PEAK_INPUT_A     = 20e-6
+POLE_RANGE_HZ    = (1e6, 45e6)   # the gain and phase budgets fail above about 47 MHz
 WINDOW_MIN_V     = 0.05
 TRIM_FLOOR       = 0.70
 TRIM_STEP        = 0.025
@@ -34,8 +35,9 @@ SERVO_DROP_A     = 3e-6     # current through the servo resistor
 SERVO_CAP_UM     = 22.0
 SERVO_RATIO      = 1.053    # servo resistor over SERVO_SCALE R1
 # The replica sees the whole servo drop, so its large-signal gm is below the
-# small-signal gm of the pairs. The factor is measured: the study bench
-# study_section gave gm R1' = 0.957 at tt with SERVO_RATIO 1.07.
+# small-signal gm of the pairs. The factor is the servo ratio times the gm R1'
+# that study_section measures at tt: 1.07 x 0.957 before the ratio was
+# lowered to 1.053, where the bench gives 0.970 (the section's study, run A).
 SERVO_COMPRESSION = 1.024
 LIMIT_OHM        = 20e3     # source resistor of the tail line's driver
 REFERENCE_A      = 3e-6     # weak-inversion core, per branch
@@ -63,6 +65,7 @@ WINDOW_CORNERS = {
 
 # Small bias devices of fixed size (device, W um, L um)
 FIXED = {
+    "tail_copy":       ("nfet_01v8_lvt", 8.0, 1.0),
     "start":           ("nfet_01v8_lvt", 0.42, 1.0),
     "start_sense":     ("nfet_01v8_lvt", 2.0, 1.0),
     "start_pullup":    ("pfet_01v8_lvt", 0.42, 20.0),
@@ -180,9 +183,10 @@ def solve_degenerated(table, w, ratio, current, l, vds, polarity):
 # ------------------------------------------------------------------------------
 
 def size(request=Request()):
-    if not 1e6 <= request.pole_hz <= 100e6:
-        raise DesignError(f"pole: {request.pole_hz / 1e6:g} MHz is outside the 1 to 100 MHz that the "
-                          f"section's trim and loop can serve")
+    low, high = POLE_RANGE_HZ
+    if not low <= request.pole_hz <= high:
+        raise DesignError(f"pole: {request.pole_hz / 1e6:g} MHz is outside the {low / 1e6:g} to {high / 1e6:g} MHz "
+                          f"whose gain and phase budgets the section's sizing meets")
     tables = {(kind, corner, temp): lut.load(kind, corner, temp, request.tables)
               for kind in ("nfet_01v8_lvt", "pfet_01v8_lvt") for corner, temp in
               (("tt", 27), ("ss", 85), ("ss", -40), ("ff", -40))}
@@ -196,17 +200,42 @@ def size(request=Request()):
     side = round(side * 1e7) / 1e7
     pair = bias(pfet, pair_w, pair_cell["l"], side, PAIR_VDS_V, PAIR_VSB_V)
 
+    return first_met(CASCODE_CHOICES,
+                     lambda cascode_l, gm_id: _size_at(request, tables, pair, side, cascode_l, gm_id))
+
+
+def first_met(choices, evaluate):
+    """The design of the first cascode choice (L, gm/ID) that meets every budget."""
     tried = []
-    for cascode_l, cascode_gm_id in CASCODE_CHOICES:
-        design = _size_at(request, tables, pair, side, cascode_l, cascode_gm_id)
+    for cascode_l, cascode_gm_id in choices:
+        design = evaluate(cascode_l, cascode_gm_id)
         misses = design["budget_misses"]
-        tried.append((cascode_l, cascode_gm_id, misses))
         if not misses:
             return design
+        tried.append((cascode_l, cascode_gm_id, misses))
     names = "; ".join(f"cascode L {l:g} um gm/ID {gm_id:g}: "
                       + ", ".join(f"{name} {value:.3g} against {limit:g}" for name, value, limit in misses)
                       for l, gm_id, misses in tried)
     raise DesignError(f"the tables can't meet the section's gain and phase budgets ({names})")
+
+
+def narrowest(windows, names):
+    """Name of the narrowest of the named windows, the first named on a tie."""
+    if not names:
+        raise DesignError("no window to compare")
+    return min(names, key=lambda name: windows[name]["upper_v"] - windows[name]["lower_v"])
+
+
+def level_misses(windows):
+    """Windows that leave out the reference level, with the distance in V (positive above)."""
+    misses = {}
+    for name, window in windows.items():
+        level = window["reference_v"]
+        if level > window["upper_v"]:
+            misses[name] = level - window["upper_v"]
+        elif level < window["lower_v"]:
+            misses[name] = level - window["lower_v"]
+    return misses
 
 
 def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
@@ -235,8 +264,6 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
     # Tail line and its servo. A replica at 1/SERVO_SCALE of one pair sees
     # SERVO_DROP_A through the servo resistor at its gates and must deliver the
     # same current, so the stage's effective gm is 1/R1 whatever the corner.
-    drawn_mirror = CELLS["allpass_mirror"]
-    devices["tail_copy"] = device(drawn_mirror["device"], drawn_mirror["w"], drawn_mirror["l"])
     devices["tail_diode"] = device("pfet_01v8_lvt",
                                    round_um(devices["tail"]["w"] * LINE_A / (2 * side), 0.05), 1.0)
     for name, role in (("replica_pair", None), ("replica_tail", "tail"), ("replica_cascode", "cascode_p"),
@@ -332,19 +359,20 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
         n_sat = (n.lookup("vdsat", l=1.0, vds=0.15, id_w=side / devices["mirror_n"]["w"])
                  + n.lookup("vdsat", l=0.5, vds=0.15, vsb=0.15, id_w=side / devices["cascode_n"]["w"]))
         windows[name] = {"vdd": vdd, "lower_v": n_sat + swing, "upper_v": vdd - tail_sat - vsg - swing}
-    narrow = {name: w["upper_v"] - w["lower_v"] for name, w in windows.items()}
-    worst = min(("slow", "slow_cold"), key=lambda name: narrow[name])
-    if narrow[worst] < WINDOW_MIN_V:
-        raise DesignError(f"reference-level window: {narrow[worst] * 1e3:.0f} mV at {worst} against the "
+    worst = narrowest(windows, ("slow", "slow_cold"))
+    width = windows[worst]["upper_v"] - windows[worst]["lower_v"]
+    if width < WINDOW_MIN_V:
+        raise DesignError(f"reference-level window: {width * 1e3:.0f} mV at {worst} against the "
                           f"{WINDOW_MIN_V * 1e3:.0f} mV budget with R1 = {r1:.0f} ohm")
     reference_ratio = LEVEL_RATIO
-    slow = windows["slow"]
-    if not slow["lower_v"] <= reference_ratio * slow["vdd"] <= slow["upper_v"]:
-        raise DesignError(f"reference level: {reference_ratio * slow['vdd']:.3f} V is outside the slow window "
-                          f"{slow['lower_v']:.3f} to {slow['upper_v']:.3f} V")
     for name, window in windows.items():
         window["reference_v"] = reference_ratio * window["vdd"]
         window["width_v"] = window["upper_v"] - window["lower_v"]
+    outside = level_misses(windows)
+    if "slow" in outside:
+        slow = windows["slow"]
+        raise DesignError(f"reference level: {slow['reference_v']:.3f} V is outside the slow window "
+                          f"{slow['lower_v']:.3f} to {slow['upper_v']:.3f} V")
 
     # resistors
     resistors = {
@@ -380,6 +408,7 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
                "bits": [1, 2, 4, 8, 16], "switch_w_um": SWITCH_W_UM, "spread": spread},
         "compensation": COMPENSATION,
         "windows": windows,
+        "level_misses": outside,
         "model": model,
         "budget_misses": misses,
         "section": asdict(section),
@@ -414,6 +443,9 @@ def report(design):
     for name, window in design["windows"].items():
         lines.append(f"  {name:12} {window['vdd']:.2f} V  {window['lower_v']:.3f} to {window['upper_v']:.3f} V, "
                      f"width {window['width_v'] * 1e3:5.0f} mV, reference {window['reference_v']:.3f} V")
+    for name, distance in design["level_misses"].items():
+        side = "above" if distance > 0 else "below"
+        lines.append(f"  miss: the reference level is {abs(distance) * 1e3:.0f} mV {side} the {name} window")
     lines.append("Behavioural model at tt")
     for name in ("pole_mhz", "phase_deg", "gain_error_db", "excess_phase_deg", "gm_r1_eff", "r1_cp_pole_mhz"):
         lines.append(f"  {name:18} {model[name]:10.4g}")
@@ -435,6 +467,9 @@ def load(path="build/size/allpass.json"):
     if not path.is_file():
         raise DesignError(f"{path} is missing: run `altphase-sizer size allpass` first")
     try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+        design = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path} is garbled ({error})") from None
+    if not isinstance(design, dict):
+        raise DesignError(f"{path} holds a {type(design).__name__}, not a sizing record")
+    return design
