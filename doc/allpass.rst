@@ -147,7 +147,14 @@ C_nom is the capacitance for the target pole at tt, less the extracted
 capacitance at n. The target is the sizing's ``--pole`` (10 MHz by default, 1
 to 45 MHz accepted, because the gain and phase budgets fail from about
 47 MHz). ``altphase-sizer netlist allpass`` writes it with the reference level
-into cells/allpass_targets.spice, which every bench includes. The range covers the R C spread of the corners
+into cells/allpass_targets.spice, which every bench includes. The range is
+that of the sizing's behavioural model, not of the schematic. A section sized
+for 20 MHz trimmed to code 17 and a pole of 19.86 MHz at tt, but its phase at
+the pole was -100.2 degrees against the model's -91.8 (``signoff sim
+signoff/allpass.toml ac --corner tt --schematic --samples 0`` on a copy sized
+with ``--pole 20``), where the section at 10 MHz gives -94.15 against the
+model's -90.65. The model therefore misses an excess phase that grows with
+the pole. The range covers the R C spread of the corners
 (including the MIM dw and poly CD terms) and the drift after trim. The trim
 inputs are static logic levels, and a part is trimmed once at test, at 27 C.
 
