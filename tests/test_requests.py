@@ -123,3 +123,12 @@ def test_a_table_sweep_with_no_runs_at_once_is_refused(tmp_path, capsys, jobs):
 
 def test_one_run_at_once_is_accepted():
     assert cli.positive_count("1") == 1
+
+
+def test_a_wrong_kit_is_refused_before_the_sizing_record_is_read(tmp_path, capsys):
+    out = tmp_path / "cells"
+    assert cli.main(["netlist", "allpass", "--kit", "nokit", "--sizing", str(tmp_path / "none.json"),
+                     "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert "kit 'nokit' is not supported" in error and "none.json" not in error
+    assert not out.exists()

@@ -9,7 +9,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from altphase_sizer import DesignError, cli
+from altphase_sizer import DesignError, cli, lut
 from altphase_sizer.kit import model_library
 from altphase_sizer.measure.response import pole_frequency
 from altphase_sizer.sizing import allpass
@@ -162,7 +162,7 @@ wrdata {tmp_path / 'zn.txt'} zn
 .endc
 .end
 """)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (tmp_path / ".spiceinit").write_text(lut.SPICEINIT)
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout[-2000:]
     data = np.loadtxt(tmp_path / "zn.txt")

@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from altphase_sizer import DesignError
+from altphase_sizer import DesignError, lut
 from altphase_sizer.measure.trim import check_search, main, nearest_code, parse_search
 
 import gds_probe
@@ -253,7 +253,7 @@ iin 0 in dc 0 ac 1
 .include trim_search.inc
 .end
 """)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (tmp_path / ".spiceinit").write_text(lut.SPICEINIT)
     run = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True,
                          timeout=120)
     assert run.returncode == 0, run.stdout[-2000:]

@@ -77,6 +77,7 @@ def main(argv=None):
                 print(f"{name:16} {size['device']:14} W = {size['w']:g} um  L = {size['l']:g} um  "
                       f"{size['fingers']} fingers")
         elif args.command == "netlist":
+            check_kit(args.kit)
             for name in _cells(args.cells, section=True):
                 if name == SECTION:
                     design = size_allpass.load(args.sizing)

@@ -71,18 +71,28 @@ def read_wrdata(path, quantity, minimum=2):
     return time, current
 
 
+def sampled(axis, values, names):
+    """A sampled axis and its values as 1-D arrays of equal length, finite, on a rising axis.
+
+    `names` words the messages: the axis, its plural, the values, the whole
+    and one of its points, for example ("time", "times", "current", "waveform", "sample").
+    """
+    axis_name, axis_plural, value_name, whole, point = names
+    axis = np.asarray(axis, dtype=float)
+    values = np.asarray(values)
+    if axis.ndim != 1 or values.ndim != 1:
+        raise DesignError(f"{axis_name} and {value_name} must be 1-D arrays")
+    if len(axis) != len(values):
+        raise DesignError(f"{len(axis)} {axis_plural} but {len(values)} {value_name} values")
+    if len(axis) < 2:
+        raise DesignError(f"a {whole} needs at least 2 {point}s, got {len(axis)}")
+    if not (np.all(np.isfinite(axis)) and np.all(np.isfinite(values))):
+        raise DesignError(f"{axis_name} or {value_name} holds nan or inf")
+    if np.any(np.diff(axis) <= 0):
+        raise DesignError(f"{axis_plural} are not strictly rising")
+    return axis, values
+
+
 def samples(time, current):
     """Checked time and current arrays of one waveform."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or current.ndim != 1:
-        raise DesignError("time and current must be 1-D arrays")
-    if len(time) != len(current):
-        raise DesignError(f"{len(time)} times but {len(current)} current values")
-    if len(time) < 2:
-        raise DesignError(f"a waveform needs at least 2 samples, got {len(time)}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise DesignError("time or current holds nan or inf")
-    if np.any(np.diff(time) <= 0):
-        raise DesignError("time is not strictly rising")
-    return time, current
+    return sampled(time, np.asarray(current, dtype=float), ("time", "times", "current", "waveform", "sample"))

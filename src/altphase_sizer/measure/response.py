@@ -11,6 +11,7 @@ Interpolation is linear in log frequency.
 import numpy as np
 
 from altphase_sizer import DesignError
+from altphase_sizer.measure import sampled
 
 HALF_POWER = 1 / np.sqrt(2)
 
@@ -21,22 +22,12 @@ HALF_POWER = 1 / np.sqrt(2)
 
 def samples(frequency, values):
     """Frequencies and values as checked 1-D arrays of equal length."""
-    frequency = np.asarray(frequency, dtype=float)
     values = np.asarray(values)
     if not np.issubdtype(values.dtype, np.number) or values.dtype == bool:
         raise DesignError(f"response values must be numbers, got {values.dtype}")
-    if frequency.ndim != 1 or values.ndim != 1:
-        raise DesignError("frequency and response must be 1-D arrays")
-    if len(frequency) != len(values):
-        raise DesignError(f"{len(frequency)} frequencies but {len(values)} response values")
-    if len(frequency) < 2:
-        raise DesignError(f"a response needs at least 2 points, got {len(frequency)}")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
-        raise DesignError("frequency or response holds nan or inf")
+    frequency, values = sampled(frequency, values, ("frequency", "frequencies", "response", "response", "point"))
     if frequency[0] <= 0:
         raise DesignError(f"frequencies must be positive for a log axis, got {frequency[0]:g} Hz")
-    if np.any(np.diff(frequency) <= 0):
-        raise DesignError("frequencies are not strictly rising")
     return frequency, values
 
 
