@@ -23,7 +23,7 @@ op
 let idd_ua = -i(vsupply) * 1e6
 let stage_tails_ua = (abs(@m.xdut.xta.xtailz.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xta.xtailc.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
 let stage_bias_ua = (abs(@m.xdut.xbias.xtaildiode.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xservo.xrtail.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xservo.xsrc.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xservo.xcmp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xvcntfeed.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
-let conveyor_reference_ua = (abs(@m.xdut.xbias.xrefp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xrefpcopy.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xpullupw.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
+let conveyor_reference_ua = (abs(@m.xdut.xbias.xrefp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xrefpd.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xrefpg.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xrefpcopy.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xpullupw.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
 let conveyor_ua = (abs(@m.xdut.xconv.xeatail.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xabp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xstacknf.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xstackp2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xvcp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xvcnfeed.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xvcsfeed.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xsreffeed.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xoutpw.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xoutpp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xoutpn.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
 let r1_pair_ua = abs(@r.xdut.xr1.xra.rhead[i]) * 1e6
 let divider_ua = abs(@r.xdut.xbias.xdtop.rhead[i]) * 1e6
@@ -35,6 +35,10 @@ let cascode_gm_us = @m.xdut.xta.xcasaz.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e6
 let pair_id_ua = abs(@m.xdut.xta.xpairz1.xa1.msky130_fd_pr__pfet_01v8_lvt[id]) * 8e6
 let pair_vsd_v = v(xdut.xta.tz) - v(xdut.xta.az)
 let servo_x_v = v(xdut.xservo.x)
+* one branch of the conveyor's reference, the drop across its triode device and its gate
+let reference_ua = abs(@m.xdut.xbias.xrefpcopy.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let reference_drop_mv = v(xdut.xbias.wt) * 1e3
+let reference_gate_v = v(xdut.xbias.wg)
 * level of in against the reference level
 let in_offset_mv = (v(in) - v(xdut.vrc)) * 1e3
 let r1_kohm = 1 / (1 / ((v(vdd) - v(xdut.p)) / abs(@r.xdut.xr1.xra.rhead[i])) + 1 / (v(xdut.p) / abs(@r.xdut.xr1.xrb.rhead[i]))) / 1e3
@@ -52,6 +56,9 @@ echo "cascode_gm_us = $&cascode_gm_us"
 echo "pair_id_ua = $&pair_id_ua"
 echo "pair_vsd_v = $&pair_vsd_v"
 echo "servo_x_v = $&servo_x_v"
+echo "reference_ua = $&reference_ua"
+echo "reference_drop_mv = $&reference_drop_mv"
+echo "reference_gate_v = $&reference_gate_v"
 echo "in_offset_mv = $&in_offset_mv"
 echo "r1_kohm = $&r1_kohm"
 .endc

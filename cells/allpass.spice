@@ -10,13 +10,20 @@ XTAILDIODE pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.85 l=1
 * cascode gate of the stage's NMOS mirrors
 XVCNTFEED vcnt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.85 l=1
 XVCNT vcnt vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4
-* weak-inversion reference of the conveyor
-XREF wn wn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
-XREFK wp wn rw vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2
-XRW rw vss vss sky130_fd_pr__res_high_po w=1 l=90.31
+* reference of the conveyor, a triode device in place of its resistor
+XREFD wd wd vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1
+XREFK wk wd wt vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1
+XREFKC wp wg wk vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1
+XREFG wg wg wt vss sky130_fd_pr__nfet_01v8_lvt w=3.23 l=4
+XREFT wt wg vss vss sky130_fd_pr__nfet_01v8_lvt w=6.46 l=4
 XREFP wp wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XREFPD wd wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XREFPG wg wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+* copy to wn, for the NMOS devices that the reference biases
 XREFPCOPY wn wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XSTARTW wp suw wn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XREF wn wn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
+* start-up into the core's diode, until wn is up
+XSTARTW wp suw wd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 XSENSEW suw wn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XPULLUPW suw vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 * reference level and PMOS cascode gate, from VDD

@@ -72,8 +72,8 @@ The blocks of the section are listed in the following table.
        1/6 of its width sees the drop of 3 uA across a res_high_po resistor
        of 6.32 R1 at its gates, and its output current is compared with the
        same 3 uA. The difference sets the tail line of both pairs and of the
-       replica. A weak-inversion reference with its own start-up biases the
-       conveyor and the servo.
+       replica. A reference without a resistor, with its own start-up,
+       biases the conveyor and the servo.
    * - R1
      - res_high_po, split into Ra to vdd and Rb to vss. Their Thevenin
        equivalent is R1 at the reference level.
@@ -94,6 +94,38 @@ with the tails several times their value in one of 30 mismatch samples. The R C 
 to 1.31 of nominal over the kit's res and cap corners, and C1 is trimmed to
 absorb it. The conveyor does not need to follow gm, and its reference current
 grows less with temperature and low resistance.
+
+The conveyor's reference is a weak-inversion pair (40/1 um and eight times as
+wide) whose source drop falls across an NMOS in its linear region (6.44/4 um)
+in place of a resistor. The gate of that device is held by a diode (3.23/4 um)
+stacked on the drop, and a cascode on the wide device's drain keeps the
+current from following the supply. The current then goes as mu Cox (W/L) UT^2
+and follows the transistors and temperature only, so slow and
+slow_passives_low get nearly the same current. The sizing holds it at 3.15 uA
+per branch at slow, the value of the resistor-based reference there. The four
+branches of the reference and its start-up draw 12.4 to 14.9 uA, and the
+current per branch over the corners is listed in the following table
+(``signoff sim signoff/allpass.toml op_branches --schematic --samples 0``,
+reference_ua).
+
+.. list-table:: Current per branch of the conveyor's reference
+   :header-rows: 1
+   :widths: 16 14 14 14 20 14 14
+
+   * - Reference
+     - tt
+     - slow
+     - fast
+     - slow_passives_low
+     - slow_cold
+     - fast_hot
+   * - Current (uA)
+     - 3.14
+     - 3.22
+     - 3.24
+     - 3.31
+     - 3.01
+     - 3.47
 
 The sizing starts from gm = 0.33 mS and R1 = 3 kohm. ``altphase-sizer size
 allpass`` then takes each pair as two drawn allpass_pair cells in parallel

@@ -39,6 +39,16 @@ def test_default_section_meets_its_budgets(design):
         assert design["windows"][name]["width_v"] >= allpass.WINDOW_MIN_V
 
 
+def test_the_conveyor_reference_has_no_resistor(design):
+    reference, devices = design["reference"], design["devices"]
+    assert "rw" not in design["resistors"]
+    assert reference["current_a"] == allpass.REFERENCE_SLOW_A and reference["corner"] == "slow"
+    assert devices["reference_gate"]["w"] == reference["gate_w_um"]
+    assert devices["reference_triode"]["w"] == pytest.approx(allpass.TRIODE_RATIO * reference["gate_w_um"])
+    assert devices["reference_wide"]["w"] == allpass.REFERENCE_RATIO * devices["reference_diode"]["w"]
+    assert 0.05 < reference["drop_v"] < reference["gate_v"]
+
+
 def test_the_benches_take_the_level_and_the_target_from_the_sizing(design):
     targets = (gds_probe.ROOT / "cells" / "allpass_targets.spice").read_text()
     assert re.findall(r"^\.param ref = (\S+)$", targets, re.M) == [f"{design['reference_ratio']:.6g}"]
@@ -133,6 +143,102 @@ def test_a_bar_too_short_is_refused():
 def test_unit_capacitor_by_hand():
     # 2 fF/um2 over (8 + 0.15) um squared
     assert allpass.mim_value(8.0) == pytest.approx(2e-15 * 8.15 ** 2, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Triode reference
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def slow_nfet():
+    return lut.load("nfet_01v8_lvt", "ss", 85, TABLES)
+
+
+def solve(table, **change):
+    args = {"current": 3.15e-6, "diode": (40.0, 1.0), "ratio": 8, "triode_ratio": 2}
+    args.update(change)
+    return allpass.solve_triode(table, **args)
+
+
+def refusal(table, **change):
+    try:
+        solve(table, **change)
+    except DesignError as error:
+        return str(error)
+    return ""
+
+
+# Each limit just past and just inside. Just inside the first limit, the drop
+# is still below the tables' least VDS.
+@pytest.mark.parametrize("past, inside, message", [
+    ({"ratio": 1.08}, {"ratio": 1.09}, "leaves no drop"),
+    ({"ratio": 3.92}, {"ratio": 3.96}, "below the tables' least VDS"),
+    ({"current": 0.35e-6}, {"current": 0.36e-6}, "narrower than the kit's 0.42 um"),
+    ({"triode_ratio": 0.37}, {"triode_ratio": 0.38}, "no gate diode up to 100 um"),
+], ids=["no drop", "drop", "narrow", "wide"])
+def test_a_reference_just_past_a_limit_is_refused(slow_nfet, past, inside, message):
+    assert message in refusal(slow_nfet, **past)
+    assert message not in refusal(slow_nfet, **inside)
+
+
+def test_a_reference_just_inside_every_limit_is_sized(slow_nfet):
+    for change in ({"ratio": 3.96}, {"current": 0.36e-6}, {"triode_ratio": 0.38}):
+        assert solve(slow_nfet, **change)["gate_w_um"] >= 0.42
+
+
+@pytest.mark.parametrize("change", [{"current": float("nan")}, {"ratio": "8"}, {"diode": (40.0,)},
+                                    {"diode": (40.0, -1.0)}, {"triode_ratio": True}],
+                         ids=["nan current", "text ratio", "diode without L", "negative L", "bool"])
+def test_a_garbled_reference_request_is_refused(slow_nfet, change):
+    with pytest.raises(DesignError, match="triode reference"):
+        solve(slow_nfet, **change)
+
+
+class Parabola:
+    """A table whose current is 20 uA/V VDS - 40 uA/V2 VDS^2 at every VGS."""
+
+    grid = {"vds": np.array([0.05, 0.1, 0.15])}
+
+    def at(self, quantity, l, vgs, vds, vsb=0.0):
+        return 2e-5 * vds - 4e-5 * vds ** 2
+
+
+@pytest.mark.parametrize("vds", [0.05, 0.076, 0.12, 0.15])
+def test_a_triode_current_between_grid_points_follows_its_parabola(vds):
+    assert allpass.triode_current_w(Parabola(), 4.0, 0.7, vds) == pytest.approx(2e-5 * vds - 4e-5 * vds ** 2,
+                                                                                rel=1e-9)
+
+
+@pytest.mark.parametrize("vds", [0.049, 0.151])
+def test_a_triode_current_off_the_grid_is_refused(vds):
+    with pytest.raises(DesignError, match="outside the tables'"):
+        allpass.triode_current_w(Parabola(), 4.0, 0.7, vds)
+
+
+def test_triode_current_against_ngspice(slow_nfet, tmp_path):
+    """A 5 um device at ss and 85 C, VGS 0.709 V and VDS 76 mV, as the reference's triode device sits."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    deck = tmp_path / "triode.sp"
+    deck.write_text(f"""* triode current of one nfet
+.lib {model_library()} ss
+.temp 85
+vd d 0 0.076
+vg g 0 0.709
+xt d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=4
+.control
+op
+echo "id_w = $&@m.xt.msky130_fd_pr__nfet_01v8_lvt[id]"
+.endc
+.end
+""")
+    (tmp_path / ".spiceinit").write_text(lut.SPICEINIT)
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout[-2000:]
+    simulated = float(re.findall(r"^id_w = (\S+)$", run.stdout, re.M)[0]) / 5
+    assert allpass.triode_current_w(slow_nfet, 4.0, 0.709, 0.076) == pytest.approx(simulated, rel=0.01)
+    # the tables' own interpolation reads about 6% low here
+    assert slow_nfet.at("id", 4.0, 0.709, 0.076) < 0.96 * simulated
 
 
 # ------------------------------------------------------------------------------
@@ -265,6 +371,7 @@ def edited(path, change):
 @pytest.mark.parametrize("label, change, message", [
     ("no devices", lambda data: data.pop("devices"), "no 'devices'"),
     ("no tail", lambda data: data["devices"].pop("tail"), "no 'devices.tail'"),
+    ("no triode", lambda data: data["devices"].pop("reference_triode"), "no 'devices.reference_triode'"),
     ("no bar length", lambda data: data["resistors"]["ra"].pop("l"), "no 'resistors.ra.l'"),
     ("no pole", lambda data: data["request"].pop("pole_hz"), "no 'request.pole_hz'"),
     ("text width", lambda data: data["devices"]["tail"].update(w="95"), "'devices.tail.w' is '95'"),

@@ -6,6 +6,8 @@ import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+import numpy as np
+
 from altphase_sizer import DesignError
 from altphase_sizer import lut
 from altphase_sizer.equations import Section, budget_misses, figures
@@ -40,8 +42,24 @@ SERVO_RATIO      = 1.053    # servo resistor over SERVO_SCALE R1
 # lowered to 1.053, where the bench gives 0.970 (the section's study, run A).
 SERVO_COMPRESSION = 1.024
 LIMIT_OHM        = 20e3     # source resistor of the tail line's driver
-REFERENCE_A      = 3e-6     # weak-inversion core, per branch
+REFERENCE_A      = 3e-6     # per branch, as the conveyor's and servo's ratios take it
 REFERENCE_RATIO  = 8
+# The conveyor's reference is held at the 3.15 uA per branch that the
+# resistor-based reference gave at slow, where the input impedance is tightest.
+# A triode device stands in for its resistor, so slow_passives_low gets the
+# same current.
+REFERENCE_SLOW_A = 3.15e-6
+TRIODE_RATIO     = 2        # triode device over the gate diode, both at TRIODE_L_UM
+TRIODE_L_UM      = 4.0
+WIDE_VDS_V       = 0.18     # the cascode holds the wide device near this
+GATE_MAX_W_UM    = 100.0
+# The kit bins the reference's devices apart from the tables' 5 um ones. At
+# slow the schematic's drop is 1.0 mV and its gate diode 5.6 mV above the
+# tables', and its triode device carries 4.4% more, which together move the
+# current by about 20%. The sizing adds them, as op_branches measures them.
+DROP_SHIFT_V     = 0.0010
+GATE_SHIFT_V     = 0.0056
+TRIODE_GAIN      = 1.044
 RESISTOR_W_UM    = 1.0
 MIM_CA_F_UM2     = 2e-15
 MIM_DW_UM        = 0.15
@@ -69,8 +87,10 @@ FIXED = {
     "start":           ("nfet_01v8_lvt", 0.42, 1.0),
     "start_sense":     ("nfet_01v8_lvt", 2.0, 1.0),
     "start_pullup":    ("pfet_01v8_lvt", 0.42, 20.0),
-    "reference_core":  ("nfet_01v8_lvt", 4.0, 2.0),
+    "reference_n":     ("nfet_01v8_lvt", 4.0, 2.0),
     "reference_p":     ("pfet_01v8_lvt", 4.0, 2.0),
+    "reference_diode": ("nfet_01v8_lvt", 40.0, 1.0),
+    "wide_cascode":    ("nfet_01v8_lvt", 40.0, 1.0),
     "ea_pair":         ("pfet_01v8_lvt", 8.0, 0.5),
     "ea_cascode_p":    ("pfet_01v8_lvt", 8.0, 0.5),
     "ea_mirror_n":     ("nfet_01v8_lvt", 6.0, 1.0),
@@ -161,21 +181,99 @@ def bias(table, w, l, current, vds, vsb=0.0):
     return point
 
 
-def solve_degenerated(table, w, ratio, current, l, vds, polarity):
-    """Source resistor of a beta-multiplier core that settles at `current`."""
-    first = table.lookup("vgs", l=l, vds=vds, id_w=current / w)
-    resistor = 1e3
-    for _ in range(60):
-        drop = current * resistor
-        second = table.lookup("vgs", l=l, vds=max(vds - drop, 0.05), vsb=min(drop, 0.8),
-                              id_w=current / (ratio * w))
-        updated = (first - second) / current
-        if abs(updated - resistor) < 0.01:
+def _finite_positive(**values):
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise DesignError(f"triode reference: {name} is {value!r}, not a number above zero")
+
+
+def _diode_vgs(table, current_w, l, vsb=0.0):
+    """VGS of a diode-connected device, whose VDS is its own VGS."""
+    vgs = 0.5
+    for _ in range(40):
+        updated = table.lookup("vgs", l=l, vds=vgs, vsb=vsb, id_w=current_w)
+        if abs(updated - vgs) < 1e-7:
             break
-        resistor = updated
-    if not resistor > 0:
-        raise DesignError(f"the {polarity} core has no operating point at {current * 1e6:g} uA")
-    return resistor
+        vgs = updated
+    return updated
+
+
+def triode_current_w(table, l, vgs, vds):
+    """Current per um of a device in its linear region, at VGS and VDS."""
+    grid = table.grid["vds"]
+    if not grid[0] <= vds <= grid[-1]:
+        raise DesignError(f"triode reference: VDS = {vds * 1e3:.1f} mV is outside the tables' "
+                          f"{grid[0] * 1e3:.0f} mV to {grid[-1]:g} V")
+
+    # The tables interpolate currents as logarithms, which reads a triode
+    # current about 6% low halfway between the 50 and 100 mV grid points. A
+    # parabola through the origin and the two grid points around VDS is used
+    # instead, as the linear region's current is near one.
+    index = min(int(np.searchsorted(grid, vds, side="right")) - 1, len(grid) - 2)
+    low, high = float(grid[index]), float(grid[index + 1])
+    at_low, at_high = table.at("id", l, vgs, low), table.at("id", l, vgs, high)
+    span = low * high * (high - low)
+    slope = (at_low * high ** 2 - at_high * low ** 2) / span
+    bend = (at_high * low - at_low * high) / span
+    return slope * vds + bend * vds ** 2
+
+
+def solve_triode(table, current, diode, ratio, triode_ratio, l=TRIODE_L_UM, wide_vds=WIDE_VDS_V,
+                 shifts=(DROP_SHIFT_V, GATE_SHIFT_V), triode_gain=TRIODE_GAIN):
+    """Gate diode of a reference whose triode device stands in for its resistor.
+
+    `diode` is (W, L) of the core's diode, and the wide device is `ratio` times
+    as wide. Every branch carries `current`, so the triode device, `triode_ratio`
+    times as wide as the gate diode, carries twice that at the wide device's
+    source drop. Returns the gate diode's width, the drop and the gate voltage.
+    """
+    if not isinstance(diode, (tuple, list)) or len(diode) != 2:
+        raise DesignError(f"triode reference: the diode is {diode!r}, not its W and L")
+    diode_w, diode_l = diode
+    _finite_positive(current=current, diode_w=diode_w, diode_l=diode_l, ratio=ratio, triode_ratio=triode_ratio)
+    least = DEVICES["nfet_01v8_lvt"]["min_w"] / 1000
+    diode_vgs = _diode_vgs(table, current / diode_w, diode_l)
+
+    # drop at the wide device's source
+    def excess(drop):
+        wide_vgs = table.lookup("vgs", l=diode_l, vds=wide_vds, vsb=drop, id_w=current / (ratio * diode_w))
+        return wide_vgs + drop - diode_vgs
+    if not excess(0.0) < 0:
+        raise DesignError(f"triode reference: a wide device {ratio:g} times the diode leaves no drop at "
+                          f"{current * 1e6:g} uA")
+    low, high = 0.0, min(diode_vgs, table.grid["vsb"][-1])
+    for _ in range(50):
+        drop = (low + high) / 2
+        low, high = (drop, high) if excess(drop) < 0 else (low, drop)
+    drop_shift, gate_shift = shifts
+    drop += drop_shift
+    floor = table.grid["vds"][0]
+    if drop < floor:
+        raise DesignError(f"triode reference: the drop of {drop * 1e3:.1f} mV is below the tables' "
+                          f"least VDS of {floor * 1e3:.0f} mV")
+
+    # Gate diode width that balances the triode device's current. The balance
+    # rises with the width, and a width whose gate lies above the tables' VGS
+    # counts as too narrow.
+    def balance(width):
+        try:
+            gate_v = drop + _diode_vgs(table, current / width, l, drop) + gate_shift
+            return triode_gain * triode_ratio * width * triode_current_w(table, l, gate_v, drop) - 2 * current
+        except DesignError:
+            return -math.inf
+    if balance(least) > 0:
+        raise DesignError(f"triode reference: the gate diode would be narrower than the kit's {least:g} um "
+                          f"at {current * 1e6:g} uA")
+    if balance(GATE_MAX_W_UM) < 0:
+        raise DesignError(f"triode reference: no gate diode up to {GATE_MAX_W_UM:g} um carries "
+                          f"{current * 1e6:g} uA at a drop of {drop * 1e3:.1f} mV")
+    low, high = math.log(least), math.log(GATE_MAX_W_UM)
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if balance(math.exp(middle)) < 0 else (low, middle)
+    width = math.exp((low + high) / 2)
+    gate_v = drop + _diode_vgs(table, current / width, l, drop) + gate_shift
+    return {"gate_w_um": width, "drop_v": drop, "gate_v": gate_v}
 
 
 # ------------------------------------------------------------------------------
@@ -278,7 +376,7 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
     servo_w = round_um(SERVO_DROP_A / REFERENCE_A * FIXED["reference_p"][1], 0.01)
     devices["servo_source_p"] = device("pfet_01v8_lvt", servo_w, 2.0)
     devices["servo_cascode_p"] = device("pfet_01v8_lvt", servo_w, 1.0)
-    devices["servo_sink_n"] = device("nfet_01v8_lvt", round_um(SERVO_DROP_A / REFERENCE_A * FIXED["reference_core"][1],
+    devices["servo_sink_n"] = device("nfet_01v8_lvt", round_um(SERVO_DROP_A / REFERENCE_A * FIXED["reference_n"][1],
                                                                0.01), 2.0)
     servo_resistor = SERVO_SCALE * r1 * SERVO_RATIO
 
@@ -286,12 +384,19 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
     devices["stage_cascode_bias"] = device("nfet_01v8_lvt", round_um(
         LINE_A / nfet.lookup("id/w", l=4.0, vds=vcn_stage, vgs=vcn_stage), 0.05), 4.0)
 
-    # weak-inversion reference of the conveyor
-    reference_w = FIXED["reference_core"][1]
-    reference_resistor = solve_degenerated(nfet, reference_w, REFERENCE_RATIO, REFERENCE_A, 2.0, 0.5, "nfet")
+    # conveyor reference, sized at slow
+    _, diode_w, diode_l = FIXED["reference_diode"]
+    reference = solve_triode(tables[("nfet_01v8_lvt", "ss", 85)], REFERENCE_SLOW_A, (diode_w, diode_l),
+                             REFERENCE_RATIO, TRIODE_RATIO)
+    gate_w = round_um(reference["gate_w_um"], 0.01)
+    reference.update(current_a=REFERENCE_SLOW_A, corner="slow", gate_w_um=gate_w,
+                     triode_w_um=round_um(TRIODE_RATIO * gate_w, 0.01))
+    reference_w = FIXED["reference_n"][1]
     for name, spec in FIXED.items():
         devices[name] = device(*spec)
-    devices["reference_wide"] = device("nfet_01v8_lvt", REFERENCE_RATIO * reference_w, 2.0)
+    devices["reference_wide"] = device("nfet_01v8_lvt", REFERENCE_RATIO * diode_w, diode_l)
+    devices["reference_gate"] = device("nfet_01v8_lvt", gate_w, TRIODE_L_UM)
+    devices["reference_triode"] = device("nfet_01v8_lvt", reference["triode_w_um"], TRIODE_L_UM)
     quiescent = QUIESCENT_RATIO * CONVEYOR_RATIOS["stack"] * REFERENCE_A
     devices["stack_n_out"] = device("nfet_01v8_lvt", round_um(devices["out_n"]["w"] / QUIESCENT_RATIO, 0.01), 0.5)
     devices["stack_p_out"] = device("pfet_01v8_lvt", round_um(devices["out_p"]["w"] / QUIESCENT_RATIO, 0.01), 1.0)
@@ -380,7 +485,6 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
         "rb":      resistor_length(r1 / (1 - reference_ratio)),
         "r_servo": resistor_length(servo_resistor),
         "r_limit": resistor_length(LIMIT_OHM),
-        "rw":      resistor_length(reference_resistor),
         "rc":      resistor_length(COMPENSATION["rc_ohm"]),
         "shunt":   resistor_length(COMPENSATION["shunt_ohm"]),
         "d_top":   resistor_length(DIVIDER_SCALE * r1 / reference_ratio),
@@ -402,7 +506,7 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
         "reference_ratio": reference_ratio,
         "servo_resistor_ohm": servo_resistor,
         "servo": {"scale": SERVO_SCALE, "drop_a": SERVO_DROP_A, "cap_um": SERVO_CAP_UM},
-        "reference_resistor_ohm": reference_resistor,
+        "reference": reference,
         "quiescent_a": quiescent,
         "c1": {"c_nom_f": c_nom, "c_parasitic_f": cn, "unit_side_um": unit_side, "fixed_units": fixed_units,
                "bits": [1, 2, 4, 8, 16], "switch_w_um": SWITCH_W_UM, "spread": spread},
@@ -437,7 +541,8 @@ def report(design):
         f"  C_nom               {design['c1']['c_nom_f'] * 1e12:8.3f} pF, unit "
         f"{design['c1']['unit_side_um']:.2f} um on a side, {design['c1']['fixed_units']} fixed units",
         f"  servo resistor      {design['servo_resistor_ohm']:8.0f} ohm",
-        f"  reference resistor  {design['reference_resistor_ohm']:8.0f} ohm",
+        f"  conveyor reference  {design['reference']['current_a'] * 1e6:8.2f} uA per branch at slow, "
+        f"gate diode W {design['reference']['gate_w_um']:.2f} um, drop {design['reference']['drop_v'] * 1e3:.0f} mV",
         "Reference-level window",
     ]
     for name, window in design["windows"].items():
