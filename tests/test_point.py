@@ -185,9 +185,9 @@ def test_a_sweep_without_any_bias_is_refused():
 
 
 def test_the_region_marks_the_pick_and_the_misses():
-    chosen = candidate(3400, 15)
-    lines = point.region_text([candidate(3000, 15, supply=-0.1, cp=-0.2), chosen], chosen)
-    assert lines[1].split() == ["15", "SC", "*"]
+    points = [candidate(3000, 15, supply=-0.1, cp=-0.2), candidate(3400, 15), candidate(3800, 15)]
+    lines = point.region_text(points, (3400, 15))
+    assert lines[1].split() == ["15", "SC", "*", "+"]
 
 
 def test_missing_conveyor_currents_are_refused():

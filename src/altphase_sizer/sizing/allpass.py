@@ -10,6 +10,7 @@ import numpy as np
 
 from altphase_sizer import DesignError
 from altphase_sizer import lut
+from altphase_sizer.sizing import point as design_point
 from altphase_sizer.equations import Section, budget_misses, figures
 from altphase_sizer.kit import DEVICES
 from altphase_sizer.params import CELLS
@@ -20,12 +21,11 @@ from altphase_sizer.params import CELLS
 
 PEAK_INPUT_A     = 20e-6
 POLE_RANGE_HZ    = (1e6, 45e6)   # the gain and phase budgets fail above about 47 MHz
-WINDOW_MIN_V     = 0.05
 TRIM_FLOOR       = 0.70
 TRIM_STEP        = 0.025
 TRIM_CODES       = 32
 PAIR_CELLS       = 2        # drawn pair cells in parallel per pair
-PAIR_GM_ID       = 12.8
+PAIR_WIDTH_TOLERANCE = 0.03  # drawn pair width against the chosen point's
 CASCODE_CHOICES  = ((0.5, 14.0), (1.0, 12.0), (1.5, 10.0), (1.5, 12.0), (1.0, 8.0), (1.5, 8.0))   # L um, gm/ID
 PHASE_ROW_DEG    = (-95.0, -85.0)
 GAIN_ROW_DB      = 0.5
@@ -65,7 +65,6 @@ MIM_CA_F_UM2     = 2e-15
 MIM_DW_UM        = 0.15
 SWITCH_W_UM      = 1.0      # bottom-plate switch width per unit capacitor
 PAIR_VDS_V       = 0.25
-PAIR_VSB_V       = 0.45
 
 # Kit spread of the passives, from the res and cap parameter files
 RES_SHEET        = {"low": 277.0, "nom": 325.0, "high": 370.0}
@@ -73,12 +72,18 @@ MIM_CA           = {"low": 1.78e-15, "nom": 2.0e-15, "high": 2.23e-15}
 MIM_DW           = {"low": 0.055, "nom": 0.15, "high": 0.245}
 HEAD_SHEET       = 345.8312
 
-# Locked corners and the slow and cold crossing, with their supply
-WINDOW_CORNERS = {
-    "slow":      ("ss", 85, 1.35),
-    "slow_cold": ("ss", -40, 1.35),
-    "tt":        ("tt", 27, 1.5),
-    "fast":      ("ff", -40, 1.65),
+# Conveyor, its reference and its shunt by condition, in A, which the sweep
+# holds while it moves the stage and R1 (op_branches, conveyor_ua plus
+# conveyor_reference_ua, run G of the section's study)
+CONVEYOR_SUPPLY_A = {
+    "tt":                 79.44e-6,
+    "slow":               75.80e-6,
+    "fast":               82.49e-6,
+    "slow_passives_low":  87.90e-6,
+    "slow_cold":          50.97e-6,
+    "fast_hot":           96.41e-6,
+    "fast_hot_low":       89.13e-6,
+    "fast_passives_high": 67.16e-6,
 }
 
 # Small bias devices of fixed size (device, W um, L um)
@@ -120,7 +125,6 @@ SHUNT_SCALE     = 4         # shunt diode over its reference
 COMPENSATION = {"cc_um": 6.0, "rc_ohm": 6900.0, "shunt_ohm": 2650.0}
 DIVIDER_SCALE = 40          # reference divider against R1's Thevenin pair
 CASCODE_GATE_RATIO = 0.10   # PMOS cascode gate of the stage and error amplifier, over VDD
-LEVEL_RATIO      = 0.332    # reference level over VDD, which the benches hold out at
 
 
 @dataclass(frozen=True)
@@ -280,26 +284,47 @@ def solve_triode(table, current, diode, ratio, triode_ratio, l=TRIODE_L_UM, wide
 # Sizing
 # ------------------------------------------------------------------------------
 
+STAGE = design_point.Stage(body_tie=False, pair_vds=PAIR_VDS_V, tail_gm_id=TAIL_GM_ID,
+                           mirror_gm_id=MIRROR_GM_ID, divider_scale=DIVIDER_SCALE)
+_SWEEPS = {}
+
+
+def sweep(folder, tables):
+    """The design-point sweep over R1 and the pairs' gm/ID, once per table folder."""
+    key = (str(Path(folder).resolve()), repr(STAGE), tuple(sorted(CONVEYOR_SUPPLY_A.items())))
+    if key not in _SWEEPS:
+        _SWEEPS[key] = design_point.sweep(tables, STAGE, CONVEYOR_SUPPLY_A)
+    return _SWEEPS[key]
+
+
 def size(request=Request()):
     low, high = POLE_RANGE_HZ
     if not low <= request.pole_hz <= high:
         raise DesignError(f"pole: {request.pole_hz / 1e6:g} MHz is outside the {low / 1e6:g} to {high / 1e6:g} MHz "
                           f"whose gain and phase budgets the section's sizing meets")
     tables = {(kind, corner, temp): lut.load(kind, corner, temp, request.tables)
-              for kind in ("nfet_01v8_lvt", "pfet_01v8_lvt") for corner, temp in
-              (("tt", 27), ("ss", 85), ("ss", -40), ("ff", -40))}
+              for kind in ("nfet_01v8_lvt", "pfet_01v8_lvt") for corner, temp in design_point.TABLE_KEYS}
     nfet, pfet = tables[("nfet_01v8_lvt", "tt", 27)], tables[("pfet_01v8_lvt", "tt", 27)]
     pair_cell = CELLS["allpass_pair"]
     pair_w = PAIR_CELLS * pair_cell["w"]
 
+    # design point, and the drawn pair that it needs
+    points = sweep(request.tables, tables)
+    chosen = design_point.pick(points)
+    if abs(pair_w - chosen["width_um"]) > PAIR_WIDTH_TOLERANCE * chosen["width_um"]:
+        raise DesignError(f"the chosen point (R1 {chosen['r1_ohm']:g} ohm, gm/ID {chosen['gm_id']:g}) needs "
+                          f"{chosen['width_um']:.1f} um per side, but {PAIR_CELLS} allpass_pair cells of "
+                          f"W = {pair_cell['w']:g} um give {pair_w:g} um: redraw the cell in params.py")
+
     # pair current and gm
-    side = pair_w * pfet.lookup("id/w", l=pair_cell["l"], vds=PAIR_VDS_V, vsb=PAIR_VSB_V,
-                                       gm_id=PAIR_GM_ID)
+    vsb = chosen["vsb_tt"]
+    side = pair_w * pfet.lookup("id/w", l=pair_cell["l"], vds=PAIR_VDS_V, vsb=vsb, gm_id=chosen["gm_id"])
     side = round(side * 1e7) / 1e7
-    pair = bias(pfet, pair_w, pair_cell["l"], side, PAIR_VDS_V, PAIR_VSB_V)
+    pair = bias(pfet, pair_w, pair_cell["l"], side, PAIR_VDS_V, vsb)
 
     return first_met(CASCODE_CHOICES,
-                     lambda cascode_l, gm_id: _size_at(request, tables, pair, side, cascode_l, gm_id))
+                     lambda cascode_l, gm_id: _size_at(request, tables, pair, side, cascode_l, gm_id,
+                                                       points, chosen))
 
 
 def first_met(choices, evaluate):
@@ -317,13 +342,6 @@ def first_met(choices, evaluate):
     raise DesignError(f"the tables can't meet the section's gain and phase budgets ({names})")
 
 
-def narrowest(windows, names):
-    """Name of the narrowest of the named windows, the first named on a tie."""
-    if not names:
-        raise DesignError("no window to compare")
-    return min(names, key=lambda name: windows[name]["upper_v"] - windows[name]["lower_v"])
-
-
 def level_misses(windows):
     """Windows that leave out the reference level, with the distance in V (positive above)."""
     misses = {}
@@ -336,7 +354,7 @@ def level_misses(windows):
     return misses
 
 
-def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
+def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chosen):
     nfet, pfet = tables[("nfet_01v8_lvt", "tt", 27)], tables[("pfet_01v8_lvt", "tt", 27)]
     pair_cell = CELLS["allpass_pair"]
     pair_w = PAIR_CELLS * pair_cell["w"]
@@ -453,31 +471,13 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
     if model["gain_error_db"] > GAIN_ROW_DB:
         misses.append(("gain_error_db", model["gain_error_db"], GAIN_ROW_DB))
 
-    # reference-level window at each corner
+    # reference level in the middle of the window that every condition shares
+    reference_ratio = round(chosen["level"], 3)
     windows = {}
-    for name, (corner, temp, vdd) in WINDOW_CORNERS.items():
-        p = tables[("pfet_01v8_lvt", corner, temp)]
-        n = tables[("nfet_01v8_lvt", corner, temp)]
-        swing = 2 * PEAK_INPUT_A * r1
-        vsg = p.lookup("vgs", l=pair_cell["l"], vds=PAIR_VDS_V, vsb=PAIR_VSB_V, id_w=side / pair_w)
-        tail_sat = p.lookup("vdsat", l=1.0, vds=0.3, id_w=2 * side / devices["tail"]["w"])
-        n_sat = (n.lookup("vdsat", l=1.0, vds=0.15, id_w=side / devices["mirror_n"]["w"])
-                 + n.lookup("vdsat", l=0.5, vds=0.15, vsb=0.15, id_w=side / devices["cascode_n"]["w"]))
-        windows[name] = {"vdd": vdd, "lower_v": n_sat + swing, "upper_v": vdd - tail_sat - vsg - swing}
-    worst = narrowest(windows, ("slow", "slow_cold"))
-    width = windows[worst]["upper_v"] - windows[worst]["lower_v"]
-    if width < WINDOW_MIN_V:
-        raise DesignError(f"reference-level window: {width * 1e3:.0f} mV at {worst} against the "
-                          f"{WINDOW_MIN_V * 1e3:.0f} mV budget with R1 = {r1:.0f} ohm")
-    reference_ratio = LEVEL_RATIO
-    for name, window in windows.items():
-        window["reference_v"] = reference_ratio * window["vdd"]
-        window["width_v"] = window["upper_v"] - window["lower_v"]
+    for name, window in chosen["windows"].items():
+        windows[name] = {key: window[key] for key in ("vdd", "lower_v", "upper_v", "stack_v", "width_v")}
+        windows[name]["reference_v"] = reference_ratio * window["vdd"]
     outside = level_misses(windows)
-    if "slow" in outside:
-        slow = windows["slow"]
-        raise DesignError(f"reference level: {slow['reference_v']:.3f} V is outside the slow window "
-                          f"{slow['lower_v']:.3f} to {slow['upper_v']:.3f} V")
 
     # resistors
     resistors = {
@@ -512,6 +512,7 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
                "bits": [1, 2, 4, 8, 16], "switch_w_um": SWITCH_W_UM, "spread": spread},
         "compensation": COMPENSATION,
         "windows": windows,
+        "design_point": design_point.record(points, chosen),
         "level_misses": outside,
         "model": model,
         "budget_misses": misses,
@@ -546,11 +547,13 @@ def report(design):
         "Reference-level window",
     ]
     for name, window in design["windows"].items():
-        lines.append(f"  {name:12} {window['vdd']:.2f} V  {window['lower_v']:.3f} to {window['upper_v']:.3f} V, "
-                     f"width {window['width_v'] * 1e3:5.0f} mV, reference {window['reference_v']:.3f} V")
+        lines.append(f"  {name:18} {window['vdd']:.2f} V  {window['lower_v']:.3f} to {window['upper_v']:.3f} V, "
+                     f"stack {window['stack_v'] * 1e3:4.0f} mV, width {window['width_v'] * 1e3:4.0f} mV, "
+                     f"reference {window['reference_v']:.3f} V")
     for name, distance in design["level_misses"].items():
         side = "above" if distance > 0 else "below"
         lines.append(f"  miss: the reference level is {abs(distance) * 1e3:.0f} mV {side} the {name} window")
+    lines += point_report(design["design_point"])
     lines.append("Behavioural model at tt")
     for name in ("pole_mhz", "phase_deg", "gain_error_db", "excess_phase_deg", "gm_r1_eff", "r1_cp_pole_mhz"):
         lines.append(f"  {name:18} {model[name]:10.4g}")
@@ -559,11 +562,38 @@ def report(design):
     return "\n".join(lines) + "\n"
 
 
+def point_report(record):
+    chosen = record["chosen"]
+    figures, limits = chosen["figures"], chosen["limits"]
+    lines = [f"Design point (R1 against the pairs' gm/ID; supply with R1 trimmed {record['r1_trim']:.0%} down "
+             f"and the servo's gm {3 * record['servo_sigma']:.0%} up)"]
+    lines += ["  " + line for line in design_point.region_text(record["grid"], (chosen["r1_ohm"], chosen["gm_id"]))]
+    lines += [
+        f"  chosen              R1 {chosen['r1_ohm']:g} ohm, gm/ID {chosen['gm_id']:g}, "
+        f"{chosen['width_um']:.1f} um and {chosen['side_a'] * 1e6:.1f} uA per side at tt, "
+        f"bodies {'at the common source' if chosen['body_tie'] else 'at vdd'}",
+        f"  supply              {figures['supply_a'] * 1e6:6.1f} uA against {limits['supply'] * 1e6:g} uA",
+        f"  narrowest window    {figures['window_v'] * 1e3:6.1f} mV against {limits['window'] * 1e3:g} mV",
+        f"  shared window       {figures['common_v'] * 1e3:6.1f} mV against {limits['common'] * 1e3:g} mV",
+        f"  capacitance on p    {figures['cp_f'] * 1e15:6.1f} fF against {limits['cp'] * 1e15:.1f} fF",
+        f"  THD share at slow_cold {figures['thd_pct']:5.2f} % against {limits['thd']:g} %",
+    ]
+    for name, branches in chosen["supply"].items():
+        lines.append(f"  supply at {name:18} " + ", ".join(
+            f"{branch} {value * 1e6:.1f}" for branch, value in branches.items()) + " uA")
+    lines.append("  supply untrimmed    " + ", ".join(
+        f"{name} {value * 1e6:.0f}" for name, value in chosen["supply_nominal"].items()) + " uA")
+    return lines
+
+
 def write(design, folder="build/size"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "allpass.json").write_text(json.dumps(design, indent=1, sort_keys=True) + "\n")
     (folder / "allpass.txt").write_text(report(design))
+    record = design["design_point"]
+    design_point.plot_region(record["grid"], (record["chosen"]["r1_ohm"], record["chosen"]["gm_id"]),
+                             folder / "allpass_region.png")
     return folder / "allpass.json"
 
 

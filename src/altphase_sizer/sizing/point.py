@@ -56,7 +56,7 @@ BUDGETS = ("supply", "window", "common", "cp", "thd")
 # ------------------------------------------------------------------------------
 
 PEAK_A           = 20e-6
-SERVO_SIGMA      = 0.05      # expected once the servo's devices are enlarged
+SERVO_SIGMA      = 0.04      # expected once the servo's devices are enlarged (DR-32)
 R1_TRIM          = 0.15      # R1's trim range each way
 HARMONIC_GAIN    = 0.287     # abs(s/(s + wp)) at 3 MHz for a 10 MHz pole
 
@@ -298,7 +298,7 @@ def evaluate(tables, stage, point, conveyor_a, level=0.33):
         "thd":    ("thd_pct", "max", THD_SHARE_MAX),
     }
     return {"r1_ohm": point.r1, "gm_id": point.gm_id, "body_tie": stage.body_tie, "width_um": tt["width_um"],
-            "side_a": tt["side_a"], "level": level, "windows": windows, "supply": supplies,
+            "side_a": tt["side_a"], "vsb_tt": tt["vsb"], "level": level, "windows": windows, "supply": supplies,
             "supply_nominal": nominal, "figures": figures, "limits": limits,
             "margins": margins(figures, limits)}
 
@@ -370,7 +370,10 @@ def describe(name, point):
 
 
 def region_text(points, chosen=None):
-    """The grid as a table of marks: + inside every budget, * the pick, else the first budget missed."""
+    """The grid as a table of marks: + inside every budget, * the pick, else the budgets missed.
+
+    `chosen` is the (R1, gm/ID) of the pick.
+    """
     letters = {"supply": "S", "window": "W", "common": "L", "cp": "C", "thd": "T"}
     r1_steps = sorted({point["r1_ohm"] for point in points})
     gm_id_steps = sorted({point["gm_id"] for point in points})
@@ -379,7 +382,7 @@ def region_text(points, chosen=None):
         marks = []
         for r1 in r1_steps:
             point = next(point for point in points if point["r1_ohm"] == r1 and point["gm_id"] == gm_id)
-            if point is chosen:
+            if (r1, gm_id) == chosen:
                 mark = "*"
             elif "error" in point:
                 mark = "?"
@@ -395,7 +398,7 @@ def region_text(points, chosen=None):
 
 
 def plot_region(points, chosen, path):
-    """Each budget's margin over the grid, with the region and the chosen point."""
+    """Each budget's margin over the grid, with the region and the chosen (R1, gm/ID)."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -410,7 +413,7 @@ def plot_region(points, chosen, path):
         region = np.array([inside(point) for point in evaluated])
         axis.scatter(r1[region], gm_id[region], facecolors="none", edgecolors="black", s=220)
         if chosen is not None:
-            axis.plot(chosen["r1_ohm"], chosen["gm_id"], "k*", markersize=14)
+            axis.plot(*chosen, "k*", markersize=14)
         axis.set_title(f"{name} margin (%)")
         axis.set_xlabel("R1 (ohm)")
         axis.set_ylabel("gm/ID of the pairs (1/V)")
@@ -419,3 +422,19 @@ def plot_region(points, chosen, path):
     figure.savefig(path, dpi=90)
     pyplot.close(figure)
     return path
+
+
+def record(points, chosen):
+    """The chosen point in full and the grid's figures, for the sizing record."""
+    grid = []
+    for item in points:
+        entry = {"r1_ohm": item["r1_ohm"], "gm_id": item["gm_id"]}
+        entry.update({"error": item["error"]} if "error" in item else
+                     {"figures": item["figures"], "margins": item["margins"]})
+        grid.append(entry)
+    keys = ("r1_ohm", "gm_id", "body_tie", "width_um", "side_a", "vsb_tt", "level", "supply", "figures",
+            "margins")
+    chosen_record = {key: chosen[key] for key in keys}
+    chosen_record["supply_nominal"] = {name: branches["total"] for name, branches in chosen["supply_nominal"].items()}
+    chosen_record["limits"] = {name: limit for name, (_, _, limit) in chosen["limits"].items()}
+    return {"chosen": chosen_record, "grid": grid, "servo_sigma": SERVO_SIGMA, "r1_trim": R1_TRIM}
