@@ -34,6 +34,11 @@ let pair_gds_us = (@m.xdut.xta.xpairz1.xa1.msky130_fd_pr__pfet_01v8_lvt[gds] + @
 let cascode_gm_us = @m.xdut.xta.xcasaz.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e6
 let pair_id_ua = abs(@m.xdut.xta.xpairz1.xa1.msky130_fd_pr__pfet_01v8_lvt[id]) * 8e6
 let pair_vsd_v = v(xdut.xta.tz) - v(xdut.xta.az)
+let pair_margin_mv = (pair_vsd_v - abs(@m.xdut.xta.xpairz1.xa1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+let replica_vsd_v = v(xdut.xservo.rt) - v(xdut.xservo.ra)
+let replica_margin_mv = (replica_vsd_v - abs(@m.xdut.xservo.xra.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+* cascode gate shifts, carried by the tails
+let shift_ua = (abs(@m.xdut.xta.xshiftsinkz.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xta.xshiftsinkc.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xservo.xshiftsinkr.msky130_fd_pr__nfet_01v8_lvt[id])) * 1e6
 let servo_x_v = v(xdut.xservo.x)
 * level of in against the reference level
 let in_offset_mv = (v(in) - v(xdut.vrc)) * 1e3
@@ -51,6 +56,10 @@ echo "pair_gds_us = $&pair_gds_us"
 echo "cascode_gm_us = $&cascode_gm_us"
 echo "pair_id_ua = $&pair_id_ua"
 echo "pair_vsd_v = $&pair_vsd_v"
+echo "pair_margin_mv = $&pair_margin_mv"
+echo "replica_vsd_v = $&replica_vsd_v"
+echo "replica_margin_mv = $&replica_margin_mv"
+echo "shift_ua = $&shift_ua"
 echo "servo_x_v = $&servo_x_v"
 echo "in_offset_mv = $&in_offset_mv"
 echo "r1_kohm = $&r1_kohm"

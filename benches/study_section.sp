@@ -9,9 +9,14 @@
 * taken over the last three periods of the tran bench's drive. The window is
 * estimated from them: the reference level can fall by the least margin of
 * the devices whose VDS shrinks as it falls (the NMOS cascodes at n and p,
-* the shunt's copies among them, and the pair) and rise by the least of those whose VDS shrinks as it rises (the
-* PMOS cascodes and the tail). The bottom devices of the low-voltage
-* cascodes keep a VDS that the reference level does not move.
+* the shunt's copies among them, and the pair) and rise by the least of those
+* whose VDS shrinks as it rises (the PMOS cascodes and the tail). The stage's
+* PMOS cascode gates sit one shift diode below their own pair's tail, so the
+* pair and its cascode move with the level, and their margins change by only
+* 0.1 to 0.3 of a step in it, through the body effect. They are kept in the
+* lists, which makes the window a lower bound whenever one of them holds the
+* least margin. The bottom devices of the low-voltage cascodes keep a VDS
+* that the reference level does not move.
 
 * pole target and reference level from the sizing
 .include ../cells/allpass_targets.spice

@@ -29,14 +29,18 @@ XDLOW vcpt vss vss sky130_fd_pr__res_high_po w=1 l=143
 * drop across the servo resistor, returned to the reference level
 XSRC sa wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 XSRCC ga vcpt sa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
-XRSERVO ga vrc vss sky130_fd_pr__res_high_po w=1 l=49.33
+XRSERVO ga vrc vss sky130_fd_pr__res_high_po w=1 l=51.29
 XSINK vrc wn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 * replica of one pair, its cascodes and its mirror
-XRTAIL rt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15.85 l=1
+XRTAIL rt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.3 l=1
 XRA ra ga rt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
 XRB rb vrc rt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
-XRCASA x vcpt ra vdd sky130_fd_pr__pfet_01v8_lvt w=10.4 l=0.5
-XRCASB rm vcpt rb vdd sky130_fd_pr__pfet_01v8_lvt w=10.4 l=0.5
+XRCASA x rg ra vdd sky130_fd_pr__pfet_01v8_lvt w=10.4 l=0.5
+XRCASB rm rg rb vdd sky130_fd_pr__pfet_01v8_lvt w=10.4 l=0.5
+* cascode gate rg, one diode below rt
+XSHIFTR rg rg rt rt sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XSHIFTSINKR rg wn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.67 l=4
+XCSHIFTR rg rt sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
 XRMIRIN rm vcnt rms vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5
 XRMIRINB rms rm vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1
 XRMIROUT rmo rm vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1
@@ -50,23 +54,31 @@ XTAILCOPY pt x xs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 XRLIMIT xs vss vss sky130_fd_pr__res_high_po w=1 l=60.31
 .ends allpass_servo
 
-.subckt allpass_ta vdd vss p n out pt vcnt vcpt
+.subckt allpass_ta vdd vss p n out pt vcnt wn
 * pair Z: A gate at p, B gate at n
-XTAILZ tz pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=95 l=1
+XTAILZ tz pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=97.7 l=1
 XPAIRZ1 p n az bz tz vdd vss allpass_pair
 XPAIRZ2 p n az bz tz vdd vss allpass_pair
-XCASAZ za vcpt az vdd sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.5
-XCASBZ n vcpt bz vdd sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.5
+XCASAZ za gz az vdd sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.5
+XCASBZ n gz bz vdd sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.5
+* cascode gate gz, one diode below tz
+XSHIFTZ gz gz tz tz sky130_fd_pr__pfet_01v8_lvt w=2.52 l=4
+XSHIFTSINKZ gz wn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.02 l=4
+XCSHIFTZ gz tz sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMIRINZ za vcnt zas vss sky130_fd_pr__nfet_01v8_lvt w=20.5 l=0.5
 XMIRINBZ zas za vss vss sky130_fd_pr__nfet_01v8_lvt w=43.1 l=1
 XMIROUTZ zao za vss vss sky130_fd_pr__nfet_01v8_lvt w=43.1 l=1
 XMIROUTCZ n vcnt zao vss sky130_fd_pr__nfet_01v8_lvt w=20.5 l=0.5
 * pair C: A gate at p, B gate at n
-XTAILC tc pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=95 l=1
+XTAILC tc pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=97.7 l=1
 XPAIRC1 p n ac bc tc vdd vss allpass_pair
 XPAIRC2 p n ac bc tc vdd vss allpass_pair
-XCASAC out vcpt ac vdd sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.5
-XCASBC cb vcpt bc vdd sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.5
+XCASAC out gc ac vdd sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.5
+XCASBC cb gc bc vdd sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.5
+* cascode gate gc, one diode below tc
+XSHIFTC gc gc tc tc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=4
+XSHIFTSINKC gc wn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.02 l=4
+XCSHIFTC gc tc sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMIRINC cb vcnt cbs vss sky130_fd_pr__nfet_01v8_lvt w=20.5 l=0.5
 XMIRINBC cbs cb vss vss sky130_fd_pr__nfet_01v8_lvt w=43.1 l=1
 XMIROUTC cbo cb vss vss sky130_fd_pr__nfet_01v8_lvt w=43.1 l=1
@@ -215,7 +227,7 @@ XSW4 bottom4 trim4 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
 .subckt allpass vdd vss in out trim0 trim1 trim2 trim3 trim4 tune
 XBIAS vdd vss tune vcnt vcpt vrc wp wn allpass_bias
 XSERVO vdd vss tune vcnt vcpt vrc wp wn allpass_servo
-XTA vdd vss p n out tune vcnt vcpt allpass_ta
+XTA vdd vss p n out tune vcnt wn allpass_ta
 XCONV vdd vss in in p n vcpt wp wn allpass_conveyor
 XR1 vdd vss p allpass_r1
 XC1 n vss trim0 trim1 trim2 trim3 trim4 allpass_c1

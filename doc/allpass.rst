@@ -57,8 +57,10 @@ The blocks of the section are listed in the following table.
    * - Transconductance stage
      - Plain PMOS input pair (L 0.5 um) near gm/ID 12.8 without
        degeneration, placed common-centroid with dummies, with low-voltage
-       cascoded outputs z (into n) and zc (``out``). Any later degeneration
-       keeps gm Rs at 0.2 or less.
+       cascoded outputs z (into n) and zc (``out``). Each pair's PMOS cascode
+       gates sit one diode VSG below that pair's own tail, so the pair's VSD
+       does not move with the reference level or the common-mode swing. Any
+       later degeneration keeps gm Rs at 0.2 or less.
    * - Current conveyor
      - Class-AB loop. A cascoded error amplifier holds w at the level of a
        small replica diode by driving a complementary common-source output
@@ -69,11 +71,12 @@ The blocks of the section are listed in the following table.
        network sits at the NMOS gate node.
    * - Bias
      - A gm servo for the transconductance stage. A replica of one pair at
-       1/6 of its width sees the drop of 3 uA across a res_high_po resistor
-       of 6.32 R1 at its gates, and its output current is compared with the
+       1/6 of its width, with its own cascode gate shift at the same
+       scale, sees the drop of 3 uA across a res_high_po resistor of 6.56 R1
+       at its gates, and its output current is compared with the
        same 3 uA. The difference sets the tail line of both pairs and of the
        replica. A weak-inversion reference with its own start-up biases the
-       conveyor and the servo.
+       conveyor, the servo and the sinks of the cascode gate shifts.
    * - R1
      - res_high_po, split into Ra to vdd and Rb to vss. Their Thevenin
        equivalent is R1 at the reference level.
@@ -83,12 +86,14 @@ The blocks of the section are listed in the following table.
 
 The servo makes the stage's effective gm, the pair's gm as reduced by its own
 output conductance against the cascode, follow 1/R of a resistor of the same
-type and width as R1, so gm R1' stays at 0.96 to 0.98 over the locked corners
-(Study of the first-order all-pass section, run A). A constant-gm core was
+type and width as R1, so gm R1' stays at 0.967 to 0.979 over the locked
+corners and the two crossings of the sign-off configuration (Study of the
+first-order all-pass section, run H). A constant-gm core was
 tried first and dropped, because its gm R1 moved from -12% to +16% over the
 locked corners and took the pole at fast and the gain at fast and slow out of
-their rows. The servo's resistor is 5.3% above 6 R1, which offsets part of the
-stage's excess phase and the conveyor's rise near 30 MHz. A 20 kohm resistor in the source of the tail line's
+their rows. The servo's resistor is 9.4% above 6 R1, which offsets the
+replica's compression under its drop, part of the stage's excess phase and the
+conveyor's rise near 30 MHz. A 20 kohm resistor in the source of the tail line's
 driver bounds the tails, because without it the servo found a second state
 with the tails several times their value in one of 30 mismatch samples. The R C product still spreads from 0.73
 to 1.31 of nominal over the kit's res and cap corners, and C1 is trimmed to

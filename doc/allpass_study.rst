@@ -40,13 +40,15 @@ so the stage's differential input is I R1, and the stage delivers the whole
 output current at every frequency.
 
 gm is held near 1/R1 by a servo. A replica of one pair, at 1/6 of its width,
-sees the drop of 3 uA across a res_high_po resistor of 6.32 R1 at its gates,
+sees the drop of 3 uA across a res_high_po resistor of 6.56 R1 at its gates,
 and its output current is compared with the same 3 uA on a MIM capacitor. The
 result sets the tail line of both pairs through a source-degenerated driver.
 The conveyor and the servo take their currents from a weak-inversion
 reference, and a divider sets the reference level (0.332 VDD) and the PMOS
-cascode gate (0.10 VDD). The pole is trimmed once, at 27 C, by a 5-bit bank of
-C1 units.
+cascode gate of the error amplifier and the servo's current sources
+(0.10 VDD). The stage's PMOS cascodes, and the replica's, take their gates
+from one diode VSG below their own pair's tail (section 5.8). The pole is
+trimmed once, at 27 C, by a 5-bit bank of C1 units.
 
 The ``tune`` port is the tail line. A current drawn from it adds to the tail
 current and raises the pole, and a current pushed into it lowers both, once
@@ -57,10 +59,11 @@ the servo's own range is used up.
 ======
 
 The figures of this study come from the runs in the following table. Runs A,
-A2, B, C and F simulate the committed schematic. Runs D and E were made on copies of
-the project while the design was changed, and neither their edits nor their
-draft benches are committed. Their figures describe the variants of section 7
-and the earlier schematic, not the committed one.
+A2, B, C, F and G simulate the schematic as it was before the cascode gate
+shift of section 5.8, and run H simulates the committed schematic. Runs D, E
+and I were made on copies of the project or on the work tree while the design
+was changed, and their edits are not committed. Their figures describe the
+variants of section 7 and the earlier schematics, not the committed one.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -102,6 +105,20 @@ and the earlier schematic, not the committed one.
        figure of run B is unchanged but pole_tuning, which moved in the
        fourth digit (1.74662 to 1.74677 at slow_passives_low), because tune
        now measures its pole against 10 kHz as ac does, not against 100 kHz
+   * - G
+     - ``signoff sim signoff/allpass.toml study_section op_branches ac tran
+       study_stage op --schematic --samples 0 --corner
+       tt,slow,fast,slow_passives_low,slow_cold,fast_hot -j 2``
+     - The schematic with the stage's cascode gates at 0.10 VDD, at the four
+       locked corners and the two crossings
+   * - H
+     - The command of run G
+     - The committed schematic, with the cascode gate shift
+   * - I
+     - The command of run G, or its study_section, op_branches and ac, on the
+       work tree
+     - The shift's variants of section 7, and the reference level moved to
+       0.30 and 0.35 VDD at tt, slow and fast_hot
 
 The study benches that no row uses are listed in the following table. Each
 runs the trim search of the ac bench where it needs C1, and each takes its
@@ -114,9 +131,10 @@ bias from a full instance of the section.
    * - Bench
      - What it measures
    * - op_branches
-     - Supply current by branch, the pair's gm, gds and current, the cascode's
-       gm, R1's Thevenin value and the level of ``in`` against the reference
-       level, at the operating point
+     - Supply current by branch, the pair's gm, gds and current, the pair's
+       and the servo replica's VSD and margin over VDSAT, the cascode gate
+       shifts' current, the cascode's gm, R1's Thevenin value and the level
+       of ``in`` against the reference level, at the operating point
    * - study_section
      - Excess phase of V(n)/I(in) at the pole against a single pole; the
        output resistance at n and p, with n and p driven together through
@@ -139,7 +157,11 @@ margin of the devices whose drain-source voltage shrinks as it falls (the
 NMOS cascodes at n and p and the input pair) and rise by the least margin of
 those whose voltage shrinks as it rises (the PMOS cascodes and the tail). A
 margin is the least of abs(VDS) - abs(VDSAT) over the last three periods,
-with VDSAT as the kit's BSIM4 model reports it. The bottom devices of the
+with VDSAT as the kit's BSIM4 model reports it. Since the stage's cascode
+gates follow the tail, the pair's and its PMOS cascode's margins move by only
+0.1 to 0.3 of a step in the level (section 5.8). They are kept in the lists,
+so the estimate is a lower bound whenever one of them holds the least
+margin. The bottom devices of the
 low-voltage cascodes keep a VDS that the reference level does not move, and
 their margin is listed apart.
 
@@ -175,9 +197,12 @@ table. The sizing's own estimates are in the section's datasheet (section 2).
      - Inside the sizing's window at the slow corner, and the level at which
        the benches hold ``out``
    * - Stage cascodes
-     - PMOS L 0.5 um near gm/ID 14 with the gate at 0.10 VDD
-     - The pair's VSD (0.31 V at tt, 0.28 V at slow), which keeps the pair
-       saturated at the full swing
+     - PMOS L 0.5 um near gm/ID 14, with the gate one diode VSG (W 2.52 um,
+       L 4 um, 1.9 uA) below the pair's tail
+     - The pair's VSD (0.22 V at tt, 0.19 to 0.26 V over the corners, run
+       H), about 0.1 V above its VDSAT at rest, which keeps the pair
+       saturated at the full swing and leaves the rest of the room to the
+       cascode
    * - Conveyor bias
      - 8 uA quiescent in the output pair, 9 uA per side in the error
        amplifier, about 6 uA in the shunt
@@ -532,11 +557,12 @@ below the model's VDSAT at some instant of the swing.
      - 55
      - 90
 
-The pair's drains sit at the PMOS cascode gate (0.10 VDD) plus the cascode's
-VSG, and the shorter, wider cascode (L 0.5 um near gm/ID 14) leaves the pair
-0.31 V of VSD at rest at tt and 0.28 V at slow (op_branches pair_vsd_v). Every
-device of the stage then stays saturated at the full swing, and the window is
-70 mV at slow, the narrowest of the locked corners. The conveyor's bottom
+In run A the pair's drains sat at the PMOS cascode gate (0.10 VDD) plus the
+cascode's VSG, and the shorter, wider cascode (L 0.5 um near gm/ID 14) left the
+pair 0.31 V of VSD at rest at tt and 0.28 V at slow (op_branches pair_vsd_v).
+Every device of the stage then stayed saturated at the full swing at the locked
+corners, and the window was 70 mV at slow, the narrowest of them. Section 5.8
+gives the margins with the cascode gate shift. The conveyor's bottom
 devices run below VDSAT by design of their low-voltage cascodes. The pair at w
 and its copies share both gate voltages and cascode gates, so they stay
 matched while their cascodes are saturated.
@@ -665,6 +691,303 @@ output at this level, while the benches hold ``out`` at the reference level,
 so the zc output's headroom in a cascade is not tested by this study.
 
 
+
+5.8 Cascode gate shift
+----------------------
+
+With the cascode gates at a fixed share of VDD, the pair's drain follows VDD
+while its source follows the reference level plus the pair's VSG. The pair and
+its cascode share about VSG - VDSAT(pair) - VDSAT(cascode) - 3.5 I R1, and the
+fixed gate puts that room at a different level at each corner: the PMOS
+cascode at n fell 112 mV below its VDSAT at fast_hot and kept 32 mV at slow
+(run G).
+
+Each pair's cascode gates now sit one diode VSG below its own tail. The
+devices are listed in the following table, per pair (Z, C) and for the
+servo's replica (R).
+
+.. list-table:: Cascode gate shift
+   :header-rows: 1
+   :widths: 22 26 22 30
+
+   * - Device
+     - Nets (drain, gate, source, body)
+     - Size (um)
+     - Function
+   * - SHIFTZ, SHIFTC
+     - gz, gz, tz, tz (and gc, tc)
+     - PMOS W 2.52, L 4
+     - Diode from the tail to the cascode gate
+   * - SHIFTSINKZ, SHIFTSINKC
+     - gz, wn, vss, vss
+     - NMOS W 4.02, L 4
+     - Sink from the conveyor's reference, 1.9 uA at tt
+   * - CSHIFTZ, CSHIFTC
+     - gz to tz
+     - MIM 12 x 12
+     - Holds the gate to the tail above the diode's pole
+   * - SHIFTR, SHIFTSINKR, CSHIFTR
+     - rg from rt, as above
+     - W 0.42, W 0.67, MIM 4.81
+     - The replica's own shift at 1/6 scale, gating RCASA and RCASB
+
+The pair's VSD is the diode's VSG less the cascode's VSG, and neither the
+level nor the common-mode swing enters it. The diode's body is tied to its
+source in its own n-well, because with the body at vdd the sizing's tables
+spread the pair's margin over the six corners by 58 mV against 24 mV.
+The cascodes' bodies stay at vdd. The shift current comes out of the tail,
+which is sized for the pair's current plus the shift's (97.7 um against 95 um),
+and the replica's tail scales with it. The error amplifier's cascodes and the
+servo's current sources keep the divider's 0.10 VDD.
+
+The sizing chooses the diode's width from the gm/ID tables at the six corners,
+with the pair's current set for gm = 1/R at the corner's sheet resistance and
+the sink's current from the reference core at that resistance. The width
+centres the pair's margin at rest in 80 to 120 mV, or stays at the least width
+that keeps the replica's diode at the kit's minimum. The tables give 89 to
+114 mV, and run H gives 96 to 114 mV. The tables read about 15 mV high at
+fast_hot, where the cascode's VSB is beyond the tables' 0.8 V.
+
+The figures of runs G and H are listed in the following table. The saturation
+margins are the least over the full swing, in mV.
+
+.. list-table:: Cascode gate shift, before (G) and after (H)
+   :header-rows: 1
+   :widths: 28 6 11 11 11 11 11 11
+
+   * - Figure
+     - Run
+     - tt
+     - slow
+     - fast
+     - slow_passives_low
+     - slow_cold
+     - fast_hot
+   * - Pair VSD at rest (V)
+     - G
+     - 0.307
+     - 0.275
+     - 0.340
+     - 0.341
+     - 0.278
+     - 0.332
+   * -
+     - H
+     - 0.225
+     - 0.232
+     - 0.213
+     - 0.260
+     - 0.192
+     - 0.260
+   * - Pair Z, device B
+     - G
+     - 102
+     - 44
+     - 168
+     - 115
+     - 108
+     - 91
+   * -
+     - H
+     - 64
+     - 47
+     - 78
+     - 71
+     - 70
+     - 52
+   * - PMOS cascode at n
+     - G
+     - 59
+     - 32
+     - 101
+     - 46
+     - 239
+     - -112
+   * -
+     - H
+     - 200
+     - 134
+     - 282
+     - 179
+     - 376
+     - 12
+   * - Tail of pair Z
+     - G
+     - 211
+     - 117
+     - 301
+     - 257
+     - 0
+     - 400
+   * -
+     - H
+     - 196
+     - 105
+     - 287
+     - 241
+     - -8
+     - 376
+   * - Window estimate (mV)
+     - G
+     - 161
+     - 70
+     - 269
+     - 161
+     - 108
+     - -21
+   * -
+     - H
+     - 260
+     - 140
+     - 361
+     - 250
+     - 62
+     - 64
+   * - Rout at n over R1
+     - G
+     - 194
+     - 149
+     - 232
+     - 210
+     - 209
+     - 63
+   * -
+     - H
+     - 165
+     - 135
+     - 194
+     - 189
+     - 170
+     - 107
+   * - gm R1'
+     - G
+     - 0.970
+     - 0.961
+     - 0.979
+     - 0.972
+     - 0.992
+     - 0.954
+   * -
+     - H
+     - 0.972
+     - 0.967
+     - 0.969
+     - 0.971
+     - 0.971
+     - 0.979
+   * - Phase at the pole (deg)
+     - G
+     - -94.15
+     - -94.96
+     - -93.65
+     - -93.30
+     - -97.28
+     - -93.49
+   * -
+     - H
+     - -94.19
+     - -95.14
+     - -93.31
+     - -93.24
+     - -96.60
+     - -93.74
+   * - Gain error (dB)
+     - G
+     - 0.191
+     - 0.361
+     - 0.150
+     - 0.083
+     - 1.215
+     - 0.267
+   * -
+     - H
+     - 0.205
+     - 0.421
+     - 0.093
+     - 0.093
+     - 1.065
+     - 0.139
+   * - THD at ``out`` (%)
+     - G
+     - 0.52
+     - 0.94
+     - 0.40
+     - 0.23
+     - 1.68
+     - 0.53
+   * -
+     - H
+     - 0.53
+     - 0.87
+     - 0.42
+     - 0.25
+     - 1.84
+     - 0.28
+   * - Stage's THD share (%)
+     - G
+     - 0.33
+     - 0.59
+     - 0.32
+     - 0.18
+     - 1.50
+     - 0.56
+   * -
+     - H
+     - 0.29
+     - 0.48
+     - 0.27
+     - 0.17
+     - 1.67
+     - 0.20
+   * - Supply current (uA)
+     - G
+     - 351.2
+     - 302.8
+     - 399.3
+     - 469.3
+     - 251.8
+     - 467.4
+   * -
+     - H
+     - 362.9
+     - 312.7
+     - 409.2
+     - 484.6
+     - 256.2
+     - 492.0
+
+Every device of the stage is now saturated over the full swing at every
+corner but the tail at slow_cold, whose margin fell from 0 to -8 mV because it
+carries more current. At fast_hot the cascode keeps 12 mV and the output
+resistance at n rises from 63 R1 to 107 R1. The pair's margin at rest is 96 to
+114 mV, which leaves 47 to 78 mV at the full swing. At 40 to 60 mV at rest the
+pairs did not hold (section 7).
+
+The supply grows by 4.4 to 24.6 uA. The shifts take 3.4 to 5.8 uA of it
+(op_branches shift_ua, both pairs and the replica). The rest is pair current,
+because at 0.19 to 0.26 V of VSD the pairs' gds is 35 to 48 uS against 24 to
+31 uS before, and the servo raises the current to hold the effective gm
+(30.7 uA per side at tt against 29.2 uA, 43.1 against 39.0 at fast_hot).
+The servo's resistor went from 6.32 R1 to 6.56 R1 so that gm R1' at tt stays
+at 0.97, and the sizing's compression factor follows (1.063).
+
+Two rows that held in run G miss in run H. The supply at fast is 409.2 uA
+against 400 uA (0.7 uA of margin before). The phase at slow is -95.14 degrees
+against -95, because gm R1' now tracks over the corners (0.967 to 0.979
+against 0.954 to 0.992) and no longer falls to 0.961 at slow, which is what
+held the phase there before. gm R1' at tt can't be lowered to win it back,
+since the budget of 3% puts it at 0.97 or more. At slow_cold the THD at
+``out`` rises from 1.68% to 1.84%, while the phase, gain and input impedance
+there improve.
+
+The level was moved to 0.30 and 0.35 VDD (run I). Over that step the margin
+of the NMOS cascode at n rose by 62 to 81 mV and the tail's fell by 55 to
+68 mV, but pair B gained only 8 to 19 mV and the PMOS cascode lost 20 to
+21 mV, through the body effect on VSG. The window that study_section prints
+is therefore a lower bound where the pair or its cascode holds the least
+margin (fast_hot in run H), and the room above the level there is three to
+four times the cascode's margin.
+
 6 Mismatch
 ==========
 
@@ -709,7 +1032,7 @@ the pole to 11.34 MHz at the top trim code (run D).
 
 The variants in the following table were simulated and dropped. The first
 six belong to the earlier sizing and are described in the section's
-datasheet. The rest are runs D and E, where the THD of a variant is the tran
+datasheet. The rest are runs D, E and I, where the THD of a variant is the tran
 bench's figure or ngspice's fourier of its last period, and the margins come
 from a draft of the conveyor's loop bench.
 
@@ -786,16 +1109,38 @@ from a draft of the conveyor's loop bench.
    * - Servo ratio 1.05, or the error amplifier's tail back at 16 uA
      - Phase -95.05 degrees at slow and 401 uA at fast, or input impedance
        204 ohm at slow
+   * - Cascode gate shift at 40 to 60 mV over the pair's VDSAT at rest
+       (diode W 3.3 um, servo ratio of run G)
+     - The pair kept -32 to 74 mV at rest and fell to -69 mV at the full
+       swing at fast_hot. Its gds rose to 51 to 189 uS, the servo's replica,
+       unbalanced by its drop, left saturation at slow_passives_low and
+       fast_hot (-7 and -54 mV), and the servo raised the pair current to 74
+       uA per side at fast_hot. gm R1' was 1.03 to 1.11 and the supply 397
+       to 635 uA
+   * - Cascode gate shift at 0.11 to 0.14 V over VDSAT at rest, with 1.2
+       times the shift current
+     - The PMOS cascode at n fell 6 to 15 mV below VDSAT at fast_hot, for
+       only 0.5 to 9.7 uA less supply
+   * - MIM from the gate node to the tail of 3 um or 24 um, in place of
+       12 um
+     - Between the two, the phase moved by 0.03 to 0.06 degrees, the THD at
+       ``out`` by 0.03% or less and Cp by 0.7 to 2.5 fF, so the middle size
+       is kept
+   * - Tails 15% wider (gm/ID 10.5)
+     - THD at ``out`` of 1.78% at slow_cold against 1.84%, which wins back
+       only a third of what the shift costs there
 
 
 8 Tightest budgets
 ==================
 
 The supply current is the tightest budget: every branch is above its share,
-the row misses at slow_passives_low, and the margin at fast is 0.7 uA. The
-phase at the pole comes next, 0.04 degrees inside its limit at slow, where
-the excess phase (2.21 degrees), gm R1' (0.961) and the conveyor's gain at
-30 MHz (1.070) all reach their worst. The capacitance on p (90 fF) and the
+and the row misses at slow_passives_low and fast_hot. The margin of 0.7 uA
+at fast in run A became a miss of 9.2 uA with the cascode gate shift (run H).
+The phase at the pole comes next. It was 0.04 degrees inside its limit at
+slow in run A, where the excess phase (2.21 degrees), gm R1' (0.961) and the
+conveyor's gain at 30 MHz (1.070) all reach their worst, and it is 0.14
+degrees outside in run H, with gm R1' at 0.967. The capacitance on p (90 fF) and the
 R1 Cp pole (590 MHz) miss their budgets at slow because the pair's L grew to
 0.5 um. The conveyor loop's margin (40 degrees at slow_passives_low) and the
 input impedance (191 ohm at slow) hold their rows but miss their budgets.

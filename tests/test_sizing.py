@@ -85,7 +85,7 @@ def test_a_pole_at_either_end_of_the_range_meets_its_budgets(pole):
 def test_the_gain_and_phase_budgets_fail_just_above_the_range(monkeypatch):
     # with the range opened, 48 MHz misses the excess phase budget at every cascode choice
     monkeypatch.setattr(allpass, "POLE_RANGE_HZ", (1e6, 100e6))
-    with pytest.raises(DesignError, match="can't meet the section's gain and phase budgets"):
+    with pytest.raises(DesignError, match="can't meet the section's budgets"):
         allpass.size(allpass.Request(pole_hz=48e6, tables=TABLES))
 
 
@@ -242,6 +242,63 @@ def test_the_report_names_the_level_miss_at_slow_and_cold(design):
     assert list(design["level_misses"]) == ["slow_cold"]
     assert "miss: the reference level is 135 mV above the slow_cold window" in allpass.report(design)
     assert allpass.report(design).count("miss:") == 1
+
+
+# ------------------------------------------------------------------------------
+# Cascode gate shift
+# ------------------------------------------------------------------------------
+
+def falling_margins(offsets):
+    """Margins that fall as W grows, 0.1 V at W = 5 um plus each corner's offset."""
+    return lambda w: {name: 0.5 / w + offset for name, offset in offsets.items()}
+
+
+def test_the_shift_centres_the_margins_in_the_band():
+    w, margins = allpass.shift_width(falling_margins({"tt": 0.0, "slow": 0.01, "fast": -0.01}), 0.42,
+                                     band=(0.08, 0.12), step=0.001)
+    assert w == pytest.approx(5.0, abs=0.001)
+    assert allpass.shift_misses(margins, band=(0.08, 0.12)) == []
+
+
+def test_the_shift_keeps_the_least_width_when_the_centre_needs_less():
+    w, margins = allpass.shift_width(falling_margins({"tt": -0.0199}), 5.0, band=(0.08, 0.12))
+    assert w == 5.0 and margins["tt"] == pytest.approx(0.0801)
+
+
+@pytest.mark.parametrize("offset, edge", [(-0.0201, 0.08), (0.0201, 0.12)])
+def test_a_margin_just_past_the_band_is_a_miss(offset, edge):
+    margins = {"tt": 0.1, "slow_cold": 0.1 + offset}
+    assert allpass.shift_misses(margins, band=(0.08, 0.12)) == [("pair_margin_v at slow_cold", 0.1 + offset, edge)]
+
+
+def test_a_margin_at_the_band_edge_is_kept():
+    assert allpass.shift_misses({"slow": 0.08, "fast": 0.12}, band=(0.08, 0.12)) == []
+
+
+def test_a_shift_wider_than_the_most_width_is_refused():
+    with pytest.raises(DesignError, match="even at W = 100 um"):
+        allpass.shift_width(falling_margins({"tt": 0.0951}), 0.42, band=(0.08, 0.12), most_w=100.0)
+
+
+@pytest.mark.parametrize("margins", [{"tt": float("nan")}, {"tt": "0.1"}, {}, [0.1]],
+                         ids=["nan", "text", "empty", "list"])
+def test_garbled_margins_are_refused(margins):
+    with pytest.raises(DesignError, match="cascode gate shift"):
+        allpass.shift_width(lambda w: margins, 0.42)
+
+
+@pytest.mark.parametrize("band", [(0.12, 0.08), (0.0, 0.1), (0.08, float("inf")), ("0.08", 0.12)])
+def test_a_garbled_band_is_refused(band):
+    with pytest.raises(DesignError, match="margin band"):
+        allpass.shift_misses({"tt": 0.1}, band=band)
+
+
+def test_the_sized_shift_keeps_the_replica_at_its_scale(design):
+    devices = design["devices"]
+    for role in ("shift_p", "shift_sink_n", "tail"):
+        assert devices[f"replica_{role}"]["w"] * allpass.SERVO_SCALE == pytest.approx(devices[role]["w"], rel=0.01)
+        assert devices[f"replica_{role}"]["l"] == devices[role]["l"]
+    assert allpass.shift_misses(design["shift"]["margins_v"]) == []
 
 
 # ------------------------------------------------------------------------------

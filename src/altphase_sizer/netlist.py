@@ -175,8 +175,10 @@ def section_servo(design):
     cell.fet("RTAIL", "replica_tail", "rt", "pt", "vdd")
     cell.fet("RA", "replica_pair", "ra", "ga", "rt")
     cell.fet("RB", "replica_pair", "rb", "vrc", "rt")
-    cell.fet("RCASA", "replica_cascode", "x", "vcpt", "ra")
-    cell.fet("RCASB", "replica_cascode", "rm", "vcpt", "rb")
+    cell.fet("RCASA", "replica_cascode", "x", "rg", "ra")
+    cell.fet("RCASB", "replica_cascode", "rm", "rg", "rb")
+    shift(cell, "R", "rt", "rg", "replica_shift_p", "replica_shift_sink_n",
+          sizing_number(design, "shift", "replica_cap_um"))
     cell.fet("RMIRIN", "replica_cascode_n", "rm", "vcnt", "rms")
     cell.fet("RMIRINB", "replica_mirror_n", "rms", "rm", "vss")
     cell.fet("RMIROUT", "replica_mirror_n", "rmo", "rm", "vss")
@@ -191,17 +193,28 @@ def section_servo(design):
     return cell.end()
 
 
+def shift(cell, label, tail, gate, diode, sink, cap_um):
+    """Cascode gate one diode VSG below a pair's tail, held to the tail by a MIM."""
+    cell.comment(f"cascode gate {gate}, one diode below {tail}")
+    cell.fet(f"SHIFT{label}", diode, gate, gate, tail, tail)
+    cell.fet(f"SHIFTSINK{label}", sink, gate, "wn", "vss")
+    cell.capacitor(f"CSHIFT{label}", gate, tail, cap_um)
+
+
 def section_stage(design):
     cells_per_side = sizing_number(design, "pair", "cells_per_side", whole=True)
-    cell = Cell("allpass_ta", ["vdd", "vss", "p", "n", "out", "pt", "vcnt", "vcpt"], design)
+    cap_um = sizing_number(design, "shift", "cap_um")
+    cell = Cell("allpass_ta", ["vdd", "vss", "p", "n", "out", "pt", "vcnt", "wn"], design)
     for label, a_out, b_out, mirrored in (("Z", "za", "n", "za"), ("C", "out", "cb", "cb")):
+        tail, gate = f"t{label.lower()}", f"g{label.lower()}"
         cell.comment(f"pair {label}: A gate at p, B gate at n")
-        cell.fet(f"TAIL{label}", "tail", f"t{label.lower()}", "pt", "vdd")
+        cell.fet(f"TAIL{label}", "tail", tail, "pt", "vdd")
         for k in range(cells_per_side):
-            cell.lines.append(f"XPAIR{label}{k + 1} p n a{label.lower()} b{label.lower()} t{label.lower()} vdd vss "
+            cell.lines.append(f"XPAIR{label}{k + 1} p n a{label.lower()} b{label.lower()} {tail} vdd vss "
                               f"allpass_pair")
-        cell.fet(f"CASA{label}", "cascode_p", a_out, "vcpt", f"a{label.lower()}")
-        cell.fet(f"CASB{label}", "cascode_p", b_out, "vcpt", f"b{label.lower()}")
+        cell.fet(f"CASA{label}", "cascode_p", a_out, gate, f"a{label.lower()}")
+        cell.fet(f"CASB{label}", "cascode_p", b_out, gate, f"b{label.lower()}")
+        shift(cell, label, tail, gate, "shift_p", "shift_sink_n", cap_um)
         target = "n" if label == "Z" else "out"
         cell.fet(f"MIRIN{label}", "cascode_n", mirrored, "vcnt", f"{mirrored}s")
         cell.fet(f"MIRINB{label}", "mirror_n", f"{mirrored}s", mirrored, "vss")
@@ -315,7 +328,7 @@ def section(design):
     lines.append(".subckt allpass " + " ".join(SECTION_PORTS))
     lines += ["XBIAS vdd vss tune vcnt vcpt vrc wp wn allpass_bias",
               "XSERVO vdd vss tune vcnt vcpt vrc wp wn allpass_servo",
-              "XTA vdd vss p n out tune vcnt vcpt allpass_ta",
+              "XTA vdd vss p n out tune vcnt wn allpass_ta",
               "XCONV vdd vss in in p n vcpt wp wn allpass_conveyor",
               "XR1 vdd vss p allpass_r1",
               "XC1 n vss trim0 trim1 trim2 trim3 trim4 allpass_c1",

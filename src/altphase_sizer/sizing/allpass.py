@@ -33,12 +33,12 @@ LINE_A           = 4e-6     # tail line at tt
 SERVO_SCALE      = 6        # main pair over the servo's replica
 SERVO_DROP_A     = 3e-6     # current through the servo resistor
 SERVO_CAP_UM     = 22.0
-SERVO_RATIO      = 1.053    # servo resistor over SERVO_SCALE R1
+SERVO_RATIO      = 1.094    # servo resistor over SERVO_SCALE R1
 # The replica sees the whole servo drop, so its large-signal gm is below the
 # small-signal gm of the pairs. The factor is the servo ratio times the gm R1'
-# that study_section measures at tt: 1.07 x 0.957 before the ratio was
-# lowered to 1.053, where the bench gives 0.970 (the section's study, run A).
-SERVO_COMPRESSION = 1.024
+# that study_section measures at tt: 1.053 x 0.970 in run A, and 1.094 x 0.9717
+# since the cascode gates follow each tail, which lowered the pairs' VSD (run H).
+SERVO_COMPRESSION = 1.063
 LIMIT_OHM        = 20e3     # source resistor of the tail line's driver
 REFERENCE_A      = 3e-6     # weak-inversion core, per branch
 REFERENCE_RATIO  = 8
@@ -99,8 +99,27 @@ SHUNT_SCALE     = 4         # shunt diode over its reference
 
 COMPENSATION = {"cc_um": 6.0, "rc_ohm": 6900.0, "shunt_ohm": 2650.0}
 DIVIDER_SCALE = 40          # reference divider against R1's Thevenin pair
-CASCODE_GATE_RATIO = 0.10   # PMOS cascode gate of the stage and error amplifier, over VDD
+CASCODE_GATE_RATIO = 0.10   # PMOS cascode gate of the servo and error amplifier, over VDD
 LEVEL_RATIO      = 0.332    # reference level over VDD, which the benches hold out at
+
+# Cascode gate shift of each pair, a diode from the tail into a sink from the reference
+SHIFT_L_UM       = 4.0
+SHIFT_SINK_L_UM  = 4.0
+SHIFT_RATIO      = 0.5      # sink W/L over the reference core's
+SHIFT_MOST_W_UM  = 100.0
+SHIFT_CAP_UM     = 12.0     # gate node to tail, per pair
+# Pair VSD over its VDSAT at rest. At 40 to 60 mV the pairs' gds nearly tripled and
+# the servo's replica, which carries its drop unbalanced, left saturation at fast and
+# hot, so the pair keeps about 0.1 V at rest and 45 to 80 mV at the full swing.
+SHIFT_MARGIN_V   = (0.08, 0.12)
+SHIFT_CORNERS = {
+    "tt":                ("tt", 27, 1.5, "nom"),
+    "slow":              ("ss", 85, 1.35, "high"),
+    "fast":              ("ff", -40, 1.65, "low"),
+    "slow_passives_low": ("ss", 85, 1.65, "low"),
+    "slow_cold":         ("ss", -40, 1.35, "high"),
+    "fast_hot":          ("ff", 85, 1.65, "low"),
+}
 
 
 @dataclass(frozen=True)
@@ -178,6 +197,130 @@ def solve_degenerated(table, w, ratio, current, l, vds, polarity):
     return resistor
 
 
+def solve_increasing(function, target, low, high, name):
+    """Argument in [low, high] at which an increasing function reaches `target`, by bisection in log."""
+    if not function(low) <= target <= function(high):
+        raise DesignError(f"{name}: no solution between {low:g} and {high:g}")
+    for _ in range(50):
+        middle = math.sqrt(low * high)
+        if function(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def current_for_gm(table, w, l, gm, vds, vsb):
+    return solve_increasing(lambda current: w * table.lookup("gm", l=l, vds=vds, vsb=vsb, id_w=current / w),
+                            gm, 0.1e-6, 500e-6, f"a gm of {gm * 1e6:.0f} uS at W = {w:g} um")
+
+
+def reference_current(table, resistor):
+    """Current of the weak-inversion core at a given resistor."""
+    return solve_increasing(lambda current: -solve_degenerated(table, FIXED["reference_core"][1], REFERENCE_RATIO,
+                                                                current, 2.0, 0.5, "nfet"),
+                            -resistor, 0.3e-6, 30e-6, f"the reference at {resistor:.0f} ohm")
+
+
+def diode_vgs(table, current, w, l, vsb=0.0):
+    vgs = 0.7
+    for _ in range(4):
+        vgs = table.lookup("vgs", l=l, vds=vgs, vsb=vsb, id_w=current / w)
+    return vgs
+
+
+def sink_current(table, reference, sink_w, vds=0.3):
+    """Current of a shift sink of L SHIFT_SINK_L_UM at the reference core's gate voltage."""
+    core_w = FIXED["reference_core"][1]
+    vgs = diode_vgs(table, reference, core_w, 2.0)
+    return sink_w * table.lookup("id/w", l=SHIFT_SINK_L_UM, vds=vds, vgs=vgs)
+
+
+def shift_corners(tables, pair_gm, pair_w, cascode_l, cascode_w, reference_resistor, sink_w):
+    """Bias of the pair, its cascode and the shift at each shift corner.
+
+    The servo holds gm at 1/R, so the pair's gm follows the sheet resistance, and the
+    shift's current follows the reference core at the corner's resistance.
+    """
+    pair_l = CELLS["allpass_pair"]["l"]
+    corners = {}
+    for name, (process, temp, vdd, res) in SHIFT_CORNERS.items():
+        p = tables[("pfet_01v8_lvt", process, temp)]
+        n = tables[("nfet_01v8_lvt", process, temp)]
+        scale = RES_SHEET[res] / RES_SHEET["nom"]
+
+        vsb = PAIR_VSB_V
+        for _ in range(3):
+            side = current_for_gm(p, pair_w, pair_l, pair_gm / scale, PAIR_VDS_V, vsb)
+            vsg = p.lookup("vgs", l=pair_l, vds=PAIR_VDS_V, vsb=vsb, id_w=side / pair_w)
+            vsb = vdd * (1 - LEVEL_RATIO) - vsg
+
+        # The cascode's VSB reaches 0.89 V at fast and hot, beyond the tables' 0.8 V. It
+        # is held at 0.8 V there, so the margin at fast and hot reads about 15 mV high.
+        cascode_vsb = min(vsb + PAIR_VDS_V, float(p.grid["vsb"][-1]))
+        corners[name] = {
+            "pfet": p,
+            "shift_a": sink_current(n, reference_current(n, reference_resistor * scale), sink_w),
+            "pair_vdsat": abs(p.at("vdsat", pair_l, vsg, PAIR_VDS_V, vsb)),
+            "cascode_vsg": p.lookup("vgs", l=cascode_l, vds=0.3, vsb=cascode_vsb, id_w=side / cascode_w),
+        }
+    return corners
+
+
+def margins_at(corners, shift_w):
+    """Pair VSD over its VDSAT at each corner, with the cascode gate one shift VSG below the tail."""
+    return {name: diode_vgs(point["pfet"], point["shift_a"], shift_w, SHIFT_L_UM)
+            - point["cascode_vsg"] - point["pair_vdsat"] for name, point in corners.items()}
+
+
+def shift_width(margins_of, least_w, band=SHIFT_MARGIN_V, most_w=SHIFT_MOST_W_UM, step=0.01):
+    """Width of the cascode gate shift, and the pair's margins at each corner.
+
+    `margins_of(w)` gives the margins at width w and must fall as w grows. The width
+    centres them in `band`, or is `least_w` where that already puts them below the centre.
+    """
+    low, high = checked_band(band)
+
+    def middle(w):
+        margins = margins_of(w)
+        values = list(margins.values()) if isinstance(margins, dict) else []
+        if not values or not all(isinstance(value, float) and math.isfinite(value) for value in values):
+            raise DesignError(f"cascode gate shift: the margins at W = {w:g} um are {margins!r}, not a "
+                              f"voltage per corner")
+        return (max(values) + min(values)) / 2
+
+    centre = (low + high) / 2
+    if middle(most_w) > centre:
+        raise DesignError(f"cascode gate shift: even at W = {most_w:g} um the pair's margin is centred at "
+                          f"{middle(most_w) * 1e3:.0f} mV, above {centre * 1e3:.0f} mV")
+    if middle(least_w) <= centre:
+        return least_w, margins_of(least_w)
+    w = solve_increasing(lambda width: -middle(width), -centre, least_w, most_w, "cascode gate shift")
+    w = max(round_um(w, step), least_w)
+    return w, margins_of(w)
+
+
+def shift_misses(margins, band=SHIFT_MARGIN_V):
+    """Corners whose pair margin lies outside `band`, as budget misses."""
+    low, high = checked_band(band)
+    misses = []
+    for name, value in margins.items():
+        if not (isinstance(value, float) and math.isfinite(value)):
+            raise DesignError(f"cascode gate shift: the margin at {name} is {value!r}, not a voltage")
+        if value < low:
+            misses.append((f"pair_margin_v at {name}", value, low))
+        elif value > high:
+            misses.append((f"pair_margin_v at {name}", value, high))
+    return misses
+
+
+def checked_band(band):
+    low, high = band
+    if not all(isinstance(edge, (int, float)) and math.isfinite(edge) for edge in band) or not 0 < low < high:
+        raise DesignError(f"cascode gate shift: the margin band {band!r} is not two rising voltages above zero")
+    return low, high
+
+
 # ------------------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------------------
@@ -189,7 +332,7 @@ def size(request=Request()):
                           f"whose gain and phase budgets the section's sizing meets")
     tables = {(kind, corner, temp): lut.load(kind, corner, temp, request.tables)
               for kind in ("nfet_01v8_lvt", "pfet_01v8_lvt") for corner, temp in
-              (("tt", 27), ("ss", 85), ("ss", -40), ("ff", -40))}
+              (("tt", 27), ("ss", 85), ("ss", -40), ("ff", -40), ("ff", 85))}
     nfet, pfet = tables[("nfet_01v8_lvt", "tt", 27)], tables[("pfet_01v8_lvt", "tt", 27)]
     pair_cell = CELLS["allpass_pair"]
     pair_w = PAIR_CELLS * pair_cell["w"]
@@ -216,7 +359,7 @@ def first_met(choices, evaluate):
     names = "; ".join(f"cascode L {l:g} um gm/ID {gm_id:g}: "
                       + ", ".join(f"{name} {value:.3g} against {limit:g}" for name, value, limit in misses)
                       for l, gm_id, misses in tried)
-    raise DesignError(f"the tables can't meet the section's gain and phase budgets ({names})")
+    raise DesignError(f"the tables can't meet the section's budgets ({names})")
 
 
 def narrowest(windows, names):
@@ -244,8 +387,16 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
     pair_w = PAIR_CELLS * pair_cell["w"]
     devices = {}
 
-    # stage
-    devices["tail"] = device("pfet_01v8_lvt", width_for(pfet, 2 * side, 1.0, 0.3, TAIL_GM_ID, name="tail"), 1.0)
+    # shift sinks, mirrors of the reference core at a longer L
+    reference_w = FIXED["reference_core"][1]
+    sink_w = round_um(SHIFT_RATIO * reference_w * SHIFT_SINK_L_UM / FIXED["reference_core"][2], 0.01 * SERVO_SCALE)
+    devices["shift_sink_n"] = device("nfet_01v8_lvt", sink_w, SHIFT_SINK_L_UM)
+    devices["replica_shift_sink_n"] = device("nfet_01v8_lvt", round_um(sink_w / SERVO_SCALE, 0.01), SHIFT_SINK_L_UM)
+    shift_current = sink_current(nfet, REFERENCE_A, sink_w)
+
+    # stage, whose tail also carries the shift current
+    tail_current = 2 * side + shift_current
+    devices["tail"] = device("pfet_01v8_lvt", width_for(pfet, tail_current, 1.0, 0.3, TAIL_GM_ID, name="tail"), 1.0)
     devices["cascode_p"] = device("pfet_01v8_lvt", width_for(pfet, side, cascode_l, 0.3, cascode_gm_id, 0.6,
                                                              "cascode_p"), cascode_l)
     devices["mirror_n"] = device("nfet_01v8_lvt", width_for(nfet, side, 1.0, 0.15, MIRROR_GM_ID,
@@ -265,7 +416,7 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
     # SERVO_DROP_A through the servo resistor at its gates and must deliver the
     # same current, so the stage's effective gm is 1/R1 whatever the corner.
     devices["tail_diode"] = device("pfet_01v8_lvt",
-                                   round_um(devices["tail"]["w"] * LINE_A / (2 * side), 0.05), 1.0)
+                                   round_um(devices["tail"]["w"] * LINE_A / tail_current, 0.05), 1.0)
     for name, role in (("replica_pair", None), ("replica_tail", "tail"), ("replica_cascode", "cascode_p"),
                        ("replica_mirror_n", "mirror_n"), ("replica_cascode_n", "cascode_n")):
         if role is None:
@@ -287,7 +438,6 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
         LINE_A / nfet.lookup("id/w", l=4.0, vds=vcn_stage, vgs=vcn_stage), 0.05), 4.0)
 
     # weak-inversion reference of the conveyor
-    reference_w = FIXED["reference_core"][1]
     reference_resistor = solve_degenerated(nfet, reference_w, REFERENCE_RATIO, REFERENCE_A, 2.0, 0.5, "nfet")
     for name, spec in FIXED.items():
         devices[name] = device(*spec)
@@ -329,6 +479,14 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
         raise DesignError(f"pole: the R C spread needs {low:.3f} to {high:.3f} of C_nom, beyond the trim's "
                           f"{TRIM_FLOOR:.2f} to {top:.3f}")
 
+    # cascode gate shift, sized over the corners
+    pair_gm = stage_gm * pair["gm"] / gm_effective
+    corners = shift_corners(tables, pair_gm, pair_w, cascode_l, devices["cascode_p"]["w"], reference_resistor, sink_w)
+    least = DEVICES["pfet_01v8_lvt"]["min_w"] / 1000 * SERVO_SCALE
+    shift_w, shift_margins = shift_width(lambda w: margins_at(corners, w), least, step=0.01 * SERVO_SCALE)
+    devices["shift_p"] = device("pfet_01v8_lvt", shift_w, SHIFT_L_UM)
+    devices["replica_shift_p"] = device("pfet_01v8_lvt", round_um(shift_w / SERVO_SCALE, 0.01), SHIFT_L_UM)
+
     # output resistance at n and p
     conveyor_rout = 1 / (out_n["gds"] / (out_n["gm"] / out_n["gds"])) if out_n["gds"] else math.inf
     stage_p_rout = (1 / pair["gds"]) * cascode["gm"] / cascode["gds"]
@@ -347,6 +505,7 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
         misses.append(("phase_deg", model["phase_deg"], PHASE_ROW_DEG[0]))
     if model["gain_error_db"] > GAIN_ROW_DB:
         misses.append(("gain_error_db", model["gain_error_db"], GAIN_ROW_DB))
+    misses += shift_misses(shift_margins)
 
     # reference-level window at each corner
     windows = {}
@@ -355,7 +514,7 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
         n = tables[("nfet_01v8_lvt", corner, temp)]
         swing = 2 * PEAK_INPUT_A * r1
         vsg = p.lookup("vgs", l=pair_cell["l"], vds=PAIR_VDS_V, vsb=PAIR_VSB_V, id_w=side / pair_w)
-        tail_sat = p.lookup("vdsat", l=1.0, vds=0.3, id_w=2 * side / devices["tail"]["w"])
+        tail_sat = p.lookup("vdsat", l=1.0, vds=0.3, id_w=tail_current / devices["tail"]["w"])
         n_sat = (n.lookup("vdsat", l=1.0, vds=0.15, id_w=side / devices["mirror_n"]["w"])
                  + n.lookup("vdsat", l=0.5, vds=0.15, vsb=0.15, id_w=side / devices["cascode_n"]["w"]))
         windows[name] = {"vdd": vdd, "lower_v": n_sat + swing, "upper_v": vdd - tail_sat - vsg - swing}
@@ -402,6 +561,9 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id):
         "reference_ratio": reference_ratio,
         "servo_resistor_ohm": servo_resistor,
         "servo": {"scale": SERVO_SCALE, "drop_a": SERVO_DROP_A, "cap_um": SERVO_CAP_UM},
+        "shift": {"current_a": shift_current, "cap_um": SHIFT_CAP_UM,
+                  "replica_cap_um": round_um((SHIFT_CAP_UM + MIM_DW_UM) / math.sqrt(SERVO_SCALE) - MIM_DW_UM),
+                  "margins_v": shift_margins},
         "reference_resistor_ohm": reference_resistor,
         "quiescent_a": quiescent,
         "c1": {"c_nom_f": c_nom, "c_parasitic_f": cn, "unit_side_um": unit_side, "fixed_units": fixed_units,
@@ -446,6 +608,12 @@ def report(design):
     for name, distance in design["level_misses"].items():
         side = "above" if distance > 0 else "below"
         lines.append(f"  miss: the reference level is {abs(distance) * 1e3:.0f} mV {side} the {name} window")
+    shift, diode = design["shift"], design["devices"]["shift_p"]
+    lines += ["Cascode gate shift",
+              f"  diode               W {diode['w']:g} um, L {diode['l']:g} um at {shift['current_a'] * 1e6:.2f} uA "
+              f"per pair, MIM {shift['cap_um']:g} um to the tail",
+              "  pair VSD over VDSAT " + ", ".join(f"{name} {value * 1e3:.0f}" for name, value in
+                                                  shift["margins_v"].items()) + " mV"]
     lines.append("Behavioural model at tt")
     for name in ("pole_mhz", "phase_deg", "gain_error_db", "excess_phase_deg", "gm_r1_eff", "r1_cp_pole_mhz"):
         lines.append(f"  {name:18} {model[name]:10.4g}")
