@@ -35,12 +35,12 @@ LINE_A           = 4e-6     # tail line at tt
 SERVO_SCALE      = 6        # main pair over the servo's replica
 SERVO_DROP_A     = 3e-6     # current through the servo resistor
 SERVO_CAP_UM     = 22.0
-SERVO_RATIO      = 1.053    # servo resistor over SERVO_SCALE R1
+SERVO_RATIO      = 1.094    # servo resistor over SERVO_SCALE R1
 # The replica sees the whole servo drop, so its large-signal gm is below the
 # small-signal gm of the pairs. The factor is the servo ratio times the gm R1'
-# that study_section measures at tt: 1.07 x 0.957 before the ratio was
-# lowered to 1.053, where the bench gives 0.970 (the section's study, run A).
-SERVO_COMPRESSION = 1.024
+# that study_section measures at tt: 1.053 x 0.970 in run A, and 1.094 x 0.9717
+# since the cascode gates follow each tail, which lowered the pairs' VSD (run H).
+SERVO_COMPRESSION = 1.063
 LIMIT_OHM        = 20e3     # source resistor of the tail line's driver
 REFERENCE_A      = 3e-6     # per branch, as the conveyor's and servo's ratios take it
 REFERENCE_RATIO  = 8
@@ -124,7 +124,26 @@ SHUNT_SCALE     = 4         # shunt diode over its reference
 
 COMPENSATION = {"cc_um": 6.0, "rc_ohm": 6900.0, "shunt_ohm": 2650.0}
 DIVIDER_SCALE = 40          # reference divider against R1's Thevenin pair
-CASCODE_GATE_RATIO = 0.10   # PMOS cascode gate of the stage and error amplifier, over VDD
+CASCODE_GATE_RATIO = 0.10   # PMOS cascode gate of the servo and error amplifier, over VDD
+
+# Cascode gate shift of each pair, a diode from the tail into a sink from the reference
+SHIFT_L_UM       = 4.0
+SHIFT_SINK_L_UM  = 4.0
+SHIFT_RATIO      = 0.5      # sink W/L over the reference core's
+SHIFT_MOST_W_UM  = 100.0
+SHIFT_CAP_UM     = 12.0     # gate node to tail, per pair
+# Pair VSD over its VDSAT at rest. At 40 to 60 mV the pairs' gds nearly tripled and
+# the servo's replica, which carries its drop unbalanced, left saturation at fast and
+# hot, so the pair keeps about 0.1 V at rest and 45 to 80 mV at the full swing.
+SHIFT_MARGIN_V   = (0.08, 0.12)
+SHIFT_CORNERS = {
+    "tt":                ("tt", 27, 1.5, "nom"),
+    "slow":              ("ss", 85, 1.35, "high"),
+    "fast":              ("ff", -40, 1.65, "low"),
+    "slow_passives_low": ("ss", 85, 1.65, "low"),
+    "slow_cold":         ("ss", -40, 1.35, "high"),
+    "fast_hot":          ("ff", 85, 1.65, "low"),
+}
 
 
 @dataclass(frozen=True)
@@ -280,12 +299,139 @@ def solve_triode(table, current, diode, ratio, triode_ratio, l=TRIODE_L_UM, wide
     return {"gate_w_um": width, "drop_v": drop, "gate_v": gate_v}
 
 
+def solve_increasing(function, target, low, high, name):
+    """Argument in [low, high] at which an increasing function reaches `target`, by bisection in log."""
+    if not function(low) <= target <= function(high):
+        raise DesignError(f"{name}: no solution between {low:g} and {high:g}")
+    for _ in range(50):
+        middle = math.sqrt(low * high)
+        if function(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def current_for_gm(table, w, l, gm, vds, vsb):
+    return solve_increasing(lambda current: w * table.lookup("gm", l=l, vds=vds, vsb=vsb, id_w=current / w),
+                            gm, 0.1e-6, 500e-6, f"a gm of {gm * 1e6:.0f} uS at W = {w:g} um")
+
+
+def diode_vgs(table, current, w, l, vsb=0.0):
+    vgs = 0.7
+    for _ in range(4):
+        vgs = table.lookup("vgs", l=l, vds=vgs, vsb=vsb, id_w=current / w)
+    return vgs
+
+
+def sink_current(table, reference, sink_w, vds=0.3):
+    """Current of a shift sink of L SHIFT_SINK_L_UM at the reference core's gate voltage."""
+    core_w = FIXED["reference_n"][1]
+    vgs = diode_vgs(table, reference, core_w, 2.0)
+    return sink_w * table.lookup("id/w", l=SHIFT_SINK_L_UM, vds=vds, vgs=vgs)
+
+
+def shift_corners(tables, pair_gm, pair_w, cascode_l, cascode_w, sink_w, level):
+    """Bias of the pair, its cascode and the shift at each shift corner.
+
+    The servo holds gm at 1/R, so the pair's gm follows the sheet resistance. The
+    conveyor's reference does not depend on resistance, so the shift's sink is
+    taken at its current at slow.
+    """
+    pair_l = CELLS["allpass_pair"]["l"]
+    corners = {}
+    for name, (process, temp, vdd, res) in SHIFT_CORNERS.items():
+        p = tables[("pfet_01v8_lvt", process, temp)]
+        n = tables[("nfet_01v8_lvt", process, temp)]
+        scale = RES_SHEET[res] / RES_SHEET["nom"]
+
+        vsb = 0.45
+        for _ in range(3):
+            side = current_for_gm(p, pair_w, pair_l, pair_gm / scale, PAIR_VDS_V, vsb)
+            vsg = p.lookup("vgs", l=pair_l, vds=PAIR_VDS_V, vsb=vsb, id_w=side / pair_w)
+            vsb = min(max(vdd * (1 - level) - vsg, 0.0), 0.8)
+
+        # The cascode's VSB reaches 0.89 V at fast and hot, beyond the tables' 0.8 V. It
+        # is held at 0.8 V there, so the margin at fast and hot reads about 15 mV high.
+        cascode_vsb = min(vsb + PAIR_VDS_V, float(p.grid["vsb"][-1]))
+        corners[name] = {
+            "pfet": p,
+            "shift_a": sink_current(n, REFERENCE_SLOW_A, sink_w),
+            "pair_vdsat": abs(p.at("vdsat", pair_l, vsg, PAIR_VDS_V, vsb)),
+            "cascode_vsg": p.lookup("vgs", l=cascode_l, vds=0.3, vsb=cascode_vsb, id_w=side / cascode_w),
+        }
+    return corners
+
+
+def margins_at(corners, shift_w):
+    """Pair VSD over its VDSAT at each corner, with the cascode gate one shift VSG below the tail."""
+    return {name: diode_vgs(point["pfet"], point["shift_a"], shift_w, SHIFT_L_UM)
+            - point["cascode_vsg"] - point["pair_vdsat"] for name, point in corners.items()}
+
+
+def shift_width(margins_of, least_w, band=SHIFT_MARGIN_V, most_w=SHIFT_MOST_W_UM, step=0.01):
+    """Width of the cascode gate shift, and the pair's margins at each corner.
+
+    `margins_of(w)` gives the margins at width w and must fall as w grows. The width
+    centres them in `band`, or is `least_w` where that already puts them below the centre.
+    """
+    low, high = checked_band(band)
+
+    def middle(w):
+        margins = margins_of(w)
+        values = list(margins.values()) if isinstance(margins, dict) else []
+        if not values or not all(isinstance(value, float) and math.isfinite(value) for value in values):
+            raise DesignError(f"cascode gate shift: the margins at W = {w:g} um are {margins!r}, not a "
+                              f"voltage per corner")
+        return (max(values) + min(values)) / 2
+
+    centre = (low + high) / 2
+    if middle(most_w) > centre:
+        raise DesignError(f"cascode gate shift: even at W = {most_w:g} um the pair's margin is centred at "
+                          f"{middle(most_w) * 1e3:.0f} mV, above {centre * 1e3:.0f} mV")
+    if middle(least_w) <= centre:
+        return least_w, margins_of(least_w)
+    w = solve_increasing(lambda width: -middle(width), -centre, least_w, most_w, "cascode gate shift")
+    w = max(round_um(w, step), least_w)
+    return w, margins_of(w)
+
+
+def shift_misses(margins, band=SHIFT_MARGIN_V):
+    """Corners whose pair margin lies outside `band`, as budget misses."""
+    low, high = checked_band(band)
+    misses = []
+    for name, value in margins.items():
+        if not (isinstance(value, float) and math.isfinite(value)):
+            raise DesignError(f"cascode gate shift: the margin at {name} is {value!r}, not a voltage")
+        if value < low:
+            misses.append((f"pair_margin_v at {name}", value, low))
+        elif value > high:
+            misses.append((f"pair_margin_v at {name}", value, high))
+    return misses
+
+
+def checked_band(band):
+    low, high = band
+    if not all(isinstance(edge, (int, float)) and math.isfinite(edge) for edge in band) or not 0 < low < high:
+        raise DesignError(f"cascode gate shift: the margin band {band!r} is not two rising voltages above zero")
+    return low, high
+
+
 # ------------------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------------------
 
-STAGE = design_point.Stage(body_tie=False, pair_vds=PAIR_VDS_V, tail_gm_id=TAIL_GM_ID,
-                           mirror_gm_id=MIRROR_GM_ID, divider_scale=DIVIDER_SCALE)
+# The sweep's stage, with the terms that the model can't derive taken from run I
+# of the section's study at R1 2600 ohm and gm/ID 12.8 (study_section,
+# op_branches and study_stage at the six corners)
+STAGE = design_point.Stage(
+    body_tie=False, pair_vds=PAIR_VDS_V, tail_gm_id=TAIL_GM_ID, mirror_gm_id=MIRROR_GM_ID,
+    divider_scale=DIVIDER_SCALE,
+    effective=0.928,                                  # stage_gm_us over pair_gm_us, 0.925 to 0.932
+    servo_gain=SERVO_COMPRESSION / SERVO_RATIO,
+    servo_share=0.24,                                 # tails, shifts and servo over four sides, 0.23 to 0.25
+    offsets={"tail": 0.023, "nmos": -0.039, "stack": -0.073},   # saturation margins less the model's
+    thd_gain=1.9)                                     # stage_thd_pct over the model's where the window holds
 _SWEEPS = {}
 
 
@@ -339,7 +485,7 @@ def first_met(choices, evaluate):
     names = "; ".join(f"cascode L {l:g} um gm/ID {gm_id:g}: "
                       + ", ".join(f"{name} {value:.3g} against {limit:g}" for name, value, limit in misses)
                       for l, gm_id, misses in tried)
-    raise DesignError(f"the tables can't meet the section's gain and phase budgets ({names})")
+    raise DesignError(f"the tables can't meet the section's budgets ({names})")
 
 
 def level_misses(windows):
@@ -360,8 +506,16 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
     pair_w = PAIR_CELLS * pair_cell["w"]
     devices = {}
 
-    # stage
-    devices["tail"] = device("pfet_01v8_lvt", width_for(pfet, 2 * side, 1.0, 0.3, TAIL_GM_ID, name="tail"), 1.0)
+    # shift sinks, mirrors of the reference core at a longer L
+    reference_w = FIXED["reference_n"][1]
+    sink_w = round_um(SHIFT_RATIO * reference_w * SHIFT_SINK_L_UM / FIXED["reference_n"][2], 0.01 * SERVO_SCALE)
+    devices["shift_sink_n"] = device("nfet_01v8_lvt", sink_w, SHIFT_SINK_L_UM)
+    devices["replica_shift_sink_n"] = device("nfet_01v8_lvt", round_um(sink_w / SERVO_SCALE, 0.01), SHIFT_SINK_L_UM)
+    shift_current = sink_current(nfet, REFERENCE_A, sink_w)
+
+    # stage, whose tail also carries the shift current
+    tail_current = 2 * side + shift_current
+    devices["tail"] = device("pfet_01v8_lvt", width_for(pfet, tail_current, 1.0, 0.3, TAIL_GM_ID, name="tail"), 1.0)
     devices["cascode_p"] = device("pfet_01v8_lvt", width_for(pfet, side, cascode_l, 0.3, cascode_gm_id, 0.6,
                                                              "cascode_p"), cascode_l)
     devices["mirror_n"] = device("nfet_01v8_lvt", width_for(nfet, side, 1.0, 0.15, MIRROR_GM_ID,
@@ -381,7 +535,7 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
     # SERVO_DROP_A through the servo resistor at its gates and must deliver the
     # same current, so the stage's effective gm is 1/R1 whatever the corner.
     devices["tail_diode"] = device("pfet_01v8_lvt",
-                                   round_um(devices["tail"]["w"] * LINE_A / (2 * side), 0.05), 1.0)
+                                   round_um(devices["tail"]["w"] * LINE_A / tail_current, 0.05), 1.0)
     for name, role in (("replica_pair", None), ("replica_tail", "tail"), ("replica_cascode", "cascode_p"),
                        ("replica_mirror_n", "mirror_n"), ("replica_cascode_n", "cascode_n")):
         if role is None:
@@ -452,6 +606,14 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
         raise DesignError(f"pole: the R C spread needs {low:.3f} to {high:.3f} of C_nom, beyond the trim's "
                           f"{TRIM_FLOOR:.2f} to {top:.3f}")
 
+    # cascode gate shift, sized over the corners
+    pair_gm = stage_gm * pair["gm"] / gm_effective
+    corners = shift_corners(tables, pair_gm, pair_w, cascode_l, devices["cascode_p"]["w"], sink_w, chosen["level"])
+    least = DEVICES["pfet_01v8_lvt"]["min_w"] / 1000 * SERVO_SCALE
+    shift_w, shift_margins = shift_width(lambda w: margins_at(corners, w), least, step=0.01 * SERVO_SCALE)
+    devices["shift_p"] = device("pfet_01v8_lvt", shift_w, SHIFT_L_UM)
+    devices["replica_shift_p"] = device("pfet_01v8_lvt", round_um(shift_w / SERVO_SCALE, 0.01), SHIFT_L_UM)
+
     # output resistance at n and p
     conveyor_rout = 1 / (out_n["gds"] / (out_n["gm"] / out_n["gds"])) if out_n["gds"] else math.inf
     stage_p_rout = (1 / pair["gds"]) * cascode["gm"] / cascode["gds"]
@@ -470,6 +632,7 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
         misses.append(("phase_deg", model["phase_deg"], PHASE_ROW_DEG[0]))
     if model["gain_error_db"] > GAIN_ROW_DB:
         misses.append(("gain_error_db", model["gain_error_db"], GAIN_ROW_DB))
+    misses += shift_misses(shift_margins)
 
     # reference level in the middle of the window that every condition shares
     reference_ratio = round(chosen["level"], 3)
@@ -507,6 +670,9 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
         "servo_resistor_ohm": servo_resistor,
         "servo": {"scale": SERVO_SCALE, "drop_a": SERVO_DROP_A, "cap_um": SERVO_CAP_UM},
         "reference": reference,
+        "shift": {"current_a": shift_current, "cap_um": SHIFT_CAP_UM,
+                  "replica_cap_um": round_um((SHIFT_CAP_UM + MIM_DW_UM) / math.sqrt(SERVO_SCALE) - MIM_DW_UM),
+                  "margins_v": shift_margins},
         "quiescent_a": quiescent,
         "c1": {"c_nom_f": c_nom, "c_parasitic_f": cn, "unit_side_um": unit_side, "fixed_units": fixed_units,
                "bits": [1, 2, 4, 8, 16], "switch_w_um": SWITCH_W_UM, "spread": spread},
@@ -553,6 +719,12 @@ def report(design):
     for name, distance in design["level_misses"].items():
         side = "above" if distance > 0 else "below"
         lines.append(f"  miss: the reference level is {abs(distance) * 1e3:.0f} mV {side} the {name} window")
+    shift, diode = design["shift"], design["devices"]["shift_p"]
+    lines += ["Cascode gate shift",
+              f"  diode               W {diode['w']:g} um, L {diode['l']:g} um at {shift['current_a'] * 1e6:.2f} uA "
+              f"per pair, MIM {shift['cap_um']:g} um to the tail",
+              "  pair VSD over VDSAT " + ", ".join(f"{name} {value * 1e3:.0f}" for name, value in
+                                                  shift["margins_v"].items()) + " mV"]
     lines += point_report(design["design_point"])
     lines.append("Behavioural model at tt")
     for name in ("pole_mhz", "phase_deg", "gain_error_db", "excess_phase_deg", "gm_r1_eff", "r1_cp_pole_mhz"):

@@ -151,6 +151,7 @@ class Stage:
     servo_share:     float = 0.21      # servo, tail line and cascode feed over the tails
     divider_scale:   float = 40.0      # reference divider over R1's Thevenin pair
     cp_other_f:      float = 32e-15    # capacitance on p besides the pairs' gates
+    thd_gain:        float = 1.0       # simulated THD share over the pair's own HD3 times HARMONIC_GAIN
     class_ab:        float = 1.0       # stage HD3 over a plain pair's at the same tail
     extra_a:         float = 0.0       # quiescent current of the class-AB tail control
     offsets:         dict  = field(default_factory=lambda: {"tail": 0.0, "nmos": 0.0, "stack": 0.0})
@@ -279,7 +280,7 @@ def evaluate(tables, stage, point, conveyor_a, level=0.33):
     cp = tt["width_um"] * typical.at("cgs", stage.pair_l, tt["vsg"], stage.pair_vds, tt["vsb"]) + stage.cp_other_f
     cold = lookup_condition("slow_cold")
     bias = bias_at(tables, stage, point, cold, level)
-    thd = stage.class_ab * HARMONIC_GAIN * third_harmonic(
+    thd = stage.thd_gain * stage.class_ab * HARMONIC_GAIN * third_harmonic(
         tables[("pfet_01v8_lvt", cold.process, cold.temp)], bias["width_um"], stage.pair_l, stage.pair_vds,
         bias["vsb"], 2 * bias["side_a"])
 
