@@ -44,8 +44,12 @@ lut-timing: install
 # Sizing and views
 # ------------------------------------------------------------------------------
 
+# R1 (ohm) and the pairs' gm/ID, allpass.CHOSEN_POINT, because the sweep's region is
+# empty and the sizing stops without a point
+POINT  := 2490,12.8
+
 size: lut
-	$(BIN)/altphase-sizer size allpass
+	$(BIN)/altphase-sizer size allpass --point $(POINT)
 
 netlists: size
 	$(BIN)/altphase-sizer netlist $(CELLS) allpass

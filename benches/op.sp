@@ -16,7 +16,7 @@ iin     0 in dc 0
 vout    out 0 dc {ref*vdd}
 
 .nodeset v(xdut.xservo.x)=0.5 v(tune)=0.85
-.nodeset v(xdut.xbias.wp)=0.8 v(xdut.xbias.wn)=0.55
+.nodeset v(xdut.wp)=0.8 v(xdut.wn)=0.55
 
 .control
 op

@@ -16,7 +16,7 @@ vout    out 0 dc {ref*vdd}
 * The servo has a second state with the tails far above their value, so both
 * the servo and the conveyor's reference are set near their working point.
 .nodeset v(xdut.xservo.x)=0.5 v(tune)=0.85
-.nodeset v(xdut.xbias.wp)=0.8 v(xdut.xbias.wn)=0.55
+.nodeset v(xdut.wp)=0.8 v(xdut.wn)=0.55
 
 .control
 op

@@ -25,7 +25,7 @@ vpc     pc 0 dc {ref*vdd}
 vnc     nc 0 dc {ref*vdd}
 
 .nodeset v(xdut.xservo.x)=0.5 v(tune)=0.85
-.nodeset v(xdut.xbias.wp)=0.8 v(xdut.xbias.wn)=0.55
+.nodeset v(xdut.wp)=0.8 v(xdut.wn)=0.55
 
 .control
 * conveyed currents at 20 uA peak, p and n held at the reference level

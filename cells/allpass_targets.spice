@@ -6,6 +6,6 @@
 
 * pole that the trim search aims at, and the load's level at out as a share of vdd
 .param pole_target_hz = 1e+07
-.param ref = 0.332
+.param ref = 0.331
 * the trim search reads the target as a vector
 .csparam pole_target_hz = {pole_target_hz}

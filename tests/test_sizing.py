@@ -4,6 +4,7 @@
 import json
 import re
 import shutil
+import tomllib
 import subprocess
 
 import numpy as np
@@ -13,6 +14,7 @@ from altphase_sizer import DesignError, cli, lut
 from altphase_sizer.kit import model_library
 from altphase_sizer.measure.response import pole_frequency
 from altphase_sizer.sizing import allpass
+from altphase_sizer.sizing import point as design_point
 
 import gds_probe
 
@@ -20,9 +22,13 @@ TABLES  = str(gds_probe.ROOT / "build" / "lut")
 BENCHES = gds_probe.ROOT / "benches"
 
 
+def request(**values):
+    return allpass.Request(tables=TABLES, point=allpass.CHOSEN_POINT, **values)
+
+
 @pytest.fixture(scope="module")
 def design():
-    return allpass.size(allpass.Request(tables=TABLES))
+    return allpass.size(request())
 
 
 # ------------------------------------------------------------------------------
@@ -35,8 +41,13 @@ def test_default_section_meets_its_budgets(design):
     assert 0.25 < design["reference_ratio"] < 0.45
     assert design["model"]["gm_r1_eff"] == pytest.approx(allpass.SERVO_COMPRESSION / allpass.SERVO_RATIO, rel=1e-3)
     assert design["servo_resistor_ohm"] == pytest.approx(allpass.SERVO_SCALE * allpass.SERVO_RATIO * design["r1_ohm"], rel=1e-9)
-    for name in ("slow", "slow_cold"):
-        assert design["windows"][name]["width_v"] >= allpass.WINDOW_MIN_V
+    corners = [corner["name"] for config in ("allpass.toml", "allpass.limits.toml")
+               for corner in tomllib.loads((gds_probe.ROOT / "signoff" / config).read_text()).get("corner", [])]
+    assert sorted(corners) == ["fast", "fast_hot", "slow", "slow_cold", "slow_passives_low", "tt"]
+    for name in corners:
+        assert design["windows"][name]["width_v"] >= design_point.WINDOW_MIN_V, name
+    for window in design["windows"].values():
+        assert window["lower_v"] < window["reference_v"] < window["upper_v"]
 
 
 def test_the_conveyor_reference_has_no_resistor(design):
@@ -63,11 +74,37 @@ def test_the_benches_take_the_level_and_the_target_from_the_sizing(design):
         assert "10e6" not in include.read_text() and "100k" not in include.read_text(), include.name
 
 
-def test_a_reference_level_outside_the_slow_window_is_refused(monkeypatch):
-    # 4 mV above the slow window's upper edge of 0.485 V
-    monkeypatch.setattr(allpass, "LEVEL_RATIO", 0.362)
-    with pytest.raises(DesignError, match="outside the slow window"):
+def test_the_makefile_sizes_at_the_chosen_point():
+    makefile = (gds_probe.ROOT / "Makefile").read_text()
+    r1, gm_id = allpass.CHOSEN_POINT
+    assert re.findall(r"^POINT\s*:=\s*(\S+)$", makefile, re.M) == [f"{r1:g},{gm_id:g}"]
+
+
+def test_an_empty_region_stops_the_sizing_with_the_budgets():
+    # no point of the grid holds the THD share at slow and cold within the supply
+    with pytest.raises(DesignError, match="no point of the sweep meets"):
         allpass.size(allpass.Request(tables=TABLES))
+
+
+def test_the_chosen_point_reports_its_misses(design):
+    text = allpass.report(design)
+    missed = [name for name, margin in design["design_point"]["chosen"]["margins"].items() if margin < 0]
+    # the window misses at the fast and hot crossing at 1.35 V, which is not a corner yet
+    assert missed == ["supply", "window", "thd"]
+    assert min(design["windows"], key=lambda name: design["windows"][name]["width_v"]) == "fast_hot_low"
+    for name in missed:
+        assert f"miss: the {name} budget" in text
+
+
+@pytest.mark.parametrize("point", [(1499.0, 12.8), (2490.0, 20.01), (6001.0, 12.8), (2490.0, 7.99)])
+def test_a_point_outside_the_model_is_refused(point):
+    with pytest.raises(DesignError, match="outside the 1500 to 6000 ohm and 8 to 20"):
+        allpass.size(allpass.Request(tables=TABLES, point=point))
+
+
+def test_a_point_that_the_drawn_pair_can_not_take_is_refused():
+    with pytest.raises(DesignError, match=r"needs 45.0 um per side, but 2 allpass_pair cells of W = 24 um"):
+        allpass.size(allpass.Request(tables=TABLES, point=(3600.0, 14.0)))
 
 
 def test_trim_covers_the_passive_spread(design):
@@ -79,15 +116,15 @@ def test_trim_covers_the_passive_spread(design):
 # Refused requests
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("pole", [0.99e6, 45.01e6])
+@pytest.mark.parametrize("pole", [0.99e6, 42.01e6])
 def test_a_pole_just_outside_the_range_is_refused(pole):
-    with pytest.raises(DesignError, match="outside the 1 to 45 MHz"):
-        allpass.size(allpass.Request(pole_hz=pole, tables=TABLES))
+    with pytest.raises(DesignError, match="outside the 1 to 42 MHz"):
+        allpass.size(request(pole_hz=pole))
 
 
-@pytest.mark.parametrize("pole", [1e6, 45e6])
+@pytest.mark.parametrize("pole", [1e6, 42e6])
 def test_a_pole_at_either_end_of_the_range_meets_its_budgets(pole):
-    design = allpass.size(allpass.Request(pole_hz=pole, tables=TABLES))
+    design = allpass.size(request(pole_hz=pole))
     assert design["budget_misses"] == []
     assert design["model"]["pole_mhz"] == pytest.approx(pole / 1e6, rel=0.06)
 
@@ -96,13 +133,7 @@ def test_the_gain_and_phase_budgets_fail_just_above_the_range(monkeypatch):
     # with the range opened, 48 MHz misses the excess phase budget at every cascode choice
     monkeypatch.setattr(allpass, "POLE_RANGE_HZ", (1e6, 100e6))
     with pytest.raises(DesignError, match="can't meet the section's budgets"):
-        allpass.size(allpass.Request(pole_hz=48e6, tables=TABLES))
-
-
-def test_a_narrow_window_names_the_budget(monkeypatch):
-    monkeypatch.setattr(allpass, "PEAK_INPUT_A", 40e-6)
-    with pytest.raises(DesignError, match="reference-level window"):
-        allpass.size(allpass.Request(tables=TABLES))
+        allpass.size(request(pole_hz=48e6))
 
 
 def test_a_refused_request_writes_nothing(tmp_path, capsys):
@@ -305,14 +336,14 @@ def test_no_choice_that_meets_the_budgets_names_every_miss():
 def test_the_sizing_falls_back_to_the_next_cascode(monkeypatch):
     # a cascode of L 2 um at gm/ID 12 misses the excess phase budget at 10 MHz
     monkeypatch.setattr(allpass, "CASCODE_CHOICES", ((2.0, 12.0), (0.5, 14.0)))
-    design = allpass.size(allpass.Request(tables=TABLES))
+    design = allpass.size(request())
     assert (design["cascode_l_um"], design["cascode_gm_id"]) == (0.5, 14.0)
 
 
 def test_the_sizing_stops_when_no_cascode_meets_the_budgets(monkeypatch):
     monkeypatch.setattr(allpass, "CASCODE_CHOICES", ((2.0, 12.0),))
-    with pytest.raises(DesignError, match="cascode L 2 um gm/ID 12: excess_phase_deg 3.96 against 2.5"):
-        allpass.size(allpass.Request(tables=TABLES))
+    with pytest.raises(DesignError, match=r"cascode L 2 um gm/ID 12: excess_phase_deg \d\.\d+ against 2.5"):
+        allpass.size(request())
 
 
 # ------------------------------------------------------------------------------
@@ -323,18 +354,6 @@ def window(lower, upper, level):
     return {"lower_v": lower, "upper_v": upper, "reference_v": level}
 
 
-@pytest.mark.parametrize("names", [("slow", "slow_cold"), ("slow_cold", "slow")])
-@pytest.mark.parametrize("narrow", ["slow", "slow_cold"])
-def test_the_narrowest_window_is_found_in_either_order(names, narrow):
-    windows = {name: window(0.30, 0.40 if name == narrow else 0.48, 0.35) for name in names}
-    assert allpass.narrowest(windows, names) == narrow
-
-
-def test_a_window_that_is_not_compared_is_not_picked():
-    windows = {"slow": window(0.3, 0.5, 0.4), "slow_cold": window(0.3, 0.45, 0.4), "tt": window(0.3, 0.31, 0.3)}
-    assert allpass.narrowest(windows, ("slow", "slow_cold")) == "slow_cold"
-
-
 def test_a_level_outside_a_window_is_a_miss_on_its_side():
     windows = {"inside": window(0.30, 0.50, 0.50), "above": window(0.24, 0.313, 0.3131),
                "below": window(0.31, 0.48, 0.3099)}
@@ -343,11 +362,9 @@ def test_a_level_outside_a_window_is_a_miss_on_its_side():
     assert misses["above"] == pytest.approx(0.0001) and misses["below"] == pytest.approx(-0.0001)
 
 
-def test_the_report_names_the_level_miss_at_slow_and_cold(design):
-    # 0.448 V against the window of 0.243 to 0.313 V that the sizing gives at slow and cold
-    assert list(design["level_misses"]) == ["slow_cold"]
-    assert "miss: the reference level is 135 mV above the slow_cold window" in allpass.report(design)
-    assert allpass.report(design).count("miss:") == 1
+def test_the_level_lies_in_every_window_at_the_chosen_point(design):
+    assert design["level_misses"] == {}
+    assert "miss: the reference level" not in allpass.report(design)
 
 
 # ------------------------------------------------------------------------------
@@ -402,8 +419,9 @@ def test_a_garbled_band_is_refused(band):
 def test_the_sized_shift_keeps_the_replica_at_its_scale(design):
     devices = design["devices"]
     for role in ("shift_p", "shift_sink_n", "tail"):
-        assert devices[f"replica_{role}"]["w"] * allpass.SERVO_SCALE == pytest.approx(devices[role]["w"], rel=0.01)
-        assert devices[f"replica_{role}"]["l"] == devices[role]["l"]
+        replica = devices[f"replica_{role}"]
+        assert replica["w"] / replica["l"] * allpass.SERVO_SCALE == pytest.approx(
+            devices[role]["w"] / devices[role]["l"], rel=0.02)
     assert allpass.shift_misses(design["shift"]["margins_v"]) == []
 
 

@@ -33,6 +33,15 @@ def positive_count(text):
     return value
 
 
+def design_point(text):
+    parts = text.split(",")
+    try:
+        r1, gm_id = (float(part) for part in parts)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not R1 and gm/ID, such as 2600,12.8") from None
+    return r1, gm_id
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="altphase-sizer",
                                      description="Sizing, netlists and layouts of the all-pass blocks.")
@@ -56,6 +65,8 @@ def main(argv=None):
     low, high = (limit / 1e6 for limit in size_allpass.POLE_RANGE_HZ)
     sizing.add_argument("--pole", type=float, default=10.0,
                         help=f"pole frequency in MHz, {low:g} to {high:g} (default 10)")
+    sizing.add_argument("--point", type=design_point, default=None, metavar="R1,GM_ID",
+                        help="size at this R1 (ohm) and gm/ID of the pairs in place of the sweep's pick")
     sizing.add_argument("--tables", default="build/lut")
     sizing.add_argument("--out", default="build/size")
     sizing.add_argument("--kit", default=KIT)
@@ -91,7 +102,8 @@ def main(argv=None):
                     print(f"wrote {path}")
         elif args.command == "size":
             check_kit(args.kit)
-            design = size_allpass.size(size_allpass.Request(pole_hz=args.pole * 1e6, tables=args.tables))
+            design = size_allpass.size(size_allpass.Request(pole_hz=args.pole * 1e6, tables=args.tables,
+                                                            point=args.point))
             print(f"wrote {size_allpass.write(design, args.out)}")
             print(size_allpass.report(design), end="")
         elif args.command == "lut":

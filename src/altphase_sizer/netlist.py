@@ -182,8 +182,8 @@ def section_servo(design):
     cell.fet("RTAIL", "replica_tail", "rt", "pt", "vdd")
     cell.fet("RA", "replica_pair", "ra", "ga", "rt")
     cell.fet("RB", "replica_pair", "rb", "vrc", "rt")
-    cell.fet("RCASA", "replica_cascode", "x", "rg", "ra")
-    cell.fet("RCASB", "replica_cascode", "rm", "rg", "rb")
+    cell.fet("RCASA", "replica_cascode", "x", "rg", "ra", "rt")
+    cell.fet("RCASB", "replica_cascode", "rm", "rg", "rb", "rt")
     shift(cell, "R", "rt", "rg", "replica_shift_p", "replica_shift_sink_n",
           sizing_number(design, "shift", "replica_cap_um"))
     cell.fet("RMIRIN", "replica_cascode_n", "rm", "vcnt", "rms")
@@ -204,7 +204,7 @@ def shift(cell, label, tail, gate, diode, sink, cap_um):
     """Cascode gate one diode VSG below a pair's tail, held to the tail by a MIM."""
     cell.comment(f"cascode gate {gate}, one diode below {tail}")
     cell.fet(f"SHIFT{label}", diode, gate, gate, tail, tail)
-    cell.fet(f"SHIFTSINK{label}", sink, gate, "wn", "vss")
+    cell.fet(f"SHIFTSINK{label}", sink, gate, "vcnt", "vss")
     cell.capacitor(f"CSHIFT{label}", gate, tail, cap_um)
 
 
@@ -219,8 +219,8 @@ def section_stage(design):
         for k in range(cells_per_side):
             cell.lines.append(f"XPAIR{label}{k + 1} p n a{label.lower()} b{label.lower()} {tail} vdd vss "
                               f"allpass_pair")
-        cell.fet(f"CASA{label}", "cascode_p", a_out, gate, f"a{label.lower()}")
-        cell.fet(f"CASB{label}", "cascode_p", b_out, gate, f"b{label.lower()}")
+        cell.fet(f"CASA{label}", "cascode_p", a_out, gate, f"a{label.lower()}", tail)
+        cell.fet(f"CASB{label}", "cascode_p", b_out, gate, f"b{label.lower()}", tail)
         shift(cell, label, tail, gate, "shift_p", "shift_sink_n", cap_um)
         target = "n" if label == "Z" else "out"
         cell.fet(f"MIRIN{label}", "cascode_n", mirrored, "vcnt", f"{mirrored}s")

@@ -20,16 +20,22 @@ from altphase_sizer.params import CELLS
 # ------------------------------------------------------------------------------
 
 PEAK_INPUT_A     = 20e-6
-POLE_RANGE_HZ    = (1e6, 45e6)   # the gain and phase budgets fail above about 47 MHz
+POLE_RANGE_HZ    = (1e6, 42e6)   # the gain and phase budgets fail at 43 MHz
 TRIM_FLOOR       = 0.70
 TRIM_STEP        = 0.025
 TRIM_CODES       = 32
 PAIR_CELLS       = 2        # drawn pair cells in parallel per pair
 PAIR_WIDTH_TOLERANCE = 0.03  # drawn pair width against the chosen point's
+POINT_R1_OHM     = (1500.0, 6000.0)
+POINT_GM_ID      = (8.0, 20.0)
+# The sweep's region is empty, so the Makefile sizes the section at this R1 (ohm)
+# and gm/ID, the drawn pair's, which keeps the phase and THD rows at the locked
+# corners (the section's study, section 9)
+CHOSEN_POINT     = (2490.0, 12.8)
 CASCODE_CHOICES  = ((0.5, 14.0), (1.0, 12.0), (1.5, 10.0), (1.5, 12.0), (1.0, 8.0), (1.5, 8.0))   # L um, gm/ID
 PHASE_ROW_DEG    = (-95.0, -85.0)
 GAIN_ROW_DB      = 0.5
-TAIL_GM_ID       = 10.0
+TAIL_GM_ID       = 14.0
 MIRROR_GM_ID     = 18.0
 LINE_A           = 4e-6     # tail line at tt
 SERVO_SCALE      = 6        # main pair over the servo's replica
@@ -74,7 +80,7 @@ HEAD_SHEET       = 345.8312
 
 # Conveyor, its reference and its shunt by condition, in A, which the sweep
 # holds while it moves the stage and R1 (op_branches, conveyor_ua plus
-# conveyor_reference_ua, run G of the section's study)
+# conveyor_reference_ua, run J of the section's study)
 CONVEYOR_SUPPLY_A = {
     "tt":                 79.44e-6,
     "slow":               75.80e-6,
@@ -128,14 +134,15 @@ CASCODE_GATE_RATIO = 0.10   # PMOS cascode gate of the servo and error amplifier
 
 # Cascode gate shift of each pair, a diode from the tail into a sink from the reference
 SHIFT_L_UM       = 4.0
-SHIFT_SINK_L_UM  = 4.0
-SHIFT_RATIO      = 0.5      # sink W/L over the reference core's
+SHIFT_A          = 2.0e-6   # per pair at tt, a copy of the tail line so that it follows the pair
 SHIFT_MOST_W_UM  = 100.0
 SHIFT_CAP_UM     = 12.0     # gate node to tail, per pair
 # Pair VSD over its VDSAT at rest. At 40 to 60 mV the pairs' gds nearly tripled and
 # the servo's replica, which carries its drop unbalanced, left saturation at fast and
-# hot, so the pair keeps about 0.1 V at rest and 45 to 80 mV at the full swing.
-SHIFT_MARGIN_V   = (0.08, 0.12)
+# hot (run I). A shift current that copies the tail line spreads the margin by about
+# 85 mV from cold to hot, because the long diode and the short cascode move apart
+# with temperature, so the band is 50 to 150 mV.
+SHIFT_MARGIN_V   = (0.05, 0.15)
 SHIFT_CORNERS = {
     "tt":                ("tt", 27, 1.5, "nom"),
     "slow":              ("ss", 85, 1.35, "high"),
@@ -152,6 +159,7 @@ class Request:
     vdd:       float = 1.5
     vdd_min:   float = 1.35
     tables:    str   = "build/lut"
+    point:     tuple = None     # R1 in ohm and gm/ID, in place of the sweep's pick
 
 
 # ------------------------------------------------------------------------------
@@ -324,14 +332,7 @@ def diode_vgs(table, current, w, l, vsb=0.0):
     return vgs
 
 
-def sink_current(table, reference, sink_w, vds=0.3):
-    """Current of a shift sink of L SHIFT_SINK_L_UM at the reference core's gate voltage."""
-    core_w = FIXED["reference_n"][1]
-    vgs = diode_vgs(table, reference, core_w, 2.0)
-    return sink_w * table.lookup("id/w", l=SHIFT_SINK_L_UM, vds=vds, vgs=vgs)
-
-
-def shift_corners(tables, pair_gm, pair_w, cascode_l, cascode_w, sink_w, level):
+def shift_corners(tables, pair_gm, pair_w, cascode_l, cascode_w, side_tt, level):
     """Bias of the pair, its cascode and the shift at each shift corner.
 
     The servo holds gm at 1/R, so the pair's gm follows the sheet resistance. The
@@ -351,12 +352,12 @@ def shift_corners(tables, pair_gm, pair_w, cascode_l, cascode_w, sink_w, level):
             vsg = p.lookup("vgs", l=pair_l, vds=PAIR_VDS_V, vsb=vsb, id_w=side / pair_w)
             vsb = min(max(vdd * (1 - level) - vsg, 0.0), 0.8)
 
-        # The cascode's VSB reaches 0.89 V at fast and hot, beyond the tables' 0.8 V. It
-        # is held at 0.8 V there, so the margin at fast and hot reads about 15 mV high.
-        cascode_vsb = min(vsb + PAIR_VDS_V, float(p.grid["vsb"][-1]))
+        # The cascodes share a well with the shift diode at the tail, so their VSB is
+        # the pair's VSD, whatever the level
+        cascode_vsb = PAIR_VDS_V
         corners[name] = {
             "pfet": p,
-            "shift_a": sink_current(n, REFERENCE_SLOW_A, sink_w),
+            "shift_a": SHIFT_A * side / side_tt,
             "pair_vdsat": abs(p.at("vdsat", pair_l, vsg, PAIR_VDS_V, vsb)),
             "cascode_vsg": p.lookup("vgs", l=cascode_l, vds=0.3, vsb=cascode_vsb, id_w=side / cascode_w),
         }
@@ -421,17 +422,21 @@ def checked_band(band):
 # Sizing
 # ------------------------------------------------------------------------------
 
-# The sweep's stage, with the terms that the model can't derive taken from run I
-# of the section's study at R1 2600 ohm and gm/ID 12.8 (study_section,
-# op_branches and study_stage at the six corners)
+# The sweep's stage. The terms that the model can't derive come from runs H and M
+# of the section's study (study_section, op_branches and study_stage at the six
+# corners), with their spread over those runs.
 STAGE = design_point.Stage(
     body_tie=False, pair_vds=PAIR_VDS_V, tail_gm_id=TAIL_GM_ID, mirror_gm_id=MIRROR_GM_ID,
+    cascode_l=CASCODE_CHOICES[0][0], cascode_gm_id=CASCODE_CHOICES[0][1],
     divider_scale=DIVIDER_SCALE,
-    effective=0.928,                                  # stage_gm_us over pair_gm_us, 0.925 to 0.932
+    effective=0.928,                              # stage_gm_us over pair_gm_us, 0.925 to 0.932
     servo_gain=SERVO_COMPRESSION / SERVO_RATIO,
-    servo_share=0.24,                                 # tails, shifts and servo over four sides, 0.23 to 0.25
-    offsets={"tail": 0.023, "nmos": -0.039, "stack": -0.073},   # saturation margins less the model's
-    thd_gain=1.9)                                     # stage_thd_pct over the model's where the window holds
+    servo_share=0.24,                             # tails, shifts and servo over four sides, 0.23 to 0.25
+    # Each edge is moved by the mean of the simulated saturation margins less the
+    # model's: the tail's up 20 mV (5 to 33), the NMOS cascode's at n up 35 mV (11 to
+    # 65) and the room of the pair and its cascode down 71 mV (45 to 109)
+    offsets={"tail": 0.020, "nmos": 0.035, "stack": -0.071},
+    thd_gain=1.9)                                 # stage_thd_pct over the model's where the window holds
 _SWEEPS = {}
 
 
@@ -456,7 +461,15 @@ def size(request=Request()):
 
     # design point, and the drawn pair that it needs
     points = sweep(request.tables, tables)
-    chosen = design_point.pick(points)
+    if request.point is None:
+        chosen = design_point.pick(points)
+    else:
+        r1, gm_id = request.point
+        if not (POINT_R1_OHM[0] <= r1 <= POINT_R1_OHM[1] and POINT_GM_ID[0] <= gm_id <= POINT_GM_ID[1]):
+            raise DesignError(f"point: R1 {r1:g} ohm and gm/ID {gm_id:g} lie outside the {POINT_R1_OHM[0]:g} to "
+                              f"{POINT_R1_OHM[1]:g} ohm and {POINT_GM_ID[0]:g} to {POINT_GM_ID[1]:g} that the "
+                              f"design-point model covers")
+        chosen = design_point.evaluate(tables, STAGE, design_point.Point(r1, gm_id), CONVEYOR_SUPPLY_A)
     if abs(pair_w - chosen["width_um"]) > PAIR_WIDTH_TOLERANCE * chosen["width_um"]:
         raise DesignError(f"the chosen point (R1 {chosen['r1_ohm']:g} ohm, gm/ID {chosen['gm_id']:g}) needs "
                           f"{chosen['width_um']:.1f} um per side, but {PAIR_CELLS} allpass_pair cells of "
@@ -507,22 +520,18 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
     devices = {}
 
     # shift sinks, mirrors of the reference core at a longer L
-    reference_w = FIXED["reference_n"][1]
-    sink_w = round_um(SHIFT_RATIO * reference_w * SHIFT_SINK_L_UM / FIXED["reference_n"][2], 0.01 * SERVO_SCALE)
-    devices["shift_sink_n"] = device("nfet_01v8_lvt", sink_w, SHIFT_SINK_L_UM)
-    devices["replica_shift_sink_n"] = device("nfet_01v8_lvt", round_um(sink_w / SERVO_SCALE, 0.01), SHIFT_SINK_L_UM)
-    shift_current = sink_current(nfet, REFERENCE_A, sink_w)
+    shift_current = SHIFT_A
 
     # stage, whose tail also carries the shift current
     tail_current = 2 * side + shift_current
     devices["tail"] = device("pfet_01v8_lvt", width_for(pfet, tail_current, 1.0, 0.3, TAIL_GM_ID, name="tail"), 1.0)
-    devices["cascode_p"] = device("pfet_01v8_lvt", width_for(pfet, side, cascode_l, 0.3, cascode_gm_id, 0.6,
+    devices["cascode_p"] = device("pfet_01v8_lvt", width_for(pfet, side, cascode_l, 0.3, cascode_gm_id, PAIR_VDS_V,
                                                              "cascode_p"), cascode_l)
     devices["mirror_n"] = device("nfet_01v8_lvt", width_for(nfet, side, 1.0, 0.15, MIRROR_GM_ID,
                                                             name="mirror_n"), 1.0)
     devices["cascode_n"] = device("nfet_01v8_lvt", width_for(nfet, side, 0.5, 0.2, MIRROR_GM_ID, 0.15,
                                                              "cascode_n"), 0.5)
-    cascode = bias(pfet, devices["cascode_p"]["w"], cascode_l, side, 0.3, 0.6)
+    cascode = bias(pfet, devices["cascode_p"]["w"], cascode_l, side, 0.3, PAIR_VDS_V)
     mirror = bias(nfet, devices["mirror_n"]["w"], 1.0, side, 0.15)
     cascode_n = bias(nfet, devices["cascode_n"]["w"], 0.5, side, 0.2, 0.15)
 
@@ -555,6 +564,15 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
     vcn_stage = cascode_n["vgs"] + mirror["vdsat"] + 0.05
     devices["stage_cascode_bias"] = device("nfet_01v8_lvt", round_um(
         LINE_A / nfet.lookup("id/w", l=4.0, vds=vcn_stage, vgs=vcn_stage), 0.05), 4.0)
+
+    # shift sinks, copies of the tail line on the cascode bias's gate
+    sink_w = round_um(devices["stage_cascode_bias"]["w"] * SHIFT_A / LINE_A, 0.01 * SERVO_SCALE)
+    devices["shift_sink_n"] = device("nfet_01v8_lvt", sink_w, 4.0)
+    # the replica's sink keeps the W/L of a sixth, at the kit's least width
+    least = DEVICES["nfet_01v8_lvt"]["min_w"] / 1000
+    replica_w = max(round_um(sink_w / SERVO_SCALE, 0.01), least)
+    devices["replica_shift_sink_n"] = device("nfet_01v8_lvt", replica_w,
+                                             round_um(4.0 * replica_w * SERVO_SCALE / sink_w, 0.01))
 
     # conveyor reference, sized at slow
     _, diode_w, diode_l = FIXED["reference_diode"]
@@ -608,7 +626,7 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
 
     # cascode gate shift, sized over the corners
     pair_gm = stage_gm * pair["gm"] / gm_effective
-    corners = shift_corners(tables, pair_gm, pair_w, cascode_l, devices["cascode_p"]["w"], sink_w, chosen["level"])
+    corners = shift_corners(tables, pair_gm, pair_w, cascode_l, devices["cascode_p"]["w"], side, chosen["level"])
     least = DEVICES["pfet_01v8_lvt"]["min_w"] / 1000 * SERVO_SCALE
     shift_w, shift_margins = shift_width(lambda w: margins_at(corners, w), least, step=0.01 * SERVO_SCALE)
     devices["shift_p"] = device("pfet_01v8_lvt", shift_w, SHIFT_L_UM)
@@ -734,6 +752,12 @@ def report(design):
     return "\n".join(lines) + "\n"
 
 
+def chosen_view(chosen):
+    """The chosen point's record in the form that design_point.describe reads."""
+    return {"figures": chosen["figures"], "limits": {name: (None, None, limit)
+                                                     for name, limit in chosen["limits"].items()}}
+
+
 def point_report(record):
     chosen = record["chosen"]
     figures, limits = chosen["figures"], chosen["limits"]
@@ -750,6 +774,9 @@ def point_report(record):
         f"  capacitance on p    {figures['cp_f'] * 1e15:6.1f} fF against {limits['cp'] * 1e15:.1f} fF",
         f"  THD share at slow_cold {figures['thd_pct']:5.2f} % against {limits['thd']:g} %",
     ]
+    for name in design_point.BUDGETS:
+        if chosen["margins"][name] < 0:
+            lines.append(f"  miss: the {name} budget, {design_point.describe(name, chosen_view(chosen))}")
     for name, branches in chosen["supply"].items():
         lines.append(f"  supply at {name:18} " + ", ".join(
             f"{branch} {value * 1e6:.1f}" for branch, value in branches.items()) + " uA")

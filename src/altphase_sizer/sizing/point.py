@@ -154,7 +154,7 @@ class Stage:
     thd_gain:        float = 1.0       # simulated THD share over the pair's own HD3 times HARMONIC_GAIN
     class_ab:        float = 1.0       # stage HD3 over a plain pair's at the same tail
     extra_a:         float = 0.0       # quiescent current of the class-AB tail control
-    offsets:         dict  = field(default_factory=lambda: {"tail": 0.0, "nmos": 0.0, "stack": 0.0})
+    offsets:         dict  = field(default_factory=lambda: {"tail": 0.0, "nmos": 0.0, "stack": 0.0})  # V, up
 
 
 @dataclass(frozen=True)
@@ -198,10 +198,10 @@ def bias_at(tables, stage, point, condition, level, servo=1.0):
     vsg, side = bias_for_gm(pfet, width, stage.pair_l, stage.pair_vds, vsb, gm)
     pair_sat = pfet.lookup("vdsat", l=stage.pair_l, vds=stage.pair_vds, vsb=vsb, id_w=side / width)
 
-    # The cascode's source sits one pair VDSAT and a margin below the tail node
+    # The cascodes' well is at the tail node, so their VSB is the pair's VSD
     tail_w = device_width(typical_p, 2 * side_tt, stage.tail_l, 0.3, stage.tail_gm_id)
-    cascode_w = device_width(typical_p, side_tt, stage.cascode_l, 0.3, stage.cascode_gm_id, 0.6)
-    cascode_vsb = min(max(condition.vdd * (1 - level) - vsg + pair_sat + stage.mirror_margin, 0.0), 0.8)
+    cascode_w = device_width(typical_p, side_tt, stage.cascode_l, 0.3, stage.cascode_gm_id, stage.pair_vds)
+    cascode_vsb = stage.pair_vds
     mirror_w = device_width(typical_n, side_tt, 1.0, 0.15, stage.mirror_gm_id)
     cascode_n_w = device_width(typical_n, side_tt, 0.5, 0.2, stage.cascode_n_gm_id, 0.15)
     return {
