@@ -46,7 +46,7 @@ lut-timing: install
 
 # R1 (ohm) and the pairs' gm/ID, allpass.CHOSEN_POINT, because the sweep's region is
 # empty and the sizing stops without a point
-POINT  := 2490,12.8
+POINT  := 2600,12.8
 
 size: lut
 	$(BIN)/altphase-sizer size allpass --point $(POINT)

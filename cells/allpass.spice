@@ -27,30 +27,30 @@ XSTARTW wp suw wd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 XSENSEW suw wn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XPULLUPW suw vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 * reference level and PMOS cascode gate, from VDD
-XDTOP vdd vrc vss sky130_fd_pr__res_high_po w=1 l=972.1
-XDMID vrc vcpt vss sky130_fd_pr__res_high_po w=1 l=334.9
-XDLOW vcpt vss vss sky130_fd_pr__res_high_po w=1 l=144.3
+XDTOP vdd vrc vss sky130_fd_pr__res_high_po w=1 l=968.4
+XDMID vrc vcpt vss sky130_fd_pr__res_high_po w=1 l=333.6
+XDLOW vcpt vss vss sky130_fd_pr__res_high_po w=1 l=143.8
 .ends allpass_bias
 
 .subckt allpass_servo vdd vss pt vcnt vcpt vrc wp wn
 * drop across the servo resistor, returned to the reference level
 XSRC sa wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 XSRCC ga vcpt sa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
-XRSERVO ga vrc vss sky130_fd_pr__res_high_po w=1 l=51.7
+XRSERVO ga vrc vss sky130_fd_pr__res_high_po w=1 l=51.49
 XSINK vrc wn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 * replica of one pair, its cascodes and its mirror
-XRTAIL rt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=53.65 l=1
+XRTAIL rt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=53.8 l=1
 XRA ra ga rt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
 XRB rb vrc rt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
-XRCASA x rg ra rt sky130_fd_pr__pfet_01v8_lvt w=12.65 l=0.5
-XRCASB rm rg rb rt sky130_fd_pr__pfet_01v8_lvt w=12.65 l=0.5
+XRCASA x rg ra rt sky130_fd_pr__pfet_01v8_lvt w=12.7 l=0.5
+XRCASB rm rg rb rt sky130_fd_pr__pfet_01v8_lvt w=12.7 l=0.5
 * cascode gate rg, one diode below rt
 XSHIFTR rg rg rt rt sky130_fd_pr__pfet_01v8_lvt w=0.74 l=4
 XSHIFTSINKR rg vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=14
 XCSHIFTR rg rt sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
 XRMIRIN rm vcnt rms vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5
-XRMIRINB rms rm vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=1
-XRMIROUT rmo rm vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=1
+XRMIRINB rms rm vss vss sky130_fd_pr__nfet_01v8_lvt w=7.15 l=1
+XRMIROUT rmo rm vss vss sky130_fd_pr__nfet_01v8_lvt w=7.15 l=1
 XRMIROUTC x vcnt rmo vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5
 * copy of the drop current, compared with the replica's at x
 XCMP sb wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
@@ -63,33 +63,33 @@ XRLIMIT xs vss vss sky130_fd_pr__res_high_po w=1 l=60.31
 
 .subckt allpass_ta vdd vss p n out pt vcnt wn
 * pair Z: A gate at p, B gate at n
-XTAILZ tz pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=322 l=1
+XTAILZ tz pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=322.9 l=1
 XPAIRZ1 p n az bz tz vdd vss allpass_pair
 XPAIRZ2 p n az bz tz vdd vss allpass_pair
-XCASAZ za gz az tz sky130_fd_pr__pfet_01v8_lvt w=75.85 l=0.5
-XCASBZ n gz bz tz sky130_fd_pr__pfet_01v8_lvt w=75.85 l=0.5
+XCASAZ za gz az tz sky130_fd_pr__pfet_01v8_lvt w=76.1 l=0.5
+XCASBZ n gz bz tz sky130_fd_pr__pfet_01v8_lvt w=76.1 l=0.5
 * cascode gate gz, one diode below tz
 XSHIFTZ gz gz tz tz sky130_fd_pr__pfet_01v8_lvt w=4.44 l=4
 XSHIFTSINKZ gz vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.72 l=4
 XCSHIFTZ gz tz sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XMIRINZ za vcnt zas vss sky130_fd_pr__nfet_01v8_lvt w=20.3 l=0.5
-XMIRINBZ zas za vss vss sky130_fd_pr__nfet_01v8_lvt w=42.7 l=1
-XMIROUTZ zao za vss vss sky130_fd_pr__nfet_01v8_lvt w=42.7 l=1
-XMIROUTCZ n vcnt zao vss sky130_fd_pr__nfet_01v8_lvt w=20.3 l=0.5
+XMIRINZ za vcnt zas vss sky130_fd_pr__nfet_01v8_lvt w=20.35 l=0.5
+XMIRINBZ zas za vss vss sky130_fd_pr__nfet_01v8_lvt w=42.8 l=1
+XMIROUTZ zao za vss vss sky130_fd_pr__nfet_01v8_lvt w=42.8 l=1
+XMIROUTCZ n vcnt zao vss sky130_fd_pr__nfet_01v8_lvt w=20.35 l=0.5
 * pair C: A gate at p, B gate at n
-XTAILC tc pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=322 l=1
+XTAILC tc pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=322.9 l=1
 XPAIRC1 p n ac bc tc vdd vss allpass_pair
 XPAIRC2 p n ac bc tc vdd vss allpass_pair
-XCASAC out gc ac tc sky130_fd_pr__pfet_01v8_lvt w=75.85 l=0.5
-XCASBC cb gc bc tc sky130_fd_pr__pfet_01v8_lvt w=75.85 l=0.5
+XCASAC out gc ac tc sky130_fd_pr__pfet_01v8_lvt w=76.1 l=0.5
+XCASBC cb gc bc tc sky130_fd_pr__pfet_01v8_lvt w=76.1 l=0.5
 * cascode gate gc, one diode below tc
 XSHIFTC gc gc tc tc sky130_fd_pr__pfet_01v8_lvt w=4.44 l=4
 XSHIFTSINKC gc vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.72 l=4
 XCSHIFTC gc tc sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XMIRINC cb vcnt cbs vss sky130_fd_pr__nfet_01v8_lvt w=20.3 l=0.5
-XMIRINBC cbs cb vss vss sky130_fd_pr__nfet_01v8_lvt w=42.7 l=1
-XMIROUTC cbo cb vss vss sky130_fd_pr__nfet_01v8_lvt w=42.7 l=1
-XMIROUTCC out vcnt cbo vss sky130_fd_pr__nfet_01v8_lvt w=20.3 l=0.5
+XMIRINC cb vcnt cbs vss sky130_fd_pr__nfet_01v8_lvt w=20.35 l=0.5
+XMIRINBC cbs cb vss vss sky130_fd_pr__nfet_01v8_lvt w=42.8 l=1
+XMIROUTC cbo cb vss vss sky130_fd_pr__nfet_01v8_lvt w=42.8 l=1
+XMIROUTCC out vcnt cbo vss sky130_fd_pr__nfet_01v8_lvt w=20.35 l=0.5
 .ends allpass_ta
 
 .subckt allpass_conveyor vdd vss in sense p n vcpt wp wn
@@ -154,80 +154,80 @@ XOUTNCN n vcn ann vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
 .ends allpass_conveyor
 
 .subckt allpass_r1 vdd vss p
-XRA vdd p vss sky130_fd_pr__res_high_po w=1 l=23.16
-XRB p vss vss sky130_fd_pr__res_high_po w=1 l=10.87
+XRA vdd p vss sky130_fd_pr__res_high_po w=1 l=23.07
+XRB p vss vss sky130_fd_pr__res_high_po w=1 l=10.82
 .ends allpass_r1
 
 .subckt allpass_c1 n vss trim0 trim1 trim2 trim3 trim4
 * fixed part, 28 units
-XCF1 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF2 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF3 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF4 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF5 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF6 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF7 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF8 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF9 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF10 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF11 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF12 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF13 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF14 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF15 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF16 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF17 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF18 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF19 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF20 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF21 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF22 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF23 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF24 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF25 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF26 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF27 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCF28 n vss sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+XCF1 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF2 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF3 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF4 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF5 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF6 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF7 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF8 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF9 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF10 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF11 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF12 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF13 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF14 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF15 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF16 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF17 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF18 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF19 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF20 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF21 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF22 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF23 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF24 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF25 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF26 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF27 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCF28 n vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
 * trim0, 1 units on a bottom-plate switch
-XCB0_1 n bottom0 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+XCB0_1 n bottom0 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
 XSW0 bottom0 trim0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 * trim1, 2 units on a bottom-plate switch
-XCB1_1 n bottom1 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB1_2 n bottom1 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+XCB1_1 n bottom1 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB1_2 n bottom1 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
 XSW1 bottom1 trim1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 * trim2, 4 units on a bottom-plate switch
-XCB2_1 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB2_2 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB2_3 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB2_4 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+XCB2_1 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB2_2 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB2_3 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB2_4 n bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
 XSW2 bottom2 trim2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 * trim3, 8 units on a bottom-plate switch
-XCB3_1 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB3_2 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB3_3 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB3_4 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB3_5 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB3_6 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB3_7 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB3_8 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+XCB3_1 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB3_2 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB3_3 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB3_4 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB3_5 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB3_6 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB3_7 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB3_8 n bottom3 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
 XSW3 bottom3 trim3 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
 * trim4, 16 units on a bottom-plate switch
-XCB4_1 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB4_2 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB4_3 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB4_4 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB4_5 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB4_6 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB4_7 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB4_8 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB4_9 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB4_10 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB4_11 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB4_12 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB4_13 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB4_14 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB4_15 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-XCB4_16 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+XCB4_1 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB4_2 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB4_3 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB4_4 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB4_5 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB4_6 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB4_7 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB4_8 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB4_9 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB4_10 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB4_11 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB4_12 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB4_13 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB4_14 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB4_15 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCB4_16 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
 XSW4 bottom4 trim4 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
 .ends allpass_c1
 

@@ -196,3 +196,67 @@ def test_missing_conveyor_currents_are_refused():
     conveyor = {condition.name: 80e-6 for condition in point.CONDITIONS if condition.name != "fast_hot"}
     with pytest.raises(DesignError, match="no conveyor current at fast_hot"):
         point.evaluate(tables, point.Stage(), point.Point(3400, 15), conveyor)
+
+
+# ------------------------------------------------------------------------------
+# Model against the schematic
+# ------------------------------------------------------------------------------
+
+CASES = gds_probe.ROOT / "tests" / "cases" / "design_point"
+
+
+@pytest.fixture(scope="module")
+def run_n():
+    import tomllib
+    from altphase_sizer.sizing import allpass
+
+    case = tomllib.loads((CASES / "run_n.toml").read_text())
+    tables = {(kind, corner, temp): lut.load(kind, corner, temp, TABLES)
+              for kind in ("nfet_01v8_lvt", "pfet_01v8_lvt") for corner, temp in point.TABLE_KEYS}
+    chosen = point.Point(case["point"]["r1_ohm"], case["point"]["gm_id"])
+    return case, tables, allpass.STAGE, chosen
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast", "slow_passives_low", "slow_cold", "fast_hot"])
+def test_the_window_edges_follow_the_schematic(run_n, corner):
+    # within the spread of the margins that set the model's edge offsets
+    case, tables, stage, chosen = run_n
+    condition, level = point.lookup_condition(corner), case["point"]["level"]
+    window = point.window(point.bias_at(tables, stage, chosen, condition, level), stage, chosen.r1)
+    simulated = case["corner"][corner]
+    assert (window["upper_v"] - level * condition.vdd) * 1e3 == pytest.approx(simulated["tail_mv"], abs=45)
+    assert (level * condition.vdd - window["lower_v"]) * 1e3 == pytest.approx(simulated["nmos_mv"], abs=45)
+    assert window["stack_v"] * 1e3 == pytest.approx(simulated["stack_mv"], abs=45)
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_passives_low", "slow_cold", "fast_hot"])
+def test_the_supply_branches_follow_the_schematic(run_n, corner):
+    case, tables, stage, chosen = run_n
+    branches = point.supply(tables, stage, chosen, point.lookup_condition(corner), case["point"]["level"],
+                            {corner: 0.0})
+    simulated = case["corner"][corner]
+    # the model reads 11% high at fast and hot, where the pair's gm/ID is lowest
+    assert branches["stage"] * 1e6 == pytest.approx(simulated["stage_ua"], rel=0.12)
+    assert branches["r1_pair"] * 1e6 == pytest.approx(simulated["r1_pair_ua"], rel=0.05)
+    assert branches["divider"] * 1e6 == pytest.approx(simulated["divider_ua"], rel=0.1)
+
+
+def test_the_capacitance_on_p_follows_the_schematic(run_n):
+    case, tables, stage, chosen = run_n
+    figures = point.evaluate(tables, stage, chosen, {name: 0.0 for name in
+                                                     (condition.name for condition in point.CONDITIONS)})
+    assert figures["figures"]["cp_f"] * 1e15 == pytest.approx(case["corner"]["tt"]["cp_ff"], rel=0.15)
+
+
+@pytest.mark.parametrize("corner, low, high", [("tt", 0.6, 1.6), ("slow", 0.6, 1.6), ("slow_cold", 0.5, 1.0)])
+def test_the_thd_share_follows_the_schematic(run_n, corner, low, high):
+    # At slow and cold the tail's margin is 26 mV and its current follows the
+    # common mode, which the model of the pair alone leaves out, so the model
+    # reads low there
+    case, tables, stage, chosen = run_n
+    condition = point.lookup_condition(corner)
+    bias = point.bias_at(tables, stage, chosen, condition, case["point"]["level"])
+    share = stage.thd_gain * point.HARMONIC_GAIN * point.third_harmonic(
+        tables[("pfet_01v8_lvt", condition.process, condition.temp)], bias["width_um"], stage.pair_l,
+        stage.pair_vds, bias["vsb"], 2 * bias["side_a"])
+    assert low < share / case["corner"][corner]["stage_thd_pct"] < high

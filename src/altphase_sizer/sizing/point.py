@@ -147,7 +147,7 @@ class Stage:
     cascode_n_gm_id: float = 18.0
     mirror_margin:   float = 0.05      # VDS of the NMOS mirrors above their VDSAT
     effective:       float = 0.923     # stage gm over the pair's own gm
-    servo_gain:      float = 0.9725    # stage gm R1 that the servo holds at tt
+    servo_gain:      float = 0.9725    # stage gm R1 that the servo holds
     servo_share:     float = 0.21      # servo, tail line and cascode feed over the tails
     divider_scale:   float = 40.0      # reference divider over R1's Thevenin pair
     cp_other_f:      float = 32e-15    # capacitance on p besides the pairs' gates
@@ -167,10 +167,15 @@ def pair_vsb(stage, vdd, level, vsg):
     return 0.0 if stage.body_tie else min(max(vdd * (1 - level) - vsg, 0.0), 0.8)
 
 
+def design_gm(stage, point):
+    """The pair's gm for a stage gm of 1/R1, which the sizing sizes for."""
+    return 1 / (stage.effective * point.r1)
+
+
 def pair_width(tables, stage, point, level):
-    """Width per side that gives gm/ID at the servo's gm at tt."""
+    """Width per side that gives gm/ID at the design gm at tt."""
     table = tables[("pfet_01v8_lvt", "tt", 27)]
-    gm = stage.servo_gain / (stage.effective * point.r1)
+    gm = design_gm(stage, point)
     vsb = 0.0
     for _ in range(4):
         vgs = table.vgs_for("gm/id", point.gm_id, stage.pair_l, stage.pair_vds, vsb)
@@ -189,7 +194,7 @@ def bias_at(tables, stage, point, condition, level, servo=1.0):
     nfet = tables[("nfet_01v8_lvt", condition.process, condition.temp)]
     typical_p, typical_n = tables[("pfet_01v8_lvt", "tt", 27)], tables[("nfet_01v8_lvt", "tt", 27)]
     width = pair_width(tables, stage, point, level)
-    side_tt = stage.servo_gain / (stage.effective * point.r1) / point.gm_id
+    side_tt = design_gm(stage, point) / point.gm_id
     gm = stage.servo_gain / (stage.effective * point.r1 * resistance_factor(condition)) * servo
     vsb = 0.0
     for _ in range(4):
