@@ -444,3 +444,129 @@ earlier row notes it.
        still short of 60 degrees at eight of twelve points (Study of the
        first-order all-pass section, run A, section 5.4). The crossings are
        not built yet (crossings and planted faults).
+
+
+4 Findings on the first schematic
+=================================
+
+The section's first schematic was simulated at the four locked corners and on
+two sets of 30 mismatch samples, and one mismatch run removed the mismatch of
+one group of devices at a time. DR-26 to DR-30 came from those runs and from the
+sizing's window estimate, and DR-31 to DR-35 from a reviewer who was given the
+requirements and the changed plan and who checked the plan with short runs of
+the kit's models. The findings are listed in the following table with the run
+that covers each. Runs G to R are those of the Study of the first-order all-pass
+section (section 2).
+
+.. list-table:: Findings DR-26 to DR-35
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - DR-26
+     - The servo's replica pair compares a 55 mV drop against its own offset,
+       and its NMOS mirror folds 6.5 uA per side. gm R1' then has a sigma of
+       13.6 to 15.6% over 30 samples, the gain error reaches 3.4 dB and the
+       phase at the pole -104 degrees, while the C1 trim still holds every
+       pole at 9.9 to 10.4 MHz.
+     - Blocks gain_flatness_mismatch and phase_at_pole_mismatch
+     - gm_C R1' a_p keeps a sigma of at most 1.2%, by R1's trim where the
+       servo alone can't, and gm is never trimmed.
+     - Not built yet (the gain and phase under mismatch). The mismatch rows
+       on signoff's seeds run in CI (run O) and still miss.
+   * - DR-27
+     - Without the servo's mismatch the conveyor's output devices give a_p
+       and a_n a sigma of 2.0 to 3.1%, and 4 to 8 of 30 samples miss
+       gain_flatness. Four times their area lowers that to 0.8 to 0.9% but
+       raises the input impedance to 252 to 518 ohm.
+     - Blocks gain_flatness_mismatch
+     - (gm_C/gm_Z) a_n keeps a sigma of at most 1.2%, with the copies' gate
+       capacitance counted in the loop's compensation.
+     - Not built yet (the gain and phase under mismatch). The input
+       impedance row and the conveyor's loop bench run at the six corners
+       (run R).
+   * - DR-28
+     - The reference level is a fixed share of VDD. At 0.332 VDD it sat inside
+       the window at slow but above the window that the sizing estimated at
+       slow and cold.
+     - Blocks every row at the slow and cold crossing
+     - One share of VDD lies in every window with 50 mV of common room. The
+       stage's PMOS cascodes take their gate one diode below their own pair's
+       tail and share that tail's well, so the pair and its cascode keep
+       their room whatever the level, and the level is set in the middle of
+       the window that every corner and crossing shares.
+     - The sizing's design-point sweep (windows at the six corners and two
+       more crossings), study_section at the six corners (run R), and op,
+       ac and tran at slow_cold in CI (run O). At slow_cold the tail keeps
+       26 mV and the NMOS cascode at n 146 mV at the full swing (run N). The
+       pairs' bodies at their common source were built and dropped (run K):
+       VSG fell only 33 mV at slow and cold, and the pair lost as much VSD.
+   * - DR-29
+     - The supply current is 469 uA at slow_passives_low, and the conveyor's
+       reference follows 1/R and temperature, so its branch grows 1.44 times.
+     - Blocks supply_current
+     - A conveyor reference without a resistor (a triode NMOS in its place),
+       and the supply stated per branch at slow_passives_low and fast and hot
+       at 1.65 V.
+     - The op bench at slow_passives_low and fast_hot in CI (run O) and
+       op_branches at the six corners (run R). The reference's change took
+       33 uA off at slow_passives_low (run J). The row still misses (448 and
+       449 uA), and the three attempts are in the study (section 9).
+   * - DR-30
+     - The halved-pair catch at slow needs gm to fall about 24%. It is lost if
+       the fault also halves the servo's replica or if gm is trimmed.
+     - Degrades the halved-pair fault
+     - The patch halves only the drawn pair cells, and gm is never trimmed.
+     - The fault entries come with the crossings and planted faults. A copy
+       of the schematic with the pair cells halved (run P) is caught at slow
+       and slow_cold (pole 8.10 and 8.85 MHz at code 0).
+   * - DR-31
+     - T(0) = -(gm_C/gm_Z) a_n has a sigma of 2.4 to 3.4%, which the C1 and
+       R1 trims leave as it is.
+     - Blocks gain_flatness_mismatch
+     - Switched slices of the C pair's tail, searched first at 10 kHz.
+     - Not built yet (the gain and phase under mismatch).
+   * - DR-32
+     - A trim of R1 wide enough for the servo's 13.6 to 15.6% must reach 1.7
+       to 1.9 R_nom, which lets a shortened R1 pass. A larger drop makes gm
+       R1 drift 2.5 to 5% after the trim.
+     - Blocks the shortened-R1 fault
+     - The servo's devices about 16 times larger at the same 55 mV drop, and
+       R1's trim over about +-15%.
+     - Not built yet (the gain and phase under mismatch, and the planted
+       faults). The sizing's sweep states the supply with R1 15% down and the
+       servo's gm 12% up (3 sigma of 4%).
+   * - DR-33
+     - Halving W at a fixed tail current was expected to take 11 to 22% off
+       gm, short of the 24% that the catch at slow needs.
+     - Blocks the halved-pair fault
+     - None that keeps the design. The entry is kept and its escape listed.
+     - Run P: at the chosen point the pair's gm falls 26 to 28% at the six
+       corners, because the halved pair also loses VSD margin, so the slow
+       corner's code goes from 5 to 0 and the pole to 8.10 MHz.
+   * - DR-34
+     - Parallel trim branches of 1 um bars put 107 to 206 fF on p, and a
+       branch on one side moves the level.
+     - Degrades phase_at_pole and gain_flatness
+     - Series segments of Ra and Rb at their rail ends, changed together.
+     - Not built yet (R1's trim). The capacitance on p is 77 to 91 fF at the
+       six corners without a trim (run R), and the sweep's budget is the
+       R1 Cp pole of 600 MHz.
+   * - DR-35
+     - No single lever closes the supply or the slow and cold window, and the
+       window's lower edge moves by 88 mV or more between slow and slow and
+       cold.
+     - Blocks supply_current and the slow and cold window
+     - R1, gm/ID, L, the level, the cascodes and the tails are one design
+       point, swept by the sizing tool over R1 and gm/ID against the supply,
+       the window at every corner and crossing, the capacitance on p and the
+       THD share.
+     - The sizing's sweep (the region and the chosen point in its report and
+       build/size/allpass_region.png), compared with the schematic in
+       tests/test_point.py (run N). No point of the grid holds the THD share
+       at slow_cold within the supply, so the section is sized at a chosen
+       point, and its misses are listed (Study, section 9).

@@ -206,11 +206,11 @@ CASES = gds_probe.ROOT / "tests" / "cases" / "design_point"
 
 
 @pytest.fixture(scope="module")
-def run_n():
+def run_r():
     import tomllib
     from altphase_sizer.sizing import allpass
 
-    case = tomllib.loads((CASES / "run_n.toml").read_text())
+    case = tomllib.loads((CASES / "run_r.toml").read_text())
     tables = {(kind, corner, temp): lut.load(kind, corner, temp, TABLES)
               for kind in ("nfet_01v8_lvt", "pfet_01v8_lvt") for corner, temp in point.TABLE_KEYS}
     chosen = point.Point(case["point"]["r1_ohm"], case["point"]["gm_id"])
@@ -218,9 +218,9 @@ def run_n():
 
 
 @pytest.mark.parametrize("corner", ["tt", "slow", "fast", "slow_passives_low", "slow_cold", "fast_hot"])
-def test_the_window_edges_follow_the_schematic(run_n, corner):
+def test_the_window_edges_follow_the_schematic(run_r, corner):
     # within the spread of the margins that set the model's edge offsets
-    case, tables, stage, chosen = run_n
+    case, tables, stage, chosen = run_r
     condition, level = point.lookup_condition(corner), case["point"]["level"]
     window = point.window(point.bias_at(tables, stage, chosen, condition, level), stage, chosen.r1)
     simulated = case["corner"][corner]
@@ -230,8 +230,8 @@ def test_the_window_edges_follow_the_schematic(run_n, corner):
 
 
 @pytest.mark.parametrize("corner", ["tt", "slow_passives_low", "slow_cold", "fast_hot"])
-def test_the_supply_branches_follow_the_schematic(run_n, corner):
-    case, tables, stage, chosen = run_n
+def test_the_supply_branches_follow_the_schematic(run_r, corner):
+    case, tables, stage, chosen = run_r
     branches = point.supply(tables, stage, chosen, point.lookup_condition(corner), case["point"]["level"],
                             {corner: 0.0})
     simulated = case["corner"][corner]
@@ -241,19 +241,19 @@ def test_the_supply_branches_follow_the_schematic(run_n, corner):
     assert branches["divider"] * 1e6 == pytest.approx(simulated["divider_ua"], rel=0.1)
 
 
-def test_the_capacitance_on_p_follows_the_schematic(run_n):
-    case, tables, stage, chosen = run_n
+def test_the_capacitance_on_p_follows_the_schematic(run_r):
+    case, tables, stage, chosen = run_r
     figures = point.evaluate(tables, stage, chosen, {name: 0.0 for name in
                                                      (condition.name for condition in point.CONDITIONS)})
     assert figures["figures"]["cp_f"] * 1e15 == pytest.approx(case["corner"]["tt"]["cp_ff"], rel=0.15)
 
 
 @pytest.mark.parametrize("corner, low, high", [("tt", 0.6, 1.6), ("slow", 0.6, 1.6), ("slow_cold", 0.5, 1.0)])
-def test_the_thd_share_follows_the_schematic(run_n, corner, low, high):
+def test_the_thd_share_follows_the_schematic(run_r, corner, low, high):
     # At slow and cold the tail's margin is 26 mV and its current follows the
     # common mode, which the model of the pair alone leaves out, so the model
     # reads low there
-    case, tables, stage, chosen = run_n
+    case, tables, stage, chosen = run_r
     condition = point.lookup_condition(corner)
     bias = point.bias_at(tables, stage, chosen, condition, case["point"]["level"])
     share = stage.thd_gain * point.HARMONIC_GAIN * point.third_harmonic(
