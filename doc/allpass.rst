@@ -133,12 +133,18 @@ reference_ua).
      - 3.01
      - 3.47
 
-The sizing starts from gm = 0.33 mS and R1 = 3 kohm. ``altphase-sizer size
-allpass`` then takes each pair as two drawn allpass_pair cells in parallel
-(W = 48 um per side, L = 0.5 um) near gm/ID 12.8, and sets R1 to the inverse of the stage's
-effective transconductance, which is the pair's gm reduced by its own output
-conductance against the cascode's source. The sizing of the current schematic
-(build/size/allpass.txt, ``make size``) is listed in the following table.
+``altphase-sizer size allpass`` first sweeps R1 and the pairs' gm/ID against
+the supply, the window at every corner and crossing, the capacitance on p and
+the stage's THD share at slow_cold (Study of the first-order all-pass section,
+section 9). No point of its grid holds every budget, so the sizing stops
+unless it is given a point, and ``make size`` passes R1 2600 ohm and gm/ID 12.8
+(``--point 2600,12.8``). The sizing then takes each pair as two drawn
+allpass_pair cells in parallel (W = 48 um per side, L = 0.5 um) at that gm/ID,
+sets R1 to the inverse of the stage's effective transconductance, which is the
+pair's gm reduced by its own output conductance against the cascode's source,
+and puts the reference level in the middle of the window that the corners and
+crossings share. The sizing of the current schematic (build/size/allpass.txt,
+``make size``) is listed in the following table.
 
 .. list-table:: Sizing of the section at tt
    :header-rows: 1
@@ -147,28 +153,29 @@ conductance against the cascode's source. The sizing of the current schematic
    * - Quantity
      - Value
    * - Pair current per side
-     - 32.6 uA (gm/ID 12.8)
+     - 32.4 uA (gm/ID 12.8)
    * - Pair gm, effective gm from the tables
-     - 0.417 mS, 0.385 mS
+     - 0.415 mS, 0.383 mS
    * - R1
-     - 2600 ohm
-   * - Stage gm set by the servo
-     - 0.374 mS
+     - 2610 ohm
+   * - Stage gm set by the servo (gm R1 0.943)
+     - 0.362 mS
    * - Reference level
-     - 0.332 VDD
+     - 0.331 VDD
    * - C_nom, unit capacitor
-     - 5.85 pF, 8.4 um on a side
+     - 5.65 pF, 8.25 um on a side
    * - Window at slow, at slow and cold
-     - 174 mV, 71 mV wide
+     - 215 mV, 170 mV wide
 
 At 20 uA peak input, p swings by I R1 and n by about 2 I R1 around the
 reference level. The reference level must leave room for cascoded outputs at n
 towards both rails and for the input pair's tail at 1.35 V with slow, cold
 devices. A lower R1 narrows the swings but raises gm, the pair's current and
 the divider's current, and this is the main trade of the sizing. The reference
-level is held at 0.332 VDD, which the benches also hold ``out`` at, and the
-sizing stops if it leaves the slow corner's window. Note that 0.448 V at
-1.35 V lies above the slow and cold window, which the crossings must settle.
+level is held at 0.331 VDD, which the benches also hold ``out`` at. The
+stage's PMOS cascodes take their gate one diode below their own pair's tail
+and sit in that tail's n-well, so the pair's VSD does not move with the level,
+and the window is bound by the NMOS cascodes at n below and the tails above.
 
 2.1 Drawn cells
 ---------------
@@ -182,9 +189,9 @@ datasheet Drawn cells of the transconductance stage.
 C1 is drawn as 0.70 C_nom (28 units) plus 31 steps of 0.025 C_nom (a 5-bit
 bank of 1, 2, 4, 8 and 16 whole units), which covers 0.70 to 1.475 C_nom.
 C_nom is the capacitance for the target pole at tt, less the extracted
-capacitance at n. The target is the sizing's ``--pole`` (10 MHz by default, 1
-to 45 MHz accepted, because the gain and phase budgets fail from about
-47 MHz). ``altphase-sizer netlist allpass`` writes it with the reference level
+capacitance at n. The target is the sizing's ``--pole`` (10 MHz by default, 5
+to 42 MHz accepted, because the phase budgets fail at 43 MHz and, below 5 MHz,
+the gain to 30 MHz reaches the servo's gm R1 of 0.943 and misses 0.5 dB). ``altphase-sizer netlist allpass`` writes it with the reference level
 into cells/allpass_targets.spice, which every bench includes. The range is
 that of the sizing's behavioural model, not of the schematic. A section sized
 for 20 MHz trimmed to code 17 and a pole of 19.86 MHz at tt, but its phase at
@@ -202,84 +209,108 @@ inputs are static logic levels, and a part is trimmed once at test, at 27 C.
 
 The rows on the schematic are listed in the following table, from
 ``signoff sim signoff/allpass.toml op ac tran tune --schematic --samples 0``
-(run A of the section's study) and ``signoff run signoff/allpass.toml`` for
-the mismatch rows, on the sizing of section 2. The layout is not drawn, so
-every row is still open in signoff/pending. The supply current misses at
-slow_passives_low, and the margins of the phase at slow (0.04 degrees) and of
-the supply current at fast (0.7 uA) are thin.
+(run R of the section's study) at the six corners of the configuration, on
+the sizing of section 2. The layout is not drawn, so every row is still open
+in signoff/pending. The supply current misses at slow_passives_low and
+fast_hot, the phase, gain, distortion and input impedance rows miss at
+slow_cold, and the margins of the phase at slow (0.20 degrees) and of the
+supply current at fast (0.9 uA) are thin.
 
-.. list-table:: Rows on the schematic
+.. list-table:: Rows on the schematic (run R)
    :header-rows: 1
-   :widths: 24 14 14 14 20 14
+   :widths: 22 10 10 10 12 10 10 16
 
    * - Row
      - tt
      - slow
      - fast
      - slow_passives_low
+     - slow_cold
+     - fast_hot
      - Limit
    * - supply_current (uA)
-     - 351.2
-     - 302.8
-     - 399.3
-     - 469.3
+     - 357.3
+     - 321.3
+     - 399.1
+     - 449.2
+     - 271.7
+     - 450.7
      - 400
    * - start_up (us)
-     - 0.19
-     - 0.37
-     - 0.06
-     - 0.06
+     - 0.71
+     - 1.00
+     - 0.54
+     - 0.65
+     - 1.15
+     - 0.45
      - 10
-   * - trim_code
-     - 14
-     - 5
-     - 28
-     - 29
-     - 0 to 31
    * - pole (MHz)
-     - 10.02
-     - 9.61
-     - 10.34
-     - 9.69
+     - 10.10
+     - 9.55
+     - 10.35
+     - 9.67
+     - 10.46
+     - 9.68
      - 9 to 11
    * - phase_at_pole (deg)
-     - -94.15
-     - -94.96
-     - -93.65
-     - -93.30
+     - -93.75
+     - -94.80
+     - -92.99
+     - -92.59
+     - -96.49
+     - -92.81
      - -95 to -85
    * - gain_flatness (dB)
-     - 0.19
-     - 0.36
-     - 0.15
-     - 0.08
+     - 0.13
+     - 0.30
+     - 0.14
+     - 0.23
+     - 0.89
+     - 0.24
      - 0.5
    * - distortion (%)
-     - 0.52
-     - 0.94
-     - 0.40
-     - 0.23
+     - 0.62
+     - 0.90
+     - 0.50
+     - 0.36
+     - 1.42
+     - 0.31
      - 1
    * - input_impedance (ohm)
-     - 122
-     - 191
-     - 81
-     - 90
+     - 134
+     - 187
+     - 95
+     - 134
+     - 327
+     - 160
      - 200
    * - output_impedance (kohm)
-     - 594
-     - 605
-     - 580
-     - 511
+     - 479
+     - 464
+     - 473
+     - 422
+     - 526
+     - 221
      - 50 (stretch)
    * - pole_tuning
-     - 2.38
-     - 2.85
-     - 2.19
-     - 1.75
+     - 2.22
+     - 2.57
+     - 2.13
+     - 1.71
+     - 2.46
+     - 1.99
      - 2 (stretch)
+   * - trim_code
+     - 14
+     - 6
+     - 28
+     - 29
+     - 6
+     - 28
+     - 0 to 31
 
-Over the 30 mismatch samples at tt the pole stays within 9.89 to 10.42 MHz,
+Over the 30 mismatch samples at tt of the schematic before this sizing (runs B
+and F of the study) the pole stays within 9.89 to 10.42 MHz,
 but the phase at the pole reaches -104.4 deg (6 samples outside), the gain
 error 3.4 dB (20 samples outside) and the THD 1.80% (7 samples outside),
 because the two pairs, their mirrors, the conveyor's copies and the servo's
@@ -392,9 +423,10 @@ any layout is drawn.
 5 Verification
 ==============
 
-The corners are listed in the following table. The locked corners run in CI on
-every binding row, and the rows under mismatch are also held by each of 30
-fixed-seed samples at tt.
+The corners are listed in the following table. The locked corners and the two
+crossings that signoff/allpass.toml adds as corners run in CI on every binding
+row, and the rows under mismatch are also held by each of 30 fixed-seed
+samples at tt.
 
 .. list-table:: Corners and crossings
    :header-rows: 1
@@ -430,12 +462,18 @@ fixed-seed samples at tt.
      - 85
      - low
      - CI
-   * - Slow and cold
+   * - slow_cold
      - ss
      - 1.35
      - -40
      - high
-     - Crossing outside CI
+     - CI (a corner of signoff/allpass.toml)
+   * - fast_hot
+     - ff
+     - 1.65
+     - 85
+     - low
+     - CI (a corner of signoff/allpass.toml)
    * - Fast and hot at low supply
      - ff
      - 1.35

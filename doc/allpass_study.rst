@@ -10,8 +10,11 @@ The section is a current-mode all-pass filter built from a transconductance
 stage, a class-AB current conveyor, a resistor R1 and a trimmed capacitor C1
 (datasheet First-order all-pass section, sections 2 and 4). This study sets
 the chosen gm, R1, C1, reference level and bias against every budget of the
-specification's architecture (section 3.6, Budgets) at the four locked corners,
-and records what was tried and dropped. Every figure is from the section's
+specification's architecture (section 3.6, Budgets) at the four locked corners
+and at the two crossings that are corners of the section's sign-off (slow_cold:
+ss, 1.35 V, -40 C, res and cap high; fast_hot: ff, 1.65 V, 85 C, res and cap
+low), shows the design point against the sizing tool's sweep (section 9), and
+records what was tried and dropped. Every figure is from the section's
 schematic. The layout is not drawn yet.
 
 
@@ -43,12 +46,14 @@ gm is held near 1/R1 by a servo. A replica of one pair, at 1/6 of its width,
 sees the drop of 3 uA across a res_high_po resistor of 6.56 R1 at its gates,
 and its output current is compared with the same 3 uA on a MIM capacitor. The
 result sets the tail line of both pairs through a source-degenerated driver.
-The conveyor and the servo take their currents from a weak-inversion
-reference, and a divider sets the reference level (0.332 VDD) and the PMOS
-cascode gate of the error amplifier and the servo's current sources
-(0.10 VDD). The stage's PMOS cascodes, and the replica's, take their gates
-from one diode VSG below their own pair's tail (section 5.8). The pole is
-trimmed once, at 27 C, by a 5-bit bank of C1 units.
+The conveyor and the servo take their currents from a reference without a
+resistor, in which a triode NMOS takes the resistor's place, so its current
+depends on the transistors and the temperature alone. A divider sets the
+reference level (0.331 VDD) and the PMOS cascode gate of the error amplifier
+and the servo's current sources (0.10 VDD). The stage's PMOS cascodes, and the
+replica's, take their gates from one diode VSG below their own pair's tail and
+sit in that tail's n-well, and the diodes' sinks copy the tail line (sections
+5.8 and 9). The pole is trimmed once, at 27 C, by a 5-bit bank of C1 units.
 
 The ``tune`` port is the tail line. A current drawn from it adds to the tail
 current and raises the pole, and a current pushed into it lowers both, once
@@ -60,10 +65,11 @@ the servo's own range is used up.
 
 The figures of this study come from the runs in the following table. Runs A,
 A2, B, C, F and G simulate the schematic as it was before the cascode gate
-shift of section 5.8, and run H simulates the committed schematic. Runs D, E
-and I were made on copies of the project or on the work tree while the design
-was changed, and their edits are not committed. Their figures describe the
-variants of section 7 and the earlier schematics, not the committed one.
+shift of section 5.8, runs H, J and N intermediate schematics of this study,
+and runs O and R the committed schematic. Runs D, E, I, K, L, M, P and Q were
+made on copies of the project or on branches while the design was changed, and
+their edits are not committed. Their figures describe the variants of sections
+7 and 9, not the committed schematic.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -119,6 +125,47 @@ variants of section 7 and the earlier schematics, not the committed one.
        work tree
      - The shift's variants of section 7, and the reference level moved to
        0.30 and 0.35 VDD at tt, slow and fast_hot
+   * - J
+     - ``signoff sim signoff/allpass.toml op op_branches ac study_conveyor
+       --schematic --samples 0 -j 3``, and op_branches with two more corners
+       (fast_hot_low: ff, 1.35 V, 85 C, low; fast_passives_high: ff, 1.35 V,
+       -40 C, high) in a copy of the configuration
+     - The conveyor's reference without a resistor, before the shift, at the
+       six corners and the two crossings
+   * - K
+     - ``signoff sim signoff/allpass.toml op_branches study_section study_stage
+       ac --schematic --samples 0 --corner tt,slow,slow_cold,slow_passives_low``
+     - The pairs' bodies at their common source, on a branch
+   * - L
+     - ``signoff sim signoff/allpass.toml study_stage ac tran op op_branches
+       --schematic --samples 0 --corner tt,slow,slow_cold,fast_hot,slow_passives_low,fast``
+     - A class-AB tail of the stage at gm/ID 12.8, and a plain and a class-AB
+       tail at gm/ID 15 with three pair cells per side, on a branch
+   * - M
+     - The benches of run N, and ac, tran, study_stage and op_branches at tt,
+       slow and slow_cold on copies
+     - The merged design with the level at 0.303 VDD and cascodes at gm/ID 16,
+       and copies with cascodes at gm/ID 14, the level at 0.332 VDD or the
+       tail at gm/ID 10
+   * - N
+     - ``signoff sim signoff/allpass.toml op ac tran tune op_branches
+       study_section study_stage study_conveyor --schematic --samples 0``
+     - The design at the chosen point with the servo's earlier compression
+       factor (C_nom 5.80 pF), at the six corners
+   * - O
+     - ``signoff run signoff/allpass.toml -v`` in .ci/run on a clean clone
+     - The committed schematic: every row at the six corners and the 30
+       mismatch samples
+   * - P
+     - ``signoff sim signoff/allpass.toml ac op_branches --schematic --samples 0``
+       on a copy with W of the drawn pair cells halved
+     - The halved-pair fault at the chosen point (DR-33)
+   * - Q
+     - The benches of run N on a copy with the servo ratio at 1.059
+     - gm R1' raised toward 0.975 at tt
+   * - R
+     - The command of run N
+     - The committed schematic, at the six corners
 
 The study benches that no row uses are listed in the following table. Each
 runs the trim search of the ac bench where it needs C1, and each takes its
@@ -170,7 +217,8 @@ their margin is listed apart.
 ===============
 
 The chosen values and the budgets that set them are listed in the following
-table. The sizing's own estimates are in the section's datasheet (section 2).
+table. The sizing's own estimates are in the section's datasheet (section 2),
+and the design point is set against the sizing's sweep in section 9.
 
 .. list-table:: Chosen values
    :header-rows: 1
@@ -180,50 +228,59 @@ table. The sizing's own estimates are in the section's datasheet (section 2).
      - Value at tt
      - Set by
    * - gm of the stage
-     - 0.374 mS (study_section)
-     - gm R1' near 1 for the gain and phase rows. Each pair is two drawn
-       cells per side (W 48 um, L 0.5 um) at 29 uA per side, gm/ID 12.8,
-       which sets the stage's THD share and the gm-tracking supply current
+     - 0.362 mS (run R, study_section)
+     - The servo's gm R1' of 0.944 at tt, which keeps the phase and gain rows
+       at slow (section 5.2). Each pair is two drawn cells per side (W 48 um,
+       L 0.5 um), sized for 32.4 uA per side at gm/ID 12.8 and held by the
+       servo at 30.0 uA
    * - R1
-     - 2597 ohm (run A)
-     - The window and the stage's swing (a lower R1 narrows the swings)
-       against the supply current of its Thevenin pair (128 uA at tt)
+     - 2606 ohm (run R)
+     - The chosen point of section 9 (R1 2600 ohm, gm/ID 12.8), which keeps
+       the phase and THD rows at the locked corners. A higher R1 saves supply
+       but narrows the window and raises the THD share
    * - C1
-     - 0.70 to 1.475 C_nom, C_nom 5.85 pF
+     - 0.70 to 1.475 C_nom, C_nom 5.65 pF
      - The 10 MHz pole with the R C spread of the corners inside the trim
-       range. The trim codes of run A are 14, 5, 28 and 29 of 0 to 31
+       range. The trim codes of run R are 14, 6, 28, 29, 6 and 28 at tt, slow,
+       fast, slow_passives_low, slow_cold and fast_hot
    * - Reference level
-     - 0.332 VDD
-     - Inside the sizing's window at the slow corner, and the level at which
-       the benches hold ``out``
+     - 0.331 VDD
+     - The middle of the window that the six corners and two more crossings
+       share, in the sizing's model (section 9.3), and the level at which the
+       benches hold ``out``
    * - Stage cascodes
-     - PMOS L 0.5 um near gm/ID 14, with the gate one diode VSG (W 2.52 um,
-       L 4 um, 1.9 uA) below the pair's tail
-     - The pair's VSD (0.22 V at tt, 0.19 to 0.26 V over the corners, run
-       H), about 0.1 V above its VDSAT at rest, which keeps the pair
-       saturated at the full swing and leaves the rest of the room to the
-       cascode
+     - PMOS W 76 um, L 0.5 um near gm/ID 14, in their pair's tail well, with
+       the gate one diode VSG (W 4.44 um, L 4 um, 2 uA at tt) below the tail
+     - The pair's VSD (0.21 V at tt, run R), about 0.1 V above its VDSAT at
+       rest. The diode's sink copies the tail line, so its current follows the
+       pair's
+   * - Tails
+     - PMOS W 323 um, L 1 um near gm/ID 14
+     - The tail's VDSAT, which sets the window's upper edge at slow_cold
    * - Conveyor bias
-     - 8 uA quiescent in the output pair, 9 uA per side in the error
-       amplifier, about 6 uA in the shunt
+     - 3.1 uA per branch from a reference without a resistor; 8 uA quiescent
+       in the output pair, 9 uA per side in the error amplifier, about 6 uA in
+       the shunt
      - Class-AB operation at 20 uA peak, the loop's margin and the input
-       impedance
+       impedance, with a branch current that does not grow at low resistance
    * - Compensation
      - 6.9 kohm and 6 x 6 um MIM at gn, shunt of 2.65 kohm at w
      - The loop's phase margin at -20, 0 and +20 uA (section 5.4)
 
 
-4 Budgets at the locked corners
-===============================
+4 Budgets at the corners
+========================
 
 The budgets of the architecture's section 3.6 are listed in the following
-table with the rows that they protect, against the figures of run A. A budget
-that holds at every corner is marked met. The budget of gm R1' also applies
-under mismatch, where only the phase and gain rows test it (section 6).
+table with the rows that they protect, against the figures of run R at the six
+corners of the configuration. A budget that holds at every corner is marked
+met. The budget of gm R1' also applies under mismatch, where only the phase
+and gain rows test it (section 6). The worst of the conveyor loop's margins at
+-20, 0 and +20 uA is given.
 
-.. list-table:: Budgets on the schematic (run A)
+.. list-table:: Budgets on the schematic (run R)
    :header-rows: 1
-   :widths: 22 11 17 9 9 9 11 12
+   :widths: 18 11 14 8 8 8 9 9 8 11
 
    * - Budget
      - Value
@@ -232,79 +289,99 @@ under mismatch, where only the phase and gain rows test it (section 6).
      - slow
      - fast
      - slow_passives_low
+     - slow_cold
+     - fast_hot
      - Result
-   * - Supply current at tt (uA)
-     - 270
+   * - Supply current (uA)
+     - 380 at slow_passives_low and fast_hot
      - supply_current
-     - 351.2
-     - 302.8
-     - 399.3
-     - 469.3
+     - 357.3
+     - 321.3
+     - 399.1
+     - 449.2
+     - 271.7
+     - 450.7
      - Missed
    * - Reference-level window (mV)
      - 50 or more
      - every row
-     - 161
-     - 70
-     - 269
-     - 161
+     - 288
+     - 188
+     - 378
+     - 273
+     - 69
+     - 85
      - Met
    * - Input impedance at 1 MHz (ohm)
      - 50
      - input_impedance
-     - 122
-     - 191
-     - 81
-     - 90
+     - 134
+     - 187
+     - 95
+     - 134
+     - 327
+     - 160
      - Missed
    * - Output resistance at n over R1
      - 100 or more
      - gain_flatness, phase_at_pole
-     - 194
-     - 149
-     - 232
-     - 210
+     - 161
+     - 123
+     - 192
+     - 174
+     - 143
+     - 121
      - Met
    * - Output resistance at p over R1
      - 100 or more
      - gain_flatness, phase_at_pole
-     - 1987
-     - 2105
-     - 1832
-     - 2234
+     - 1998
+     - 2095
+     - 1859
+     - 2443
+     - 2052
+     - 1954
      - Met
    * - gm R1'
      - 0.97 to 1.03
      - gain_flatness
-     - 0.970
-     - 0.961
-     - 0.979
+     - 0.944
+     - 0.952
+     - 0.945
+     - 0.933
      - 0.972
-     - Missed at slow
+     - 0.933
+     - Missed at five corners
    * - Excess phase at the pole (deg)
      - 2.5 or less
      - phase_at_pole
-     - 1.79
-     - 2.21
-     - 1.52
-     - 1.34
-     - Met
+     - 1.89
+     - 2.18
+     - 1.60
+     - 1.48
+     - 2.95
+     - 1.58
+     - Missed at slow_cold
    * - Pole of R1 with Cp (MHz)
      - 600 or more
      - gain_flatness
-     - 710
-     - 590
-     - 868
-     - 829
-     - Missed at slow
+     - 741
+     - 619
+     - 898
+     - 871
+     - 614
+     - 885
+     - Met
    * - Capacitance on p (fF)
-     - 88 or less
+     - 1/(2 pi 600 MHz R1)
      - gain_flatness
-     - 86
-     - 90
-     - 84
+     - 82
      - 85
-     - Missed at slow
+     - 81
+     - 81
+     - 91
+     - 78
+     - Met
    * - Conveyor gain at 10 kHz
      - 0.99 to 1.01
      - gain_flatness
@@ -312,112 +389,152 @@ under mismatch, where only the phase and gain rows test it (section 6).
      - 1.0002
      - 0.9998
      - 1.0000
+     - 1.0012
+     - 1.0003
      - Met
    * - Conveyor gain at 30 MHz
      - 0.99 to 1.01
      - gain_flatness
-     - 1.040
-     - 1.070
-     - 1.026
-     - 1.027
+     - 1.046
+     - 1.068
+     - 1.032
+     - 1.045
+     - 1.117
+     - 1.042
      - Missed
    * - Conveyor loop phase margin (deg)
      - 60 or more
      - input_impedance, gain_flatness, start_up
+     - 58.7
+     - 52.4
+     - 55.3
+     - 52.8
+     - 56.1
      - 54.7
-     - 53.4
-     - 51.8
-     - 40.3
      - Missed
    * - Conveyor THD at 20 uA peak (%)
      - Well below 1
      - distortion
-     - 0.15
-     - 0.26
-     - 0.08
+     - 0.17
+     - 0.25
+     - 0.09
      - 0.03
+     - 0.37
+     - 0.08
      - Met
    * - Stage's THD share at out (%)
      - 0.5 or less
      - distortion
-     - 0.33
-     - 0.59
-     - 0.32
-     - 0.18
-     - Missed at slow
+     - 0.36
+     - 0.52
+     - 0.34
+     - 0.24
+     - 1.31
+     - 0.22
+     - Missed at slow and slow_cold
 
 The rows of the specification on the same run are listed in the following
-table.
+table, with the trim code that the search chose at each corner.
 
-.. list-table:: Rows on the schematic (run A)
+.. list-table:: Rows on the schematic (run R)
    :header-rows: 1
-   :widths: 26 12 12 12 16 22
+   :widths: 22 10 10 10 12 10 10 16
 
    * - Row
      - tt
      - slow
      - fast
      - slow_passives_low
+     - slow_cold
+     - fast_hot
      - Limit
    * - supply_current (uA)
-     - 351.2
-     - 302.8
-     - 399.3
-     - 469.3
+     - 357.3
+     - 321.3
+     - 399.1
+     - 449.2
+     - 271.7
+     - 450.7
      - 400
    * - start_up (us)
-     - 0.19
-     - 0.37
-     - 0.06
-     - 0.06
+     - 0.71
+     - 1.00
+     - 0.54
+     - 0.65
+     - 1.15
+     - 0.45
      - 10
    * - pole (MHz)
-     - 10.02
-     - 9.61
-     - 10.34
-     - 9.69
+     - 10.10
+     - 9.55
+     - 10.35
+     - 9.67
+     - 10.46
+     - 9.68
      - 9 to 11
    * - phase_at_pole (deg)
-     - -94.15
-     - -94.96
-     - -93.65
-     - -93.30
+     - -93.75
+     - -94.80
+     - -92.99
+     - -92.59
+     - -96.49
+     - -92.81
      - -95 to -85
    * - gain_flatness (dB)
-     - 0.19
-     - 0.36
-     - 0.15
-     - 0.08
+     - 0.13
+     - 0.30
+     - 0.14
+     - 0.23
+     - 0.89
+     - 0.24
      - 0.5
    * - distortion (%)
-     - 0.52
-     - 0.94
-     - 0.40
-     - 0.23
+     - 0.62
+     - 0.90
+     - 0.50
+     - 0.36
+     - 1.42
+     - 0.31
      - 1
    * - input_impedance (ohm)
-     - 122
-     - 191
-     - 81
-     - 90
+     - 134
+     - 187
+     - 95
+     - 134
+     - 327
+     - 160
      - 200
    * - output_impedance (kohm)
-     - 594
-     - 605
-     - 580
-     - 511
+     - 479
+     - 464
+     - 473
+     - 422
+     - 526
+     - 221
      - 50 (stretch)
    * - pole_tuning
-     - 2.38
-     - 2.85
-     - 2.19
-     - 1.75
+     - 2.22
+     - 2.57
+     - 2.13
+     - 1.71
+     - 2.46
+     - 1.99
      - 2 (stretch)
+   * - trim_code
+     - 14
+     - 6
+     - 28
+     - 29
+     - 6
+     - 28
+     - 0 to 31
 
-Every binding row is met at the four locked corners except the supply current
-at slow_passives_low. The phase at slow is 0.04 degrees inside its limit and
-the supply current at fast 0.7 uA inside its limit, so neither has margin for
-the crossings.
+Every binding row is met at the four locked corners but the supply current at
+slow_passives_low, and the supply current at fast is 0.9 uA inside its limit.
+The new corners add misses: the supply current at fast_hot, and the phase, the
+gain, the distortion and the input impedance at slow_cold, where the
+conveyor's loop crosses at 32 MHz and its current falls to 51 uA (section 9.5).
+The phase at slow is 0.20 degrees inside its limit.
 
 
 5 Notes on the budgets
@@ -426,63 +543,85 @@ the crossings.
 5.1 Supply current
 ------------------
 
-The supply current at tt and its growth to slow_passives_low are listed by
-branch in the following table (run A, op_branches). The fast and hot crossing
-at 1.65 V belongs to the crossing runs and is not in this run.
+The supply current at tt and its growth to slow_passives_low and to fast and
+hot at 1.65 V are listed by branch in the following table (run R,
+op_branches). The stage's branch holds both pairs' tails with the cascode gate
+shifts (3.7 uA at tt), the servo, the tail line and the cascode feeds.
 
-.. list-table:: Supply current by branch (run A)
+.. list-table:: Supply current by branch (run R)
    :header-rows: 1
-   :widths: 34 14 14 18 20
+   :widths: 30 12 11 16 10 12 10
 
    * - Branch
      - Budget at tt (uA)
      - tt (uA)
      - slow_passives_low (uA)
      - Growth
-   * - Stage tails and servo (tracks gm)
+     - fast_hot (uA)
+     - Growth
+   * - Stage tails, shifts and servo (track gm)
      - 110
-     - 140.8
-     - 189.6
-     - 1.35
+     - 147.2
+     - 196.3
+     - 1.33
+     - 192.5
+     - 1.31
    * - R1's Thevenin pair
      - 105
-     - 128.1
-     - 161.8
+     - 127.5
+     - 161.0
      - 1.26
+     - 157.5
+     - 1.24
    * - Conveyor and its reference
      - 50
-     - 79.1
-     - 113.8
-     - 1.44
+     - 79.4
+     - 87.9
+     - 1.11
+     - 96.4
+     - 1.21
    * - Reference divider
      - (counted in the total)
      - 3.2
-     - 4.1
+     - 4.0
      - 1.26
+     - 4.0
+     - 1.24
    * - Total
      - 270
-     - 351.2
-     - 469.3
-     - 1.34
+     - 357.3
+     - 449.2
+     - 1.26
+     - 450.7
+     - 1.26
 
-Every branch is above its share. The gm-tracking share is set by two full
-pairs (z and zc), each of which needs the whole gm, and by gm/ID 12.8, which
-the stage's THD needs at slow. R1's pair is set by R1 = 2597 ohm. The
-conveyor's share holds the shunt and its replica (about 10 uA) on top of the
-class-AB output pair and the error amplifier, and it grows most, 1.44 times,
-because it follows a reference that grows with low resistance and heat.
+Every branch is still above its share. The conveyor's branch now grows 1.11
+times to slow_passives_low in place of 1.44, because its reference no longer
+follows low resistance (run J took 33 uA off there), but the stage's branch
+gained about 10 uA from the cascode gate shifts (run H), whose lower pair VSD
+raised the pairs' gds, so that the servo holds the same gm with more current.
+The gm-tracking share is set by two full pairs (z and zc), each of which needs
+the whole gm, and R1's pair by R1 = 2606 ohm at 0.331 VDD. The supply row's
+attempts and the sweep's view of the branches are in section 9.
+
 
 5.2 gm R1'
 ----------
 
 The stage's gm is measured from p alone with n held still, and R1' is R1 in
 parallel with the output resistance at p, both from study_section. gm R1' is
-0.961 at slow and 0.970 to 0.979 at the other corners. The sizing takes the
-servo's compression factor (1.024) from the same measurement at tt, so its
-behavioural model gives 0.972 against 0.970 simulated. The conveyor's gain at
-30 MHz (1.026 to 1.070) lifts the high-frequency gain by about as much as
-gm R1' lowers it, so the two misses cancel in part in gain_flatness, and
-neither budget holds alone.
+0.933 to 0.952 at five corners and 0.972 at slow_cold (run R), against
+0.961 to 0.979 in run A. The cascode gate shifts and the cascodes' well at the
+tail lowered it, and the sizing takes the servo's compression factor (1.0327)
+from the same measurement at tt, so its behavioural model gives 0.943 against
+0.944 simulated. The budget of 0.97 to 1.03 is missed. A servo ratio of 1.059
+in place of 1.094 raised gm R1' to 0.961 to 1.000 (run Q) but put the phase at
+slow to -95.74 degrees and the gain error there to 0.54 dB, because a low
+gm R1' offsets both the excess phase (2.18 degrees at slow) and the conveyor's
+gain of 1.07 at 30 MHz. The rows are kept, and the sizing reports the
+budget's miss. The mismatch rows of section 6, which the servo's sigma sets,
+come with the next study.
+
 
 5.3 Window and saturation
 -------------------------
@@ -566,6 +705,100 @@ gives the margins with the cascode gate shift. The conveyor's bottom
 devices run below VDSAT by design of their low-voltage cascodes. The pair at w
 and its copies share both gate voltages and cascode gates, so they stay
 matched while their cascodes are saturated.
+
+The least margins of the committed schematic at the six corners are listed in
+the following table (run R, study_section, in mV, at the level of 0.331 VDD).
+
+.. list-table:: Saturation margins at 20 uA peak (run R)
+   :header-rows: 1
+   :widths: 30 12 9 9 9 11 10 10
+
+   * - Device
+     - Edge it bounds
+     - tt
+     - slow
+     - fast
+     - slow_passives_low
+     - slow_cold
+     - fast_hot
+   * - Pair Z, device B (gate at n)
+     - Falling
+     - 57
+     - 28
+     - 76
+     - 47
+     - 43
+     - 67
+   * - NMOS cascode at n (stage)
+     - Falling
+     - 141
+     - 40
+     - 256
+     - 120
+     - 147
+     - 131
+   * - NMOS cascodes of the conveyor's copies
+     - Falling
+     - 203
+     - 98
+     - 311
+     - 222
+     - 187
+     - 220
+   * - NMOS cascodes of the shunt's copies
+     - Falling
+     - 183
+     - 79
+     - 290
+     - 204
+     - 175
+     - 199
+   * - PMOS cascode at n (stage)
+     - Rising
+     - 231
+     - 189
+     - 302
+     - 226
+     - 438
+     - 18
+   * - Tail of pair Z
+     - Rising
+     - 256
+     - 160
+     - 342
+     - 313
+     - 27
+     - 467
+   * - PMOS cascodes of the conveyor's copies
+     - Rising
+     - 425
+     - 261
+     - 590
+     - 480
+     - 416
+     - 431
+   * - Bottom devices of the conveyor's copies
+     - None
+     - -57
+     - -49
+     - -51
+     - -57
+     - -15
+     - -65
+   * - Bottom devices of the shunt's copies
+     - None
+     - 55
+     - 62
+     - 49
+     - 62
+     - 16
+     - 66
+
+
+The narrowest margins are the tail's 26 mV at slow_cold and the PMOS
+cascode's 18 mV at fast_hot, the NMOS cascode's 40 mV at slow, and the pair's
+28 mV at slow. The window that study_section prints is 69 mV at slow_cold and
+85 mV at fast_hot, and 188 to 378 mV at the other corners.
 
 5.4 Conveyor
 ------------
@@ -1135,18 +1368,319 @@ from a draft of the conveyor's loop bench.
 ==================
 
 The supply current is the tightest budget: every branch is above its share,
-and the row misses at slow_passives_low and fast_hot. The margin of 0.7 uA
-at fast in run A became a miss of 9.2 uA with the cascode gate shift (run H).
-The phase at the pole comes next. It was 0.04 degrees inside its limit at
-slow in run A, where the excess phase (2.21 degrees), gm R1' (0.961) and the
-conveyor's gain at 30 MHz (1.070) all reach their worst, and it is 0.14
-degrees outside in run H, with gm R1' at 0.967. The capacitance on p (90 fF) and the
-R1 Cp pole (590 MHz) miss their budgets at slow because the pair's L grew to
-0.5 um. The conveyor loop's margin (40 degrees at slow_passives_low) and the
-input impedance (191 ohm at slow) hold their rows but miss their budgets.
-The window, the output resistance at n and p, the excess phase and the
-conveyor's THD hold with margin.
+the row misses at slow_passives_low and fast_hot by about 50 uA, and the
+margin at fast is 0.9 uA (run R). The slow and cold corner comes next, where
+the phase, the gain, the distortion and the input impedance miss with the
+conveyor's loop and current (section 9.5). The phase at slow is 0.20 degrees
+inside its limit, held there by a gm R1' below its own budget (section 5.2).
+The conveyor loop's margin (52 to 59 degrees) and its gain at 30 MHz (1.03
+to 1.12) miss their budgets at every corner. The output resistance at n and
+p, the R1 Cp pole and the conveyor's THD hold with margin.
 
-The crossings of the architecture's section 6.3, the planted faults of the
+The crossings fast_hot_low and fast_passives_high, the planted faults of the
 halved pair and the shortened R1, and the margins table over corners,
 crossings and samples belong to the next issue.
+
+
+9 Design point
+==============
+
+9.1 Sweep
+---------
+
+``altphase-sizer size allpass`` sweeps R1 (2400 to 4400 ohm) and the pairs'
+gm/ID (12 to 17) with the gm/ID tables (src/altphase_sizer/sizing/point.py).
+At each point the pair's width follows from gm = 1/R1 at tt, and the servo
+then holds the stage's gm R1 at its measured 0.944 at every corner, so the
+pair's current at each condition follows from the tables. The budgets of each
+point are listed in the following table.
+
+.. list-table:: Budgets of the sweep
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Budget
+     - Limit
+     - Figure
+   * - Supply (S)
+     - 380 uA
+     - The larger of slow_passives_low and fast and hot at 1.65 V, with the
+       servo's gm 12% high (3 sigma of the 4% that the enlarged servo is
+       expected to reach, DR-32) and R1 trimmed 15% down, the top of its
+       trim. The conveyor and its reference are taken from run J
+   * - Window (W)
+     - 50 mV
+     - The least, over the six corners and the crossings fast_hot_low (ff,
+       1.35 V, 85 C, low) and fast_passives_high (ff, 1.35 V, -40 C, high),
+       of the level's room between the NMOS LV cascode at n and the tail,
+       and of the room that the pair and its cascode share under the tail
+   * - Shared level (L)
+     - 50 mV
+     - The room of the one share of VDD that lies in every window, in volts
+       at 1.35 V. The level is set in its middle
+   * - Capacitance on p (C)
+     - 1/(2 pi 600 MHz R1)
+     - The pairs' gate capacitance at tt and 32 fF of the rest of p
+   * - THD share (T)
+     - 0.5%
+     - The pair's third harmonic at 20 uA peak at slow_cold from the tables'
+       DC transfer, times abs(s/(s + wp)) at 3 MHz (0.287), times 1.9, the
+       ratio of the simulated share to that estimate at the corners whose
+       window holds (runs H and N)
+
+The terms that the model can't derive (the stage's gm over the pair's, the
+servo's and shifts' share of the stage's current, and a correction of each
+window edge) are means over runs H, M and N, with their spread given in the
+sizing's source. The model is compared with run R in tests/test_point.py, at
+the chosen point and level. Its figures and run R's are listed in the
+following table (model / run R). The model reads the stage's branch 11% high
+at fast_hot and the THD share 38% low at slow_cold, where the tail's margin
+is 26 mV and its current follows the common mode. At fast_hot the share
+estimate is 0.04% against 0.23%, because the pair's third-order term nearly
+cancels in the tables' DC transfer there, so the estimate is a budget at
+slow_cold only. The capacitance on p is 74.7 fF in the model against 82.4 fF
+from study_section at tt.
+
+.. list-table:: Model against the schematic at the chosen point (model / run R)
+   :header-rows: 1
+   :widths: 18 14 14 14 14 13 13
+
+   * - Corner
+     - Tail margin (mV)
+     - NMOS cascode margin (mV)
+     - Pair and cascode room (mV)
+     - Stage branch (uA)
+     - R1's pair (uA)
+     - THD share (%)
+   * - tt
+     - 269 / 256
+     - 139 / 141
+     - 269 / 288
+     - 148.6 / 147.2
+     - 127.8 / 127.5
+     - 0.36 / 0.36
+   * - slow
+     - 175 / 160
+     - 44 / 40
+     - 215 / 217
+     - 137.9 / 144.2
+     - 97.7 / 98.8
+     - 0.40 / 0.52
+   * - fast
+     - 355 / 342
+     - 242 / 256
+     - 347 / 378
+     - 151.3 / 145.4
+     - 169.7 / 167.0
+     - 0.51 / 0.34
+   * - slow_passives_low
+     - 323 / 313
+     - 147 / 120
+     - 246 / 273
+     - 202.5 / 196.3
+     - 159.5 / 161.0
+     - 0.18 / 0.24
+   * - slow_cold
+     - 43 / 26
+     - 127 / 147
+     - 485 / 481
+     - 104.3 / 113.3
+     - 104.0 / 104.8
+     - 0.81 / 1.31
+   * - fast_hot
+     - 465 / 467
+     - 147 / 131
+     - 63 / 85
+     - 212.1 / 192.5
+     - 159.5 / 157.5
+     - 0.04 / 0.23
+
+9.2 Region
+----------
+
+The sweep's grid is listed below as the sizing report prints it (command
+``altphase-sizer size allpass --point 2600,12.8``, which also draws each
+budget's margin over the grid in build/size/allpass_region.png). Each entry
+names the budgets that the point misses.
+
+::
+
+   gm/ID \ R1   2400   2800   3200   3600   4000   4400
+            12    SWT    SWT   SWLT   SWLT   SWLT    WLT
+            13    SWT    SWT   SWLT   SWLT   SWLT    WLT
+            14    SWT    SWT    SWT   SWLT    WLT    WLT
+            15    SWT    SWT    SWT   SWLT    WLT   WLCT
+            16    SWT    SWT    SWT     WT   WLCT   WLCT
+            17    SWT    SWT   SWCT    WCT   WLCT   WLCT
+
+No point holds every budget. The THD share at slow_cold misses everywhere:
+the servo lowers the tail where gm/ID rises, and even the pair sized for
+gm/ID 12 at 2400 ohm delivers its 20 uA peak from 48 uA of tail at slow_cold,
+with a share estimate of 0.69%. A lower R1 or a lower gm/ID buys tail current
+but breaks the supply, which holds only where the tail at slow_cold is 28 uA
+or less (R1 from 3600 ohm at gm/ID 15 and up, or 4000 ohm at gm/ID 14), and
+there the share estimate is 2.5% or more. The sizing
+therefore stops without a point (tests/test_sizing.py), and the Makefile
+sizes the section at a chosen one.
+
+9.3 Chosen point
+----------------
+
+The section is sized at R1 2600 ohm and gm/ID 12.8, the drawn pair's point,
+because the phase and the distortion rows at the locked corners hold there
+and not at the points that save supply (section 9.4). The point misses the
+supply budget (540 uA with the trims, 454 and 472 uA untrimmed in the model,
+449 and 451 uA in run R), the THD share (0.81% in the model, 1.31% in run R),
+and the window at fast_hot_low (31 mV, a crossing that is not a corner yet).
+Its windows and the level of 0.331 VDD are listed in the following table
+(sizing report, and the window that study_section prints in run R).
+
+.. list-table:: Windows at the chosen point
+   :header-rows: 1
+   :widths: 22 10 18 16 14 20
+
+   * - Condition
+     - VDD (V)
+     - Model window (V)
+     - Level (V)
+     - Model width (mV)
+     - study_section window (mV, run R)
+   * - tt
+     - 1.50
+     - 0.358 to 0.766
+     - 0.497
+     - 268
+     - 288
+   * - slow
+     - 1.35
+     - 0.403 to 0.622
+     - 0.447
+     - 215
+     - 188
+   * - fast
+     - 1.65
+     - 0.304 to 0.901
+     - 0.546
+     - 347
+     - 378
+   * - slow_passives_low
+     - 1.65
+     - 0.399 to 0.869
+     - 0.546
+     - 246
+     - 273
+   * - slow_cold
+     - 1.35
+     - 0.320 to 0.490
+     - 0.447
+     - 170
+     - 69
+   * - fast_hot
+     - 1.65
+     - 0.400 to 1.011
+     - 0.546
+     - 63
+     - 85
+   * - fast_hot_low
+     - 1.35
+     - 0.402 to 0.736
+     - 0.447
+     - 31
+     - not run
+   * - fast_passives_high
+     - 1.35
+     - 0.320 to 0.638
+     - 0.447
+     - 314
+     - not run
+
+The model's width at fast_hot and fast_hot_low is the room of the pair and its
+cascode, and study_section's window is the sum of the least falling and rising
+margins, so the two differ where the pair's room or the tail's margin binds.
+
+9.4 Supply attempts
+-------------------
+
+The supply row misses at slow_passives_low and fast_hot, and the attempts to
+close it are listed in the following table with the rows they cost.
+
+.. list-table:: Supply attempts
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Attempt
+     - Supply at slow_passives_low and fast_hot (uA)
+     - Result
+   * - Conveyor reference without a resistor (run J)
+     - 436.1 and 440.6, from 469.3 and 467.4
+     - Kept. The input impedance at slow stayed at 187 ohm
+   * - Pairs at gm/ID 15 with three cells per side, R1 3130 ohm (run L)
+     - 399.6 and 396.8, plain tail
+     - Dropped. The phase at tt fell to -95.63 degrees and the THD at slow
+       rose to 1.68%
+   * - Level at 0.303 VDD with cascodes at gm/ID 16 (run M)
+     - 445.1 and 445.9
+     - Dropped. The NMOS cascode at n kept 9 mV at slow, and the THD at slow
+       rose to 1.02% and the phase there fell to -95.66 degrees
+   * - The committed schematic (run R)
+     - 449.2 and 450.7
+     - The cascode gate shifts cost about 10 uA over run J (section 5.1)
+
+9.5 Slow and cold
+-----------------
+
+At slow_cold the phase (-96.49 degrees), the gain (0.89 dB), the distortion
+(1.42%) and the input impedance (327 ohm) miss (run R). The conveyor draws 51
+uA there against 79 uA at tt, although its reference holds 3.0 uA against 3.1
+uA, its loop crosses at 32 MHz against 110 MHz at tt, and its gain is 1.12 at
+30 MHz, which together set the input impedance, the excess phase (2.95
+degrees) and the gain at high frequency. The stage's share of THD is 1.31%,
+with its tail 26 mV above VDSAT at the full swing, so that its current follows
+the common mode.
+
+9.6 Levers tried
+----------------
+
+The window levers of the plan were built and measured, and those listed in
+the following table were not kept.
+
+.. list-table:: Levers not kept
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Lever
+     - Result
+   * - Pairs' bodies at their common source in their own n-well (run K)
+     - VSG fell only 33 mV at slow_cold, because the tail already sits 0.17 V
+       below vdd there, while the pair lost as much VSD under cascodes gated
+       at 0.10 VDD. With the cascode gates on the tail (section 5.8), the
+       sweep's model puts the room of the pair and its cascode at fast_hot
+       at -5 to -60 mV with the tie, against 60 to 130 mV without it
+   * - Class-AB tail, abs(I_A - I_B) sensed at the mirror diodes and added to
+       both tails with k of 0.3 (run L)
+     - The stage's THD share fell from 0.33 to 0.18% at tt and from 1.50 to
+       1.31% at slow_cold, whose rest is second harmonic from the tail's
+       headroom. It added 1.1 to 5.2 uA, took 0.02 degrees off the phase at
+       slow, and up to 6.4 uA of added tail at rest in 10 mismatch samples
+   * - Cascodes at gm/ID 16 (run M)
+     - The phase at slow was -95.66 degrees, against -94.95 degrees with
+       cascodes at gm/ID 14 and the rest alike
+   * - Tail at gm/ID 10 in place of 14 (run M)
+     - With the rest as in run M, the phase at slow_cold fell from -97.36 to
+       -97.63 degrees and the THD at slow rose from 1.02 to 1.21%
+   * - Servo ratio 1.059 for gm R1' near 0.975 (run Q)
+     - The phase at slow fell to -95.74 degrees and the gain error there
+       rose to 0.54 dB
+
+9.7 Halved pair
+---------------
+
+With W of the drawn pair cells halved and the servo's replica, R1 and the
+trims as they are (run P), the pair's gm falls 26 to 28% at the six corners
+(op_branches pair_gm_us, from 392 to 291 uS at tt and from 344 to 255 uS at
+slow), more than the 11 to 22% that halving W alone takes off, because the
+halved pair's VSD margin falls from 66 to 13 mV at slow. The slow corner's code
+goes from 6 to 0 and its pole to 8.10 MHz, and slow_cold's to 8.85 MHz at code
+0, so the pole row catches the fault at both, and the other corners trim it
+in (codes 2 and 11). The gain error reaches 1.7 to 2.6 dB at every corner.
+The fault's entry comes with the planted faults.

@@ -11,8 +11,8 @@ altphase-sizer sizes and draws a first-order current-mode all-pass section
 1.5 V supply. The section is an MCBTA with its bias, R1 and a trimmed C1, and
 its pole sits at 10 MHz. The section's schematic is written by the tool from its
 sizing and is simulated by the op, ac and tran benches of
-``signoff run signoff/allpass.toml`` at the four locked corners and on 30
-mismatch samples in CI, and by the study benches of the section's study. Its
+``signoff run signoff/allpass.toml`` at the four locked corners, the crossings
+slow_cold and fast_hot and on 30 mismatch samples in CI, and by the study benches of the section's study. Its
 layout is not drawn yet. Only the input pair (allpass_pair) is drawn, and it
 passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in the same
 run. The amplifier is not designed yet.
@@ -56,7 +56,7 @@ marked "not built yet" and names that step.
        100 R1. The swing and the reference level are chosen to leave headroom
        for the cascodes.
      - The gain and phase rows (gain_error_db and phase_deg of the ac bench)
-       at the four locked corners in CI, the sizing tool's budget of the
+       at the six corners in CI, the sizing tool's budget of the
        output resistance at n and p, and the study bench study_section
        (rout_n_kohm, rout_p_kohm) at the four locked corners (Study of the
        first-order all-pass section, run A). Rp is 1832 R1 or more and Rn
@@ -77,7 +77,7 @@ marked "not built yet" and names that step.
        inside and just past each limit, in tests/test_equations.py (Design
        equations and behavioural model, sections 3 and 4). The sizing tool
        stops on either budget (tests/test_sizing.py), and the ac bench prints
-       the phase and gain rows at the four locked corners in CI. The study
+       the phase and gain rows at the six corners in CI. The study
        bench study_section gives 1.34 to 2.21 degrees of excess phase at the
        pole, gm R1' of 0.961 to 0.979 and an R1 Cp pole of 590 to 868 MHz at
        the four locked corners (Study of the first-order all-pass section,
@@ -175,7 +175,7 @@ marked "not built yet" and names that step.
      - The trim spans 0.70 to 1.40 C_nom, widened to 0.70 to 1.475 C_nom by
        DR-15, and C_nom is taken net of the extracted capacitance at n. The
        halved-pair catch of DR-6 is rechecked with this floor.
-     - The ac bench prints trim_code at the four locked corners in CI, and
+     - The ac bench prints trim_code at the six corners in CI, and
        the code must be at neither end of the range. The sizing tool stops
        when the R C spread of the res and cap corners does not fit the range.
        The recheck is not built yet (crossings and planted faults).
@@ -226,7 +226,7 @@ run for either.
        tran). The transconductance stage's peak output current at each
        crossing is a budget of the section, and it must deliver 20 uA peak
        with margin.
-     - The tran bench runs at the four locked corners in CI, and the study
+     - The tran bench runs at the six corners in CI, and the study
        bench study_stage prints the stage's peak output current against its
        tail (19.6 to 19.8 uA from 55 to 78 uA, run A). The crossings are not
        built yet (crossings and planted faults). Pending rows
@@ -317,7 +317,7 @@ earlier row notes it.
        C1 is 28 fixed units and a 5-bit bank of 1 to 16 units, 0.70 to
        1.475 C_nom in steps of 0.025 C_nom. The sizing tool stops when the
        R C spread does not fit this range, and the ac bench prints trim_code
-       at the four locked corners in CI, at neither end of the range.
+       at the six corners in CI, at neither end of the range.
    * - DR-16
      - A tail of twice the peak output current at the slow and cold crossing
        pushes the pair toward strong inversion. Its constant-gm current then
