@@ -13,7 +13,7 @@ def figure(root, bench, corner, name):
     for log in ("run.log", "post.log"):
         path = root / bench / corner / log
         if path.exists():
-            found = re.search(rf"^{re.escape(name)} = (\S+)", path.read_text(), re.M)
+            found = re.search(rf"^{re.escape(name)} = +(\S+)", path.read_text(), re.M)
             if found:
                 return float(found.group(1))
     raise SystemExit(f"{root}: no {name} from {bench} at {corner}")

@@ -147,9 +147,10 @@ SHIFT_MOST_W_UM  = 100.0
 SHIFT_CAP_UM     = 12.0     # gate node to tail, per pair
 # Pair VSD over its VDSAT at rest. At 40 to 60 mV the pairs' gds nearly tripled and
 # the servo's replica, which carries its drop unbalanced, left saturation at fast and
-# hot (run I). A shift current that copies the tail line spreads the margin by about
-# 85 mV from cold to hot, because the long diode and the short cascode move apart
-# with temperature, so the band is 50 to 150 mV.
+# hot (run I). With a shift current that copies the tail line the tables spread the
+# margin over 58 to 141 mV from cold to hot, because the long diode and the short
+# cascode move apart with temperature, so the band is 50 to 150 mV (run R gives
+# 66 to 104 mV at rest, op_branches pair_margin_mv).
 SHIFT_MARGIN_V   = (0.05, 0.15)
 SHIFT_CORNERS = {
     "tt":                ("tt", 27, 1.5, "nom"),
