@@ -36,12 +36,12 @@ XDLOW vcpt vss vss sky130_fd_pr__res_high_po w=1 l=143.8
 * drop across the servo resistor, returned to the reference level
 XSRC sa wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 XSRCC ga vcpt sa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
-XRSERVO ga vrc vss sky130_fd_pr__res_high_po w=1 l=51.49
+XRSERVO ga vrc vss sky130_fd_pr__res_high_po w=1 l=49.21
 XSINK vrc wn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 * replica of one pair, its cascodes and its mirror
 XRTAIL rt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=53.8 l=1
-XRA ra ga rt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
-XRB rb vrc rt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
+XRA ra ga rt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1
+XRB rb vrc rt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1
 XRCASA x rg ra rt sky130_fd_pr__pfet_01v8_lvt w=12.7 l=0.5
 XRCASB rm rg rb rt sky130_fd_pr__pfet_01v8_lvt w=12.7 l=0.5
 * cascode gate rg, one diode below rt
@@ -49,8 +49,8 @@ XSHIFTR rg rg rt rt sky130_fd_pr__pfet_01v8_lvt w=0.74 l=4
 XSHIFTSINKR rg vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=14
 XCSHIFTR rg rt sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
 XRMIRIN rm vcnt rms vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5
-XRMIRINB rms rm vss vss sky130_fd_pr__nfet_01v8_lvt w=7.15 l=1
-XRMIROUT rmo rm vss vss sky130_fd_pr__nfet_01v8_lvt w=7.15 l=1
+XRMIRINB rms rm vss vss sky130_fd_pr__nfet_01v8_lvt w=28.55 l=4
+XRMIROUT rmo rm vss vss sky130_fd_pr__nfet_01v8_lvt w=28.55 l=4
 XRMIROUTC x vcnt rmo vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5
 * copy of the drop current, compared with the replica's at x
 XCMP sb wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2

@@ -66,7 +66,7 @@ the servo's own range is used up.
 The figures of this study come from the runs in the following table. Runs A,
 A2, B, C, F and G simulate the schematic as it was before the cascode gate
 shift of section 5.8, runs H, J and N intermediate schematics of this study,
-and runs O and R the committed schematic. Runs D, E, I, K, L, M, P and Q were
+and runs O and R the committed schematic. Runs D, E, I, K, L, M, P, Q and S were
 made on copies of the project or on branches while the design was changed, and
 their edits are not committed. Their figures describe the variants of sections
 7 and 9, not the committed schematic.
@@ -166,6 +166,11 @@ their edits are not committed. Their figures describe the variants of sections
    * - R
      - The command of run N
      - The committed schematic, at the six corners
+   * - S
+     - ``signoff sim signoff/allpass.toml op ac tran op_branches study_conveyor
+       study_section --schematic --samples 0 -j 3`` on a branch, with each
+       variant's netlist swapped in
+     - The conveyor at slow_cold, and seven variants of it
 
 The study benches that no row uses are listed in the following table. Each
 runs the trim search of the ac bench where it needs C1, and each takes its
@@ -1636,7 +1641,89 @@ uA, its loop crosses at 32 MHz against 110 MHz at tt, and its gain is 1.12 at
 30 MHz, which together set the input impedance, the excess phase (2.95
 degrees) and the gain at high frequency. The stage's share of THD is 1.31%,
 with its tail 26 mV above VDSAT at the full swing, so that its current follows
-the common mode.
+the common mode. The conveyor alone gives 0.37%.
+
+The conveyor's operating point at slow_cold (run S, ``signoff sim
+signoff/allpass.toml op ac tran op_branches study_conveyor study_section
+--schematic --samples 0`` and op points of each variant on a branch) shows why
+it is weak there. w sits at the shunt replica's VGS (0.632 V), and the error
+amplifier's PMOS pair needs 0.677 V of VSG above it, which leaves its tail 40 mV
+against a VDSAT of 170 mV, so the tail carries 5.3 uA of its 16.7 uA. The PMOS
+class-AB stack (1.347 V) no longer fits in 1.35 V, so FLOATP is off, and the
+floating pair has 69 mV, so FLOATN is in triode and the NMOS output device
+carries 0.64 uA against 5.2 uA at tt. The loop gain at 1 MHz falls from 38.7
+to 30.1 dB and its crossing from 91 to 31 MHz. The conveyor variants that were
+tried are listed in the following table (figures at slow_cold, run S).
+
+.. list-table:: Conveyor variants at slow_cold (run S)
+   :header-rows: 1
+   :widths: 34 10 10 10 9 9 18
+
+   * - Variant
+     - zin_ohm
+     - phase_deg
+     - gain_error_db
+     - thd_pct
+     - Loop margin (deg)
+     - Loss elsewhere
+   * - Error amplifier's pair W 24 um, L 0.35 um
+     - 150
+     - -95.51
+     - 0.549
+     - 1.44
+     - 34
+     - fast_hot zin 308 ohm
+   * - The same, no amplifier cascodes, larger outputs, floats and stack
+       diodes matched in L and density
+     - 145
+     - -95.47
+     - 0.423
+     - 1.40
+     - 17
+     - zin 215 to 467 ohm at the other corners
+   * - Larger outputs, long floats, output replicas cascoded
+     - 111
+     - -95.35
+     - 0.547
+     - 1.42
+     - 25
+     - fast_hot zin 235 ohm, 454 uA
+   * - A local low-VDSAT PMOS line for the amplifier's tail, a MIM from gp to gn
+     - 148
+     - -95.66
+     - 0.732
+     - 1.40
+     - 48
+     - fast_hot zin 277 ohm
+   * - A 12 uA amplifier tail on the local line, long floats
+     - 196
+     - -95.89
+     - 0.556
+     - 1.44
+     - 57
+     - 401.7 uA at fast, phase -95.05 degrees at slow
+   * - Amplifier pair W 48 um with a 12 uA tail, matched floats
+     - 200
+     - -96.32
+     - 0.886
+     - 1.45
+     - 48
+     - 401.0 uA at fast, phase -95.15 degrees at slow
+   * - Amplifier pair W 24 um, L 0.35 um, wider cascodes and mirror
+     - 147
+     - -95.49
+     - 0.562
+     - 1.44
+     - 27
+     - fast_hot zin 238 ohm
+
+No variant closed the phase and gain at slow_cold without losing the input
+impedance at fast_hot, the supply at fast or the loop's margin, and none moved
+the distortion, which the stage sets. A conveyor whose output pair, class-AB
+stack and error amplifier fit at 1.35 V and -40 C needs output devices at lower
+density, replicas that match the floats' VDS without a tall stack, an
+amplifier cascode gate that follows its tail, and a new compensation, which is
+left to the next study of the conveyor.
 
 9.6 Levers tried
 ----------------

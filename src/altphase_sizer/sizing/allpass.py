@@ -43,16 +43,22 @@ LINE_A           = 4e-6     # tail line at tt
 SERVO_SCALE      = 6        # main pair over the servo's replica
 SERVO_DROP_A     = 3e-6     # current through the servo resistor
 SERVO_CAP_UM     = 22.0
-SERVO_RATIO      = 1.094    # servo resistor over SERVO_SCALE R1
+# W and L of the replica pair and of its NMOS mirror over those of a sixth of the
+# stage's, at the same W/L. Their offsets set the servo's gm error, which took a
+# sample of 30 past the C1 trim's top with both at one (run T).
+REPLICA_PAIR_STRETCH   = 2
+REPLICA_MIRROR_STRETCH = 4
+SERVO_RATIO      = 1.0466   # servo resistor over SERVO_SCALE R1
 # The replica sees the whole servo drop, so its large-signal gm is below the
 # small-signal gm of the pairs. The factor is the servo ratio times the gm R1'
-# that study_section measures at tt: 1.053 x 0.970 in run A, 1.094 x 0.9717 with
-# the cascode gates on the tails (run H), and 1.094 x 0.944 once the cascodes
-# shared the tail's well and the shifts copied the tail line (run N).
-SERVO_COMPRESSION = 1.0327
-# gm R1' stays 3% or more below 1 at five corners: at 0.974 (servo ratio 1.059,
-# run Q) the phase at slow is -95.7 deg and the gain error 0.54 dB, because the
-# low gm R1' offsets the excess phase and the conveyor's gain at 30 MHz there.
+# that study_section measures at tt: 1.053 x 0.970 in run A, 1.094 x 0.944 with
+# the cascode gates on the tails (run N), and 1.094 x 0.903 once the replica pair
+# and its mirror were enlarged (run T), where the ratio then came down to hold
+# 0.944 at tt.
+SERVO_COMPRESSION = 0.988
+# gm R1' stays 3% or more below 1 at five corners: at 0.974 at tt (run Q) the
+# phase at slow is -95.7 deg and the gain error 0.54 dB, because the low gm R1'
+# offsets the excess phase and the conveyor's gain at 30 MHz there.
 # The sizing reports that budget's miss and goes on.
 REPORTED_BUDGETS = ("gm_r1_error",)
 LIMIT_OHM        = 20e3     # source resistor of the tail line's driver
@@ -557,12 +563,15 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
     for name, role in (("replica_pair", None), ("replica_tail", "tail"), ("replica_cascode", "cascode_p"),
                        ("replica_mirror_n", "mirror_n"), ("replica_cascode_n", "cascode_n")):
         if role is None:
-            devices[name] = device("pfet_01v8_lvt", round_um(pair_w / SERVO_SCALE, 0.05), pair_cell["l"])
+            devices[name] = device("pfet_01v8_lvt", round_um(REPLICA_PAIR_STRETCH * pair_w / SERVO_SCALE, 0.05),
+                                   REPLICA_PAIR_STRETCH * pair_cell["l"])
         else:
             # the replica's NMOS mirror needs only to copy, so it may stay at the kit's least width
             least = DEVICES[devices[role]["device"]]["min_w"] / 1000
+            stretch = REPLICA_MIRROR_STRETCH if name == "replica_mirror_n" else 1
             devices[name] = device(devices[role]["device"],
-                                   max(round_um(devices[role]["w"] / SERVO_SCALE, 0.05), least), devices[role]["l"])
+                                   max(round_um(stretch * devices[role]["w"] / SERVO_SCALE, 0.05), least),
+                                   stretch * devices[role]["l"])
     servo_w = round_um(SERVO_DROP_A / REFERENCE_A * FIXED["reference_p"][1], 0.01)
     devices["servo_source_p"] = device("pfet_01v8_lvt", servo_w, 2.0)
     devices["servo_cascode_p"] = device("pfet_01v8_lvt", servo_w, 1.0)
