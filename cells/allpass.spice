@@ -8,17 +8,17 @@
 * tail line, which is the tune port of the section
 XTAILDIODE pt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.35 l=1
 * cascode gate of the stage's NMOS mirrors
-XVCNTFEED vcnt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.35 l=1
-XVCNT vcnt vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4
+XVCNTFEED vcnt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.25 l=1
+XVCNT vcnt vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=4
 * reference of the conveyor, a triode device in place of its resistor
-XREFD wd wd vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1
-XREFK wk wd wt vss sky130_fd_pr__nfet_01v8_lvt w=320 l=1
-XREFKC wp wg wk vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1
-XREFG wg wg wt vss sky130_fd_pr__nfet_01v8_lvt w=3.23 l=4
-XREFT wt wg vss vss sky130_fd_pr__nfet_01v8_lvt w=6.46 l=4
-XREFP wp wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XREFPD wd wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XREFPG wg wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XREFD wd wd vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
+XREFK wk wd wt vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1
+XREFKC wp wg wk vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
+XREFG wg wg wt vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=4
+XREFT wt wg vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=4
+XREFP wp wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+XREFPD wd wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+XREFPG wg wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 * copy to wn, for the NMOS devices that the reference biases
 XREFPCOPY wn wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 XREF wn wn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
@@ -27,9 +27,9 @@ XSTARTW wp suw wd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 XSENSEW suw wn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XPULLUPW suw vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 * reference level and PMOS cascode gate, from VDD
-XDTOP vdd vrc vss sky130_fd_pr__res_high_po w=1 l=972.1
-XDMID vrc vcpt vss sky130_fd_pr__res_high_po w=1 l=334.9
-XDLOW vcpt vss vss sky130_fd_pr__res_high_po w=1 l=144.3
+XDTOP vdd vrc vss sky130_fd_pr__res_high_po w=1 l=1945
+XDMID vrc vcpt vss sky130_fd_pr__res_high_po w=1 l=670.9
+XDLOW vcpt vss vss sky130_fd_pr__res_high_po w=1 l=289.8
 .ends allpass_bias
 
 .subckt allpass_servo vdd vss pt vcnt vcpt vrc wp wn
@@ -39,13 +39,13 @@ XSRCC ga vcpt sa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 XRSERVO ga vrc vss sky130_fd_pr__res_high_po w=1 l=51.7
 XSINK vrc wn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 * replica of one pair, its cascodes and its mirror
-XRTAIL rt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=53.65 l=1
+XRTAIL rt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=53.4 l=1
 XRA ra ga rt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
 XRB rb vrc rt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
 XRCASA x rg ra rt sky130_fd_pr__pfet_01v8_lvt w=12.65 l=0.5
 XRCASB rm rg rb rt sky130_fd_pr__pfet_01v8_lvt w=12.65 l=0.5
 * cascode gate rg, one diode below rt
-XSHIFTR rg rg rt rt sky130_fd_pr__pfet_01v8_lvt w=0.74 l=4
+XSHIFTR rg rg rt rt sky130_fd_pr__pfet_01v8_lvt w=0.63 l=4
 XSHIFTSINKR rg vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=14
 XCSHIFTR rg rt sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
 XRMIRIN rm vcnt rms vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5
@@ -63,13 +63,13 @@ XRLIMIT xs vss vss sky130_fd_pr__res_high_po w=1 l=60.31
 
 .subckt allpass_ta vdd vss p n out pt vcnt wn
 * pair Z: A gate at p, B gate at n
-XTAILZ tz pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=322 l=1
+XTAILZ tz pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320.6 l=1
 XPAIRZ1 p n az bz tz vdd vss allpass_pair
 XPAIRZ2 p n az bz tz vdd vss allpass_pair
 XCASAZ za gz az tz sky130_fd_pr__pfet_01v8_lvt w=75.85 l=0.5
 XCASBZ n gz bz tz sky130_fd_pr__pfet_01v8_lvt w=75.85 l=0.5
 * cascode gate gz, one diode below tz
-XSHIFTZ gz gz tz tz sky130_fd_pr__pfet_01v8_lvt w=4.44 l=4
+XSHIFTZ gz gz tz tz sky130_fd_pr__pfet_01v8_lvt w=3.78 l=4
 XSHIFTSINKZ gz vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.72 l=4
 XCSHIFTZ gz tz sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMIRINZ za vcnt zas vss sky130_fd_pr__nfet_01v8_lvt w=20.3 l=0.5
@@ -77,13 +77,13 @@ XMIRINBZ zas za vss vss sky130_fd_pr__nfet_01v8_lvt w=42.7 l=1
 XMIROUTZ zao za vss vss sky130_fd_pr__nfet_01v8_lvt w=42.7 l=1
 XMIROUTCZ n vcnt zao vss sky130_fd_pr__nfet_01v8_lvt w=20.3 l=0.5
 * pair C: A gate at p, B gate at n
-XTAILC tc pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=322 l=1
+XTAILC tc pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320.6 l=1
 XPAIRC1 p n ac bc tc vdd vss allpass_pair
 XPAIRC2 p n ac bc tc vdd vss allpass_pair
 XCASAC out gc ac tc sky130_fd_pr__pfet_01v8_lvt w=75.85 l=0.5
 XCASBC cb gc bc tc sky130_fd_pr__pfet_01v8_lvt w=75.85 l=0.5
 * cascode gate gc, one diode below tc
-XSHIFTC gc gc tc tc sky130_fd_pr__pfet_01v8_lvt w=4.44 l=4
+XSHIFTC gc gc tc tc sky130_fd_pr__pfet_01v8_lvt w=3.78 l=4
 XSHIFTSINKC gc vcnt vss vss sky130_fd_pr__nfet_01v8_lvt w=0.72 l=4
 XCSHIFTC gc tc sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMIRINC cb vcnt cbs vss sky130_fd_pr__nfet_01v8_lvt w=20.3 l=0.5

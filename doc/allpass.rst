@@ -101,20 +101,23 @@ to 1.31 of nominal over the kit's res and cap corners, and C1 is trimmed to
 absorb it. The conveyor does not need to follow gm, and its reference current
 grows less with temperature and low resistance.
 
-The conveyor's reference is a weak-inversion pair (40/1 um and eight times as
-wide) whose source drop falls across an NMOS in its linear region (6.44/4 um)
-in place of a resistor. The gate of that device is held by a diode (3.23/4 um)
+The conveyor's reference is a weak-inversion pair (20/1 um and eight times as
+wide) whose source drop falls across an NMOS in its linear region (3.6/4 um)
+in place of a resistor. The gate of that device is held by a diode (1.8/4 um)
 stacked on the drop, and a cascode on the wide device's drain keeps the
 current from following the supply. The current then goes as mu Cox (W/L) UT^2
 and follows the transistors and temperature only, so slow and
-slow_passives_low get nearly the same current. The sizing holds it at 3.15 uA
-per branch at slow, the value of the resistor-based reference there. The four
-branches of the reference and its start-up draw 12.4 to 14.9 uA, and the
-current per branch over the corners is listed in the following table
-(``signoff sim signoff/allpass.toml op_branches --schematic --samples 0``,
-reference_ua).
+slow_passives_low get nearly the same current. The core's three branches run
+at half the current of the copy to wn, from PMOS mirrors half as wide, so the
+gate voltages wp and wn that the conveyor and the servo copy are unchanged.
+The sizing aims the copy at 3.15 uA at slow, the value of the resistor-based
+reference there, and its triode gain is fit so that slow_cold keeps the
+3.01 uA of the full-current core. The reference and its start-up draw 8.1 to
+9.9 uA, and the current of the copy to wn over the corners is listed in the
+following table (``signoff sim signoff/allpass.toml op_branches --schematic
+--samples 0``, reference_ua).
 
-.. list-table:: Current per branch of the conveyor's reference
+.. list-table:: Current of the reference's copy to wn
    :header-rows: 1
    :widths: 16 14 14 14 20 14 14
 
@@ -126,12 +129,12 @@ reference_ua).
      - slow_cold
      - fast_hot
    * - Current (uA)
-     - 3.14
-     - 3.22
-     - 3.24
-     - 3.31
+     - 3.08
+     - 3.25
+     - 3.09
+     - 3.35
      - 3.01
-     - 3.47
+     - 3.33
 
 The sizing starts from gm = 0.33 mS and R1 = 3 kohm. ``altphase-sizer size
 allpass`` then takes each pair as two drawn allpass_pair cells in parallel

@@ -60,9 +60,10 @@ the servo's own range is used up.
 
 The figures of this study come from the runs in the following table. Runs A,
 A2, B, C, F and G simulate the schematic as it was before the cascode gate
-shift of section 5.8, and run H simulates the committed schematic. Runs D, E
-and I were made on copies of the project or on the work tree while the design
-was changed, and their edits are not committed. Their figures describe the
+shift of section 5.8, and run H simulates it with the shift. Run N simulates
+the committed schematic and the one before the changes of section 5.9. Runs
+D, E and I were made on copies of the project or on the work tree while the
+design was changed, and their edits are not committed. Their figures describe the
 variants of section 7 and the earlier schematics, not the committed one.
 
 .. list-table:: Runs
@@ -119,6 +120,12 @@ variants of section 7 and the earlier schematics, not the committed one.
        work tree
      - The shift's variants of section 7, and the reference level moved to
        0.30 and 0.35 VDD at tt, slow and fast_hot
+   * - N
+     - ``signoff sim signoff/allpass.toml op ac tran op_branches --schematic
+       --samples 0 -j 3``, and study_stage, study_section and study_conveyor
+       on the kept schematic
+     - The supply variants of section 5.9 at the locked corners and the two
+       crossings, and the committed schematic
 
 The study benches that no row uses are listed in the following table. Each
 runs the trim search of the ac bench where it needs C1, and each takes its
@@ -987,6 +994,182 @@ of the NMOS cascode at n rose by 62 to 81 mV and the tail's fell by 55 to
 is therefore a lower bound where the pair or its cascode holds the least
 margin (fast_hot in run H), and the room above the level there is three to
 four times the cascode's margin.
+
+5.9 Supply at the hot corners
+-----------------------------
+
+The supply row misses at slow_passives_low and fast_hot, where the plan
+allows 380 uA. Four changes outside the conveyor take 15 to 16 uA off at both
+corners (run N). The core of the conveyor's reference runs at half the
+current of its copy to wn, from PMOS mirrors half as wide, so wp and wn are
+unchanged, and its triode gain is refit so that slow_cold keeps 3.01 uA. The
+feed of the stage's cascode gate diode falls from 4 uA to 1.5 uA. That diode
+is then 0.65 um wide, and its width is taken 22 mV lower in VGS than the
+tables give, because sized from the tables it sat 33 mV high at tt and took
+the NMOS cascode at n to 15 mV at slow. The cascode gate shifts are sized for
+1.7 uA per pair, the current that the narrow sinks already carried, and the
+divider is 80 times R1's Thevenin pair. The supply by branch before and
+after is listed in the following table (op_branches).
+
+.. list-table:: Supply by branch at the hot corners (uA)
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Branch
+     - slow_passives_low, before
+     - slow_passives_low, after
+     - fast_hot, before
+     - fast_hot, after
+   * - Stage tails, with the shifts
+     - 165.1
+     - 159.4
+     - 161.7
+     - 159.2
+   * - Servo, tail line and cascode gate feed
+     - 30.3
+     - 26.4
+     - 29.9
+     - 26.2
+   * - Conveyor
+     - 74.1
+     - 74.9
+     - 81.6
+     - 78.5
+   * - Conveyor's reference and start-up
+     - 13.8
+     - 9.3
+     - 14.9
+     - 9.9
+   * - R1's Thevenin pair
+     - 160.3
+     - 160.3
+     - 156.9
+     - 156.9
+   * - Divider
+     - 4.0
+     - 2.0
+     - 3.9
+     - 2.0
+   * - Total
+     - 447.6
+     - 432.2
+     - 449.2
+     - 433.0
+
+The rest of the gap is held by the THD at slow (0.87% against 1%) and at
+slow_cold (1.43%), where the stage's share is 0.50% and 1.34%. That share
+grows with the peak over the tail, and the servo ties the tails at
+slow_passives_low to those at slow through gm = 1/R, so every variant that
+took current off the tails or R1's pair raised the THD at slow or slow_cold.
+The variants are listed in the following table. Each is built on the
+schematic before these changes (447.6 and 449.2 uA, THD 0.91% at slow and
+1.425% at slow_cold, phase -94.85 degrees at slow), named "before", or on the
+variant whose number it names.
+
+.. list-table:: Supply variants (run N)
+   :header-rows: 1
+   :widths: 5 37 11 11 36
+
+   * - No.
+     - Variant
+     - slow_passives_low (uA)
+     - fast_hot (uA)
+     - Outcome
+   * - 1
+     - Before, tail line and cascode gate feed at 2 uA
+     - 440.8
+     - 446.0
+     - Settling at tt 2.5 us, gain at slow_cold 0.94 dB
+   * - 2
+     - Before, cascode gate feed at 1.5 uA, diode sized from the tables
+     - 438.3
+     - 444.4
+     - vcnt 33 mV above its target at tt, NMOS cascode at n 15 mV above
+       VDSAT at slow
+   * - 3
+     - 2, reference core at half current, triode gain unchanged
+     - 423.5
+     - 424.0
+     - 11% less reference current, input impedance 207 ohm at slow
+   * - 4
+     - 2, reference core at half current, triode gain refit
+     - 434.7
+     - 435.7
+     - Kept
+   * - 5
+     - 4, servo replica at 1/12 with 1.5 uA, replica's shift sink cut to
+       L 20 um
+     - 428.2
+     - 430.6
+     - Phase -98.1 degrees and gain 1.31 dB at slow_cold, and half the
+       replica's area
+   * - 6
+     - 4, divider at 80 R1
+     - 432.6
+     - 433.6
+     - Kept
+   * - 7
+     - 6, R1 2740 ohm (point 2650, 12.8)
+     - 418.5
+     - 419.6
+     - THD 0.93% at slow and 1.55% at slow_cold
+   * - 8
+     - 6, R1 2740 ohm at gm/ID 12.2 (point 2650, 12.2)
+     - 426.7
+     - 428.1
+     - THD 0.96% at slow and 1.52% at slow_cold
+   * - 9
+     - 6, level at 0.320 VDD
+     - 429.6
+     - 430.6
+     - THD 0.97% at slow, no settle_us at fast
+   * - 10
+     - 6, tail line at 2 uA
+     - 432.0
+     - 434.0
+     - The tails rose by as much as the line saved
+   * - 11
+     - 6, shifts at 1.4 uA per pair
+     - 428.1
+     - 430.3
+     - THD 1.449% at slow_cold
+   * - 12
+     - 11, level at 0.326 or 0.329 VDD
+     - 426.8
+     - 429.0
+     - No settle_us at fast
+   * - 13
+     - 4, start-up pull-up gated from vrc
+     - 434.2
+     - 434.9
+     - Start-up at slow_cold 1.9 us, for 0.5 uA
+   * - 14
+     - 4 and 6 with the feed's diode corrected, shifts at 2 uA
+     - 433.8
+     - 433.8
+     - THD 1.457% at slow_cold
+   * - 15
+     - 14 with shifts at 1.7 uA
+     - 432.2
+     - 433.0
+     - Kept
+   * - 16
+     - 15 with the divider at 40 R1
+     - 434.4
+     - 435.1
+     - Phase -96.61 degrees at slow_cold
+
+The kept schematic (15) holds every row at the locked corners, with the phase
+at slow at -94.86 degrees, and at slow_cold its phase, gain and input
+impedance improve while its THD rises from 1.425% to 1.434%. A tail of L 1 um
+at gm/ID 18, for more room above the level at slow_cold, would need 2 mm of
+width. Closing the budget needs the class-AB tail of the architecture's
+section 3.3, which lets the quiescent tail fall at a fixed THD.
+
+The op bench steps at 20 ns, and its trapezoidal integration rings by 0.2 to
+4.2 uA peak to peak in the kept schematic. A level of 0.329 VDD or less
+raises the ring at fast to 16 uA, beyond the 2% band, so settle_us is not
+printed, while the same deck at 0.5 ns steps shows 12 nA peak to peak.
 
 6 Mismatch
 ==========

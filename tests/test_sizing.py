@@ -60,6 +60,20 @@ def test_the_conveyor_reference_has_no_resistor(design):
     assert 0.05 < reference["drop_v"] < reference["gate_v"]
 
 
+def test_the_reference_core_runs_at_its_share_of_the_copy(design):
+    reference, devices = design["reference"], design["devices"]
+    assert reference["core_a"] == pytest.approx(allpass.CORE_SHARE * reference["current_a"])
+    assert devices["core_p"]["w"] == pytest.approx(allpass.CORE_SHARE * devices["reference_p"]["w"])
+    assert devices["core_p"]["l"] == devices["reference_p"]["l"]
+
+
+def test_the_cascode_gate_feed_is_a_share_of_the_tail_line(design):
+    devices = design["devices"]
+    assert devices["cascode_feed"]["l"] == devices["tail_diode"]["l"]
+    assert devices["cascode_feed"]["w"] / devices["tail_diode"]["w"] == pytest.approx(
+        allpass.FEED_A / allpass.LINE_A, rel=0.02)
+
+
 def test_the_benches_take_the_level_and_the_target_from_the_sizing(design):
     targets = (gds_probe.ROOT / "cells" / "allpass_targets.spice").read_text()
     assert re.findall(r"^\.param ref = (\S+)$", targets, re.M) == [f"{design['reference_ratio']:.6g}"]
@@ -204,8 +218,8 @@ def refusal(table, **change):
 @pytest.mark.parametrize("past, inside, message", [
     ({"ratio": 1.08}, {"ratio": 1.09}, "leaves no drop"),
     ({"ratio": 3.92}, {"ratio": 3.96}, "below the tables' least VDS"),
-    ({"current": 0.35e-6}, {"current": 0.36e-6}, "narrower than the kit's 0.42 um"),
-    ({"triode_ratio": 0.37}, {"triode_ratio": 0.38}, "no gate diode up to 100 um"),
+    ({"current": 0.31e-6}, {"current": 0.315e-6}, "narrower than the kit's 0.42 um"),
+    ({"triode_ratio": 0.396}, {"triode_ratio": 0.398}, "no gate diode up to 100 um"),
 ], ids=["no drop", "drop", "narrow", "wide"])
 def test_a_reference_just_past_a_limit_is_refused(slow_nfet, past, inside, message):
     assert message in refusal(slow_nfet, **past)
@@ -213,7 +227,7 @@ def test_a_reference_just_past_a_limit_is_refused(slow_nfet, past, inside, messa
 
 
 def test_a_reference_just_inside_every_limit_is_sized(slow_nfet):
-    for change in ({"ratio": 3.96}, {"current": 0.36e-6}, {"triode_ratio": 0.38}):
+    for change in ({"ratio": 3.96}, {"current": 0.315e-6}, {"triode_ratio": 0.398}):
         assert solve(slow_nfet, **change)["gate_w_um"] >= 0.42
 
 

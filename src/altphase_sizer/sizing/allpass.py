@@ -38,6 +38,12 @@ GAIN_ROW_DB      = 0.5
 TAIL_GM_ID       = 14.0
 MIRROR_GM_ID     = 18.0
 LINE_A           = 4e-6     # tail line at tt
+FEED_A           = 1.5e-6   # cascode gate feed of the stage's NMOS mirrors at tt
+# The cascode gate diode is narrow at this feed (0.65 um), and the kit bins it
+# apart from the tables' 5 um devices. Sized from the tables it put vcnt 33 mV
+# above its target at tt, so its width is taken at a VGS 22 mV lower, which
+# lands within 5 mV.
+FEED_SHIFT_V     = 0.022
 SERVO_SCALE      = 6        # main pair over the servo's replica
 SERVO_DROP_A     = 3e-6     # current through the servo resistor
 SERVO_CAP_UM     = 22.0
@@ -55,17 +61,20 @@ REFERENCE_RATIO  = 8
 # A triode device stands in for its resistor, so slow_passives_low gets the
 # same current.
 REFERENCE_SLOW_A = 3.15e-6
+CORE_SHARE       = 0.5      # current of the core's three branches over the copy to wn
 TRIODE_RATIO     = 2        # triode device over the gate diode, both at TRIODE_L_UM
 TRIODE_L_UM      = 4.0
 WIDE_VDS_V       = 0.18     # the cascode holds the wide device near this
 GATE_MAX_W_UM    = 100.0
 # The kit bins the reference's devices apart from the tables' 5 um ones. At
 # slow the schematic's drop is 1.0 mV and its gate diode 5.6 mV above the
-# tables', and its triode device carries 4.4% more, which together move the
-# current by about 20%. The sizing adds them, as op_branches measures them.
+# tables', which the sizing adds, as op_branches measures them. The core at half
+# current has a narrower gate diode and triode device, in other bins, and the
+# triode gain is refit as one factor so that slow_cold keeps the 3.01 uA per
+# branch of the full-current core (3.25 uA at slow).
 DROP_SHIFT_V     = 0.0010
 GATE_SHIFT_V     = 0.0056
-TRIODE_GAIN      = 1.044
+TRIODE_GAIN      = 0.98
 RESISTOR_W_UM    = 1.0
 MIM_CA_F_UM2     = 2e-15
 MIM_DW_UM        = 0.15
@@ -100,8 +109,8 @@ FIXED = {
     "start_pullup":    ("pfet_01v8_lvt", 0.42, 20.0),
     "reference_n":     ("nfet_01v8_lvt", 4.0, 2.0),
     "reference_p":     ("pfet_01v8_lvt", 4.0, 2.0),
-    "reference_diode": ("nfet_01v8_lvt", 40.0, 1.0),
-    "wide_cascode":    ("nfet_01v8_lvt", 40.0, 1.0),
+    "reference_diode": ("nfet_01v8_lvt", 20.0, 1.0),
+    "wide_cascode":    ("nfet_01v8_lvt", 20.0, 1.0),
     "ea_pair":         ("pfet_01v8_lvt", 8.0, 0.5),
     "ea_cascode_p":    ("pfet_01v8_lvt", 8.0, 0.5),
     "ea_mirror_n":     ("nfet_01v8_lvt", 6.0, 1.0),
@@ -129,12 +138,12 @@ QUIESCENT_RATIO = 4.5       # output pair current over the stack current
 SHUNT_SCALE     = 4         # shunt diode over its reference
 
 COMPENSATION = {"cc_um": 6.0, "rc_ohm": 6900.0, "shunt_ohm": 2650.0}
-DIVIDER_SCALE = 40          # reference divider against R1's Thevenin pair
+DIVIDER_SCALE = 80          # reference divider against R1's Thevenin pair
 CASCODE_GATE_RATIO = 0.10   # PMOS cascode gate of the servo and error amplifier, over VDD
 
 # Cascode gate shift of each pair, a diode from the tail into a sink from the reference
 SHIFT_L_UM       = 4.0
-SHIFT_A          = 2.0e-6   # per pair at tt, a copy of the tail line so that it follows the pair
+SHIFT_A          = 1.7e-6   # per pair at tt, a copy of the tail line so that it follows the pair
 SHIFT_MOST_W_UM  = 100.0
 SHIFT_CAP_UM     = 12.0     # gate node to tail, per pair
 # Pair VSD over its VDSAT at rest. At 40 to 60 mV the pairs' gds nearly tripled and
@@ -562,11 +571,14 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
     servo_resistor = SERVO_SCALE * r1 * SERVO_RATIO
 
     vcn_stage = cascode_n["vgs"] + mirror["vdsat"] + 0.05
+    devices["cascode_feed"] = device("pfet_01v8_lvt",
+                                     round_um(devices["tail"]["w"] * FEED_A / tail_current, 0.05), 1.0)
+    feed_vgs = vcn_stage - FEED_SHIFT_V
     devices["stage_cascode_bias"] = device("nfet_01v8_lvt", round_um(
-        LINE_A / nfet.lookup("id/w", l=4.0, vds=vcn_stage, vgs=vcn_stage), 0.05), 4.0)
+        FEED_A / nfet.lookup("id/w", l=4.0, vds=feed_vgs, vgs=feed_vgs), 0.05), 4.0)
 
-    # shift sinks, copies of the tail line on the cascode bias's gate
-    sink_w = round_um(devices["stage_cascode_bias"]["w"] * SHIFT_A / LINE_A, 0.01 * SERVO_SCALE)
+    # shift sinks, copies of the tail line on the cascode gate diode
+    sink_w = round_um(devices["stage_cascode_bias"]["w"] * SHIFT_A / FEED_A, 0.01 * SERVO_SCALE)
     devices["shift_sink_n"] = device("nfet_01v8_lvt", sink_w, 4.0)
     # the replica's sink keeps the W/L of a sixth, at the kit's least width
     least = DEVICES["nfet_01v8_lvt"]["min_w"] / 1000
@@ -574,16 +586,19 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
     devices["replica_shift_sink_n"] = device("nfet_01v8_lvt", replica_w,
                                              round_um(4.0 * replica_w * SERVO_SCALE / sink_w, 0.01))
 
-    # conveyor reference, sized at slow
+    # conveyor reference, sized at slow, with its core at a share of the copy's current
     _, diode_w, diode_l = FIXED["reference_diode"]
-    reference = solve_triode(tables[("nfet_01v8_lvt", "ss", 85)], REFERENCE_SLOW_A, (diode_w, diode_l),
-                             REFERENCE_RATIO, TRIODE_RATIO)
+    core = CORE_SHARE * REFERENCE_SLOW_A
+    reference = solve_triode(tables[("nfet_01v8_lvt", "ss", 85)], core, (diode_w, diode_l), REFERENCE_RATIO,
+                             TRIODE_RATIO)
     gate_w = round_um(reference["gate_w_um"], 0.01)
-    reference.update(current_a=REFERENCE_SLOW_A, corner="slow", gate_w_um=gate_w,
+    reference.update(current_a=REFERENCE_SLOW_A, core_a=core, corner="slow", gate_w_um=gate_w,
                      triode_w_um=round_um(TRIODE_RATIO * gate_w, 0.01))
     reference_w = FIXED["reference_n"][1]
     for name, spec in FIXED.items():
         devices[name] = device(*spec)
+    kind, reference_p_w, reference_p_l = FIXED["reference_p"]
+    devices["core_p"] = device(kind, round_um(CORE_SHARE * reference_p_w, 0.01), reference_p_l)
     devices["reference_wide"] = device("nfet_01v8_lvt", REFERENCE_RATIO * diode_w, diode_l)
     devices["reference_gate"] = device("nfet_01v8_lvt", gate_w, TRIODE_L_UM)
     devices["reference_triode"] = device("nfet_01v8_lvt", reference["triode_w_um"], TRIODE_L_UM)
@@ -726,7 +741,8 @@ def report(design):
         f"  C_nom               {design['c1']['c_nom_f'] * 1e12:8.3f} pF, unit "
         f"{design['c1']['unit_side_um']:.2f} um on a side, {design['c1']['fixed_units']} fixed units",
         f"  servo resistor      {design['servo_resistor_ohm']:8.0f} ohm",
-        f"  conveyor reference  {design['reference']['current_a'] * 1e6:8.2f} uA per branch at slow, "
+        f"  conveyor reference  {design['reference']['current_a'] * 1e6:8.2f} uA to wn at slow, "
+        f"{design['reference']['core_a'] * 1e6:.2f} uA per core branch, "
         f"gate diode W {design['reference']['gate_w_um']:.2f} um, drop {design['reference']['drop_v'] * 1e3:.0f} mV",
         "Reference-level window",
     ]
