@@ -232,84 +232,84 @@ supply current at fast (0.9 uA) are thin.
      - fast_hot
      - Limit
    * - supply_current (uA)
-     - 357.3
-     - 321.3
-     - 399.1
-     - 449.2
-     - 271.7
-     - 450.7
+     - 342.8
+     - 307.2
+     - 382.8
+     - 430.2
+     - 261.6
+     - 429.9
      - 400
    * - start_up (us)
-     - 0.71
-     - 1.00
-     - 0.54
-     - 0.65
-     - 1.15
-     - 0.45
+     - 1.02
+     - 1.19
+     - 0.74
+     - 1.05
+     - 1.26
+     - 0.90
      - 10
    * - pole (MHz)
-     - 10.10
-     - 9.55
-     - 10.35
+     - 9.95
      - 9.67
-     - 10.46
-     - 9.68
+     - 10.42
+     - 9.63
+     - 10.79
+     - 9.65
      - 9 to 11
    * - phase_at_pole (deg)
-     - -93.75
-     - -94.80
-     - -92.99
-     - -92.59
-     - -96.49
-     - -92.81
+     - -93.38
+     - -94.52
+     - -92.85
+     - -92.04
+     - -96.77
+     - -92.33
      - -95 to -85
    * - gain_flatness (dB)
-     - 0.13
-     - 0.30
-     - 0.14
-     - 0.23
-     - 0.89
-     - 0.24
+     - 0.19
+     - 0.18
+     - 0.19
+     - 0.35
+     - 0.90
+     - 0.36
      - 0.5
    * - distortion (%)
      - 0.62
-     - 0.90
+     - 0.87
      - 0.50
-     - 0.36
-     - 1.42
-     - 0.31
+     - 0.35
+     - 1.40
+     - 0.30
      - 1
    * - input_impedance (ohm)
-     - 134
-     - 187
-     - 95
-     - 134
+     - 137
+     - 185
+     - 101
+     - 132
      - 327
-     - 160
+     - 166
      - 200
    * - output_impedance (kohm)
-     - 479
-     - 464
+     - 509
+     - 516
+     - 482
      - 473
-     - 422
-     - 526
-     - 221
+     - 579
+     - 223
      - 50 (stretch)
    * - pole_tuning
-     - 2.22
-     - 2.57
-     - 2.13
-     - 1.71
-     - 2.46
-     - 1.99
+     - 2.17
+     - 2.38
+     - 2.14
+     - 1.73
+     - 2.48
+     - 1.86
      - 2 (stretch)
    * - trim_code
      - 14
-     - 6
+     - 5
+     - 27
      - 28
-     - 29
-     - 6
-     - 28
+     - 5
+     - 27
      - 0 to 31
 
 Over the 30 mismatch samples at tt of the schematic before this sizing (runs B

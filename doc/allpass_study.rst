@@ -66,7 +66,7 @@ the servo's own range is used up.
 The figures of this study come from the runs in the following table. Runs A,
 A2, B, C, F and G simulate the schematic as it was before the cascode gate
 shift of section 5.8, runs H, J and N intermediate schematics of this study,
-and runs O and R the committed schematic. Runs D, E, I, K, L, M, P, Q and S were
+and runs O and R the committed schematic. Runs D, E, I, K, L, M, P, Q, S, T and U were
 made on copies of the project or on branches while the design was changed, and
 their edits are not committed. Their figures describe the variants of sections
 7 and 9, not the committed schematic.
@@ -164,13 +164,25 @@ their edits are not committed. Their figures describe the variants of sections
      - The benches of run N on a copy with the servo ratio at 1.059
      - gm R1' raised toward 0.975 at tt
    * - R
-     - The command of run N
-     - The committed schematic, at the six corners
+     - The command of run N, and ``signoff sim signoff/allpass.toml ac tran
+       --schematic --samples 30 --corner tt``
+     - The committed schematic, at the six corners and on signoff's 30
+       samples at tt
    * - S
      - ``signoff sim signoff/allpass.toml op ac tran op_branches study_conveyor
        study_section --schematic --samples 0 -j 3`` on a branch, with each
        variant's netlist swapped in
      - The conveyor at slow_cold, and seven variants of it
+   * - T
+     - ``signoff sim signoff/allpass.toml op_branches --schematic --samples 30
+       --corner tt`` on copies with ``mult=1e12`` on one group of the servo's
+       devices at a time, or with that group enlarged, and the benches of run
+       N with the servo's replica pair and mirror enlarged
+     - The servo's gm error by group: the replica pair and its NMOS mirror
+   * - U
+     - ``signoff sim signoff/allpass.toml op ac tran op_branches --schematic
+       --samples 0 -j 3`` on a branch, for each of 18 variants
+     - The supply at slow_passives_low and fast_hot
 
 The study benches that no row uses are listed in the following table. Each
 runs the trim search of the ac bench where it needs C1, and each takes its
@@ -233,11 +245,11 @@ and the design point is set against the sizing's sweep in section 9.
      - Value at tt
      - Set by
    * - gm of the stage
-     - 0.362 mS (run R, study_section)
-     - The servo's gm R1' of 0.944 at tt, which keeps the phase and gain rows
+     - 0.357 mS (run R, study_section)
+     - The servo's gm R1' of 0.930 at tt, which keeps the phase and gain rows
        at slow (section 5.2). Each pair is two drawn cells per side (W 48 um,
        L 0.5 um), sized for 32.4 uA per side at gm/ID 12.8 and held by the
-       servo at 30.0 uA
+       servo at 29.0 uA
    * - R1
      - 2606 ohm (run R)
      - The chosen point of section 9 (R1 2600 ohm, gm/ID 12.8), which keeps
@@ -246,7 +258,7 @@ and the design point is set against the sizing's sweep in section 9.
    * - C1
      - 0.70 to 1.475 C_nom, C_nom 5.65 pF
      - The 10 MHz pole with the R C spread of the corners inside the trim
-       range. The trim codes of run R are 14, 6, 28, 29, 6 and 28 at tt, slow,
+       range. The trim codes of run R are 14, 5, 27, 28, 5 and 27 at tt, slow,
        fast, slow_passives_low, slow_cold and fast_hot
    * - Reference level
      - 0.331 VDD
@@ -255,7 +267,7 @@ and the design point is set against the sizing's sweep in section 9.
        benches hold ``out``
    * - Stage cascodes
      - PMOS W 76 um, L 0.5 um near gm/ID 14, in their pair's tail well, with
-       the gate one diode VSG (W 4.44 um, L 4 um, 2 uA at tt) below the tail
+       the gate one diode VSG (W 4.44 um, L 4 um, 1.7 uA at tt) below the tail
      - The pair's VSD (0.21 V at tt, run R), about 0.1 V above its VDSAT at
        rest. The diode's sink copies the tail line, so its current follows the
        pair's
@@ -263,9 +275,9 @@ and the design point is set against the sizing's sweep in section 9.
      - PMOS W 323 um, L 1 um near gm/ID 14
      - The tail's VDSAT, which sets the window's upper edge at slow_cold
    * - Conveyor bias
-     - 3.1 uA per branch from a reference without a resistor; 8 uA quiescent
-       in the output pair, 9 uA per side in the error amplifier, about 6 uA in
-       the shunt
+     - 3.1 uA per branch from a reference without a resistor, whose core runs
+       at half that; 8 uA quiescent in the output pair, 9 uA per side in the
+       error amplifier, about 6 uA in the shunt
      - Class-AB operation at 20 uA peak, the loop's margin and the input
        impedance, with a branch current that does not grow at low resistance
    * - Compensation
@@ -300,82 +312,82 @@ and gain rows test it (section 6). The worst of the conveyor loop's margins at
    * - Supply current (uA)
      - 380 at slow_passives_low and fast_hot
      - supply_current
-     - 357.3
-     - 321.3
-     - 399.1
-     - 449.2
-     - 271.7
-     - 450.7
+     - 342.8
+     - 307.2
+     - 382.8
+     - 430.2
+     - 261.6
+     - 429.9
      - Missed
    * - Reference-level window (mV)
      - 50 or more
      - every row
-     - 288
-     - 188
-     - 378
-     - 273
-     - 69
+     - 286
+     - 208
+     - 377
+     - 272
+     - 85
      - 85
      - Met
    * - Input impedance at 1 MHz (ohm)
      - 50
      - input_impedance
-     - 134
-     - 187
-     - 95
-     - 134
+     - 137
+     - 185
+     - 101
+     - 132
      - 327
-     - 160
+     - 166
      - Missed
    * - Output resistance at n over R1
      - 100 or more
      - gain_flatness, phase_at_pole
-     - 161
+     - 170
+     - 135
+     - 196
+     - 194
+     - 158
      - 123
-     - 192
-     - 174
-     - 143
-     - 121
      - Met
    * - Output resistance at p over R1
      - 100 or more
      - gain_flatness, phase_at_pole
-     - 1998
-     - 2095
-     - 1859
-     - 2443
+     - 2003
+     - 2096
+     - 1872
+     - 2439
      - 2052
-     - 1954
+     - 1974
      - Met
    * - gm R1'
      - 0.97 to 1.03
      - gain_flatness
-     - 0.944
-     - 0.952
-     - 0.945
-     - 0.933
+     - 0.930
+     - 0.936
+     - 0.934
+     - 0.913
      - 0.972
-     - 0.933
+     - 0.913
      - Missed at five corners
    * - Excess phase at the pole (deg)
      - 2.5 or less
      - phase_at_pole
-     - 1.89
-     - 2.18
-     - 1.60
-     - 1.48
-     - 2.95
-     - 1.58
+     - 1.90
+     - 2.27
+     - 1.69
+     - 1.50
+     - 3.12
+     - 1.63
      - Missed at slow_cold
    * - Pole of R1 with Cp (MHz)
      - 600 or more
      - gain_flatness
-     - 741
+     - 742
      - 619
-     - 898
-     - 871
-     - 614
-     - 885
+     - 895
+     - 872
+     - 613
+     - 886
      - Met
    * - Capacitance on p (fF)
      - 1/(2 pi 600 MHz R1)
@@ -383,9 +395,9 @@ and gain rows test it (section 6). The worst of the conveyor loop's margins at
      - 82
      - 85
      - 81
-     - 81
+     - 80
      - 91
-     - 78
+     - 77
      - Met
    * - Conveyor gain at 10 kHz
      - 0.99 to 1.01
@@ -400,22 +412,22 @@ and gain rows test it (section 6). The worst of the conveyor loop's margins at
    * - Conveyor gain at 30 MHz
      - 0.99 to 1.01
      - gain_flatness
-     - 1.046
+     - 1.047
      - 1.068
-     - 1.032
+     - 1.034
      - 1.045
      - 1.117
-     - 1.042
+     - 1.044
      - Missed
    * - Conveyor loop phase margin (deg)
      - 60 or more
      - input_impedance, gain_flatness, start_up
-     - 58.7
-     - 52.4
+     - 59.7
+     - 52.0
      - 55.3
-     - 52.8
-     - 56.1
-     - 54.7
+     - 52.3
+     - 56.0
+     - 54.6
      - Missed
    * - Conveyor THD at 20 uA peak (%)
      - Well below 1
@@ -425,14 +437,14 @@ and gain rows test it (section 6). The worst of the conveyor loop's margins at
      - 0.09
      - 0.03
      - 0.37
-     - 0.08
+     - 0.09
      - Met
    * - Stage's THD share at out (%)
      - 0.5 or less
      - distortion
-     - 0.36
-     - 0.52
-     - 0.34
+     - 0.38
+     - 0.50
+     - 0.35
      - 0.24
      - 1.31
      - 0.22
@@ -454,92 +466,92 @@ table, with the trim code that the search chose at each corner.
      - fast_hot
      - Limit
    * - supply_current (uA)
-     - 357.3
-     - 321.3
-     - 399.1
-     - 449.2
-     - 271.7
-     - 450.7
+     - 342.8
+     - 307.2
+     - 382.8
+     - 430.2
+     - 261.6
+     - 429.9
      - 400
    * - start_up (us)
-     - 0.71
-     - 1.00
-     - 0.54
-     - 0.65
-     - 1.15
-     - 0.45
+     - 1.02
+     - 1.19
+     - 0.74
+     - 1.05
+     - 1.26
+     - 0.90
      - 10
    * - pole (MHz)
-     - 10.10
-     - 9.55
-     - 10.35
+     - 9.95
      - 9.67
-     - 10.46
-     - 9.68
+     - 10.42
+     - 9.63
+     - 10.79
+     - 9.65
      - 9 to 11
    * - phase_at_pole (deg)
-     - -93.75
-     - -94.80
-     - -92.99
-     - -92.59
-     - -96.49
-     - -92.81
+     - -93.38
+     - -94.52
+     - -92.85
+     - -92.04
+     - -96.77
+     - -92.33
      - -95 to -85
    * - gain_flatness (dB)
-     - 0.13
-     - 0.30
-     - 0.14
-     - 0.23
-     - 0.89
-     - 0.24
+     - 0.19
+     - 0.18
+     - 0.19
+     - 0.35
+     - 0.90
+     - 0.36
      - 0.5
    * - distortion (%)
      - 0.62
-     - 0.90
+     - 0.87
      - 0.50
-     - 0.36
-     - 1.42
-     - 0.31
+     - 0.35
+     - 1.40
+     - 0.30
      - 1
    * - input_impedance (ohm)
-     - 134
-     - 187
-     - 95
-     - 134
+     - 137
+     - 185
+     - 101
+     - 132
      - 327
-     - 160
+     - 166
      - 200
    * - output_impedance (kohm)
-     - 479
-     - 464
+     - 509
+     - 516
+     - 482
      - 473
-     - 422
-     - 526
-     - 221
+     - 579
+     - 223
      - 50 (stretch)
    * - pole_tuning
-     - 2.22
-     - 2.57
-     - 2.13
-     - 1.71
-     - 2.46
-     - 1.99
+     - 2.17
+     - 2.38
+     - 2.14
+     - 1.73
+     - 2.48
+     - 1.86
      - 2 (stretch)
    * - trim_code
      - 14
-     - 6
+     - 5
+     - 27
      - 28
-     - 29
-     - 6
-     - 28
+     - 5
+     - 27
      - 0 to 31
 
 Every binding row is met at the four locked corners but the supply current at
-slow_passives_low, and the supply current at fast is 0.9 uA inside its limit.
-The new corners add misses: the supply current at fast_hot, and the phase, the
+slow_passives_low, and the supply current at fast has 17 uA of margin. The
+new corners add misses: the supply current at fast_hot, and the phase, the
 gain, the distortion and the input impedance at slow_cold, where the
-conveyor's loop crosses at 32 MHz and its current falls to 51 uA (section 9.5).
-The phase at slow is 0.20 degrees inside its limit.
+conveyor's loop crosses at 32 MHz and its current falls to 47 uA (section 9.5).
+The phase at slow is 0.48 degrees inside its limit.
 
 
 5 Notes on the budgets
@@ -551,7 +563,7 @@ The phase at slow is 0.20 degrees inside its limit.
 The supply current at tt and its growth to slow_passives_low and to fast and
 hot at 1.65 V are listed by branch in the following table (run R,
 op_branches). The stage's branch holds both pairs' tails with the cascode gate
-shifts (3.7 uA at tt), the servo, the tail line and the cascode feeds.
+shifts (3.4 uA at tt), the servo, the tail line and the cascode feeds.
 
 .. list-table:: Supply current by branch (run R)
    :header-rows: 1
@@ -566,11 +578,11 @@ shifts (3.7 uA at tt), the servo, the tail line and the cascode feeds.
      - Growth
    * - Stage tails, shifts and servo (track gm)
      - 110
-     - 147.2
-     - 196.3
-     - 1.33
-     - 192.5
+     - 139.9
+     - 183.1
      - 1.31
+     - 181.8
+     - 1.30
    * - R1's Thevenin pair
      - 105
      - 127.5
@@ -580,31 +592,34 @@ shifts (3.7 uA at tt), the servo, the tail line and the cascode feeds.
      - 1.24
    * - Conveyor and its reference
      - 50
-     - 79.4
-     - 87.9
-     - 1.11
-     - 96.4
-     - 1.21
+     - 73.8
+     - 84.1
+     - 1.14
+     - 88.3
+     - 1.20
    * - Reference divider
      - (counted in the total)
-     - 3.2
-     - 4.0
+     - 1.6
+     - 2.0
      - 1.26
-     - 4.0
+     - 2.0
      - 1.24
    * - Total
      - 270
-     - 357.3
-     - 449.2
+     - 342.8
+     - 430.2
      - 1.26
-     - 450.7
-     - 1.26
+     - 429.9
+     - 1.25
 
-Every branch is still above its share. The conveyor's branch now grows 1.11
+Every branch is still above its share. The conveyor's branch now grows 1.14
 times to slow_passives_low in place of 1.44, because its reference no longer
 follows low resistance (run J took 33 uA off there), but the stage's branch
 gained about 10 uA from the cascode gate shifts (run H), whose lower pair VSD
 raised the pairs' gds, so that the servo holds the same gm with more current.
+The conveyor reference's core at half current, the cascode gate feed at
+1.5 uA, the shifts at 1.7 uA and the divider at 80 times R1's pair took 15 to
+16 uA off at both hot corners (run U).
 The gm-tracking share is set by two full pairs (z and zc), each of which needs
 the whole gm, and R1's pair by R1 = 2606 ohm at 0.331 VDD. The supply row's
 attempts and the sweep's view of the branches are in section 9.
@@ -615,11 +630,12 @@ attempts and the sweep's view of the branches are in section 9.
 
 The stage's gm is measured from p alone with n held still, and R1' is R1 in
 parallel with the output resistance at p, both from study_section. gm R1' is
-0.933 to 0.952 at five corners and 0.972 at slow_cold (run R), against
-0.961 to 0.979 in run A. The cascode gate shifts and the cascodes' well at the
-tail lowered it, and the sizing takes the servo's compression factor (1.0327)
-from the same measurement at tt, so its behavioural model gives 0.943 against
-0.944 simulated. The budget of 0.97 to 1.03 is missed. A servo ratio of 1.059
+0.913 to 0.936 at five corners and 0.972 at slow_cold (run R), against
+0.961 to 0.979 in run A. The cascode gate shifts, the cascodes' well at the
+tail and the larger replica lowered it, and the sizing takes the servo's
+compression factor (0.988) from the measurement at tt of run T, so its
+behavioural model gives 0.944 against 0.930 simulated in run R. The budget of
+0.97 to 1.03 is missed. A servo ratio of 1.059
 in place of 1.094 raised gm R1' to 0.961 to 1.000 (run Q) but put the phase at
 slow to -95.74 degrees and the gain error there to 0.54 dB, because a low
 gm R1' offsets both the excess phase (2.18 degrees at slow) and the conveyor's
@@ -728,82 +744,82 @@ the following table (run R, study_section, in mV, at the level of 0.331 VDD).
      - fast_hot
    * - Pair Z, device B (gate at n)
      - Falling
-     - 57
-     - 28
-     - 76
-     - 47
-     - 43
      - 67
+     - 41
+     - 82
+     - 64
+     - 56
+     - 73
    * - NMOS cascode at n (stage)
      - Falling
-     - 141
-     - 40
-     - 256
-     - 120
+     - 150
+     - 46
+     - 266
+     - 130
      - 147
-     - 131
+     - 152
    * - NMOS cascodes of the conveyor's copies
      - Falling
-     - 203
-     - 98
-     - 311
-     - 222
-     - 187
+     - 205
+     - 95
+     - 315
      - 220
+     - 187
+     - 223
    * - NMOS cascodes of the shunt's copies
      - Falling
-     - 183
-     - 79
-     - 290
-     - 204
+     - 184
+     - 77
+     - 293
+     - 201
      - 175
-     - 199
+     - 203
    * - PMOS cascode at n (stage)
      - Rising
-     - 231
-     - 189
-     - 302
-     - 226
-     - 438
-     - 18
+     - 219
+     - 171
+     - 295
+     - 208
+     - 424
+     - 12
    * - Tail of pair Z
      - Rising
-     - 256
-     - 160
-     - 342
-     - 313
-     - 27
-     - 467
+     - 260
+     - 166
+     - 344
+     - 320
+     - 29
+     - 472
    * - PMOS cascodes of the conveyor's copies
      - Rising
-     - 425
-     - 261
-     - 590
-     - 480
+     - 428
+     - 258
+     - 598
+     - 476
      - 416
-     - 431
+     - 439
    * - Bottom devices of the conveyor's copies
      - None
+     - -60
+     - -47
      - -57
-     - -49
-     - -51
-     - -57
+     - -55
      - -15
-     - -65
+     - -71
    * - Bottom devices of the shunt's copies
      - None
-     - 55
+     - 54
      - 62
-     - 49
+     - 46
      - 62
      - 16
-     - 66
+     - 63
 
 
-The narrowest margins are the tail's 26 mV at slow_cold and the PMOS
-cascode's 18 mV at fast_hot, the NMOS cascode's 40 mV at slow, and the pair's
-28 mV at slow. The window that study_section prints is 69 mV at slow_cold and
-85 mV at fast_hot, and 188 to 378 mV at the other corners.
+The narrowest margins are the tail's 29 mV at slow_cold and the PMOS
+cascode's 12 mV at fast_hot, the NMOS cascode's 46 mV at slow, and the pair's
+41 mV at slow. The window that study_section prints is 85 mV at slow_cold and
+at fast_hot, and 208 to 377 mV at the other corners.
 
 5.4 Conveyor
 ------------
@@ -1435,15 +1451,15 @@ point are listed in the following table.
 
 The terms that the model can't derive (the stage's gm over the pair's, the
 servo's and shifts' share of the stage's current, and a correction of each
-window edge) are means over runs H, M and N, with their spread given in the
+window edge) are means over runs H, M, N and R, with their spread given in the
 sizing's source. The model is compared with run R in tests/test_point.py, at
 the chosen point and level. Its figures and run R's are listed in the
-following table (model / run R). The model reads the stage's branch 11% high
-at fast_hot and the THD share 38% low at slow_cold, where the tail's margin
-is 26 mV and its current follows the common mode. At fast_hot the share
+following table (model / run R). The model reads the stage's branch 14% high
+at fast_hot and the THD share 37% low at slow_cold, where the tail's margin
+is 29 mV and its current follows the common mode. At fast_hot the share
 estimate is 0.04% against 0.23%, because the pair's third-order term nearly
 cancels in the tables' DC transfer there, so the estimate is a budget at
-slow_cold only. The capacitance on p is 74.7 fF in the model against 82.4 fF
+slow_cold only. The capacitance on p is 74.4 fF in the model against 82.3 fF
 from study_section at tt.
 
 .. list-table:: Model against the schematic at the chosen point (model / run R)
@@ -1458,47 +1474,47 @@ from study_section at tt.
      - R1's pair (uA)
      - THD share (%)
    * - tt
-     - 269 / 256
-     - 139 / 141
-     - 269 / 288
-     - 148.6 / 147.2
+     - 269 / 260
+     - 139 / 150
+     - 269 / 286
+     - 144.9 / 139.9
      - 127.8 / 127.5
-     - 0.36 / 0.36
+     - 0.37 / 0.38
    * - slow
-     - 175 / 160
-     - 44 / 40
-     - 215 / 217
-     - 137.9 / 144.2
+     - 175 / 166
+     - 44 / 46
+     - 215 / 213
+     - 134.5 / 135.5
      - 97.7 / 98.8
-     - 0.40 / 0.52
+     - 0.41 / 0.50
    * - fast
-     - 355 / 342
-     - 242 / 256
-     - 347 / 378
-     - 151.3 / 145.4
+     - 355 / 344
+     - 242 / 266
+     - 347 / 377
+     - 147.6 / 139.0
      - 169.7 / 167.0
-     - 0.51 / 0.34
+     - 0.51 / 0.35
    * - slow_passives_low
-     - 323 / 313
-     - 147 / 120
-     - 246 / 273
-     - 202.5 / 196.3
+     - 323 / 320
+     - 147 / 130
+     - 246 / 272
+     - 197.4 / 183.1
      - 159.5 / 161.0
-     - 0.18 / 0.24
+     - 0.19 / 0.24
    * - slow_cold
-     - 43 / 26
+     - 43 / 29
      - 127 / 147
-     - 485 / 481
-     - 104.3 / 113.3
+     - 485 / 480
+     - 101.7 / 108.8
      - 104.0 / 104.8
-     - 0.81 / 1.31
+     - 0.82 / 1.31
    * - fast_hot
-     - 465 / 467
-     - 147 / 131
+     - 465 / 472
+     - 147 / 152
      - 63 / 85
-     - 212.1 / 192.5
+     - 206.8 / 181.8
      - 159.5 / 157.5
-     - 0.04 / 0.23
+     - 0.04 / 0.22
 
 9.2 Region
 ----------
@@ -1512,11 +1528,11 @@ names the budgets that the point misses.
 
    gm/ID \ R1   2400   2800   3200   3600   4000   4400
             12    SWT    SWT   SWLT   SWLT   SWLT    WLT
-            13    SWT    SWT   SWLT   SWLT   SWLT    WLT
+            13    SWT    SWT   SWLT   SWLT    WLT    WLT
             14    SWT    SWT    SWT   SWLT    WLT    WLT
-            15    SWT    SWT    SWT   SWLT    WLT   WLCT
+            15    SWT    SWT    SWT    WLT    WLT   WLCT
             16    SWT    SWT    SWT     WT   WLCT   WLCT
-            17    SWT    SWT   SWCT    WCT   WLCT   WLCT
+            17    SWT    SWT    WCT    WCT   WLCT   WLCT
 
 No point holds every budget. The THD share at slow_cold misses everywhere:
 the servo lowers the tail where gm/ID rises, and even the pair sized for
@@ -1534,8 +1550,8 @@ sizes the section at a chosen one.
 The section is sized at R1 2600 ohm and gm/ID 12.8, the drawn pair's point,
 because the phase and the distortion rows at the locked corners hold there
 and not at the points that save supply (section 9.4). The point misses the
-supply budget (540 uA with the trims, 454 and 472 uA untrimmed in the model,
-449 and 451 uA in run R), the THD share (0.81% in the model, 1.31% in run R),
+supply budget (524 uA with the trims, 443 and 457 uA untrimmed in the model,
+430 uA at both in run R), the THD share (0.82% in the model, 1.31% in run R),
 and the window at fast_hot_low (31 mV, a crossing that is not a corner yet).
 Its windows and the level of 0.331 VDD are listed in the following table
 (sizing report, and the window that study_section prints in run R).
@@ -1552,34 +1568,34 @@ Its windows and the level of 0.331 VDD are listed in the following table
      - study_section window (mV, run R)
    * - tt
      - 1.50
-     - 0.358 to 0.766
+     - 0.358 to 0.765
      - 0.497
-     - 268
-     - 288
+     - 269
+     - 286
    * - slow
      - 1.35
      - 0.403 to 0.622
      - 0.447
      - 215
-     - 188
+     - 208
    * - fast
      - 1.65
      - 0.304 to 0.901
      - 0.546
      - 347
-     - 378
+     - 377
    * - slow_passives_low
      - 1.65
-     - 0.399 to 0.869
+     - 0.400 to 0.869
      - 0.546
      - 246
-     - 273
+     - 272
    * - slow_cold
      - 1.35
      - 0.320 to 0.490
      - 0.447
      - 170
-     - 69
+     - 85
    * - fast_hot
      - 1.65
      - 0.400 to 1.011
@@ -1627,20 +1643,26 @@ close it are listed in the following table with the rows they cost.
      - 445.1 and 445.9
      - Dropped. The NMOS cascode at n kept 9 mV at slow, and the THD at slow
        rose to 1.02% and the phase there fell to -95.66 degrees
+   * - Reference core at half current, cascode gate feed at 1.5 uA, shifts
+       at 1.7 uA, divider at 80 times R1's pair (run U, 18 variants)
+     - 432.2 and 433.0, from 447.6 and 449.2
+     - Kept. Every other variant that took current off the tails or R1's
+       pair raised the THD at slow above 0.93% or at slow_cold above 1.43%
    * - The committed schematic (run R)
-     - 449.2 and 450.7
-     - The cascode gate shifts cost about 10 uA over run J (section 5.1)
+     - 430.2 and 429.9
+     - The cascode gate shifts cost about 10 uA over run J (section 5.1), and
+       the servo's larger replica lowered gm R1' and the tails
 
 9.5 Slow and cold
 -----------------
 
-At slow_cold the phase (-96.49 degrees), the gain (0.89 dB), the distortion
-(1.42%) and the input impedance (327 ohm) miss (run R). The conveyor draws 51
-uA there against 79 uA at tt, although its reference holds 3.0 uA against 3.1
+At slow_cold the phase (-96.77 degrees), the gain (0.90 dB), the distortion
+(1.40%) and the input impedance (327 ohm) miss (run R). The conveyor draws 47
+uA there against 74 uA at tt, although its reference holds 3.0 uA against 3.1
 uA, its loop crosses at 32 MHz against 110 MHz at tt, and its gain is 1.12 at
-30 MHz, which together set the input impedance, the excess phase (2.95
+30 MHz, which together set the input impedance, the excess phase (3.12
 degrees) and the gain at high frequency. The stage's share of THD is 1.31%,
-with its tail 26 mV above VDSAT at the full swing, so that its current follows
+with its tail 29 mV above VDSAT at the full swing, so that its current follows
 the common mode. The conveyor alone gives 0.37%.
 
 The conveyor's operating point at slow_cold (run S, ``signoff sim
@@ -1763,11 +1785,32 @@ the following table were not kept.
 ---------------
 
 With W of the drawn pair cells halved and the servo's replica, R1 and the
-trims as they are (run P), the pair's gm falls 26 to 28% at the six corners
-(op_branches pair_gm_us, from 392 to 291 uS at tt and from 344 to 255 uS at
+trims as they are (run P), the pair's gm falls 25 to 27% at the six corners
+(op_branches pair_gm_us, from 386 to 289 uS at tt and from 336 to 253 uS at
 slow), more than the 11 to 22% that halving W alone takes off, because the
-halved pair's VSD margin falls from 66 to 13 mV at slow. The slow corner's code
-goes from 6 to 0 and its pole to 8.10 MHz, and slow_cold's to 8.85 MHz at code
-0, so the pole row catches the fault at both, and the other corners trim it
-in (codes 2 and 11). The gain error reaches 1.7 to 2.6 dB at every corner.
-The fault's entry comes with the planted faults.
+halved pair's VSD margin falls from 81 to 30 mV at slow. The slow corner's code
+goes from 5 to 0 and its pole to 8.38 MHz, so the pole row catches the fault
+there. At slow_cold the code also goes to 0 but the pole stays at 9.27 MHz,
+and the other corners trim it in (codes 3, 12, 13 and 12). The gain error
+reaches 1.6 to 2.7 dB at every corner. The fault's entry comes with the
+planted faults.
+
+9.8 Servo under mismatch
+------------------------
+
+With the new reference and the cascode gate shifts, one of signoff's 30
+samples at tt took the servo's gm 49% high and its pole to 14.88 MHz at the
+top code, and a second to 12.60 MHz, where runs B and F kept every pole at
+9.89 to 10.42 MHz. A mismatch run with ``mult=1e12`` on one group of the
+servo's devices at a time (run T) put the pair's current at 20.5 to 88.3 uA
+per side with every group drawn, 21.6 to 48.5 uA without the replica pair's
+mismatch, 21.8 to 51.4 uA without its NMOS mirror's, and unchanged without
+the drop and comparison sources'. The replica pair was therefore drawn with
+W and L twice a sixth of the stage's (16 um, 1 um), and its mirror with W and L
+four times (28.6 um, 4 um), which gave 22.2 to 41.6 uA on the same draws. The
+longer replica lowered gm R1', and the servo ratio came down from 1.094 to
+1.0466 to hold it. On the committed schematic (run R) the pole holds at 9.88 to
+10.13 MHz over the 30 samples, while the phase misses in 8 samples (down to
+-100.4 degrees), the gain in 18 (up to 1.89 dB) and the THD in 9 (up to 1.65%),
+which the study of the gain and phase under mismatch takes up.
+

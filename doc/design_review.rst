@@ -477,7 +477,10 @@ section (section 2).
      - gm_C R1' a_p keeps a sigma of at most 1.2%, by R1's trim where the
        servo alone can't, and gm is never trimmed.
      - Not built yet (the gain and phase under mismatch). The mismatch rows
-       on signoff's seeds run in CI (run O) and still miss.
+       on signoff's seeds run in CI (run O) and still miss. The replica pair
+       and its NMOS mirror, which a mismatch run named as the servo's error,
+       were enlarged so that the C1 trim holds every pole (run T, Study
+       section 9.8).
    * - DR-27
      - Without the servo's mismatch the conveyor's output devices give a_p
        and a_n a sigma of 2.0 to 3.1%, and 4 to 8 of 30 samples miss
@@ -502,7 +505,7 @@ section (section 2).
      - The sizing's design-point sweep (windows at the six corners and two
        more crossings), study_section at the six corners (run R), and op,
        ac and tran at slow_cold in CI (run O). At slow_cold the tail keeps
-       26 mV and the NMOS cascode at n 146 mV at the full swing (run N). The
+       29 mV and the NMOS cascode at n 147 mV at the full swing (run R). The
        pairs' bodies at their common source were built and dropped (run K):
        VSG fell only 33 mV at slow and cold, and the pair lost as much VSD.
    * - DR-29
@@ -514,8 +517,9 @@ section (section 2).
        at 1.65 V.
      - The op bench at slow_passives_low and fast_hot in CI (run O) and
        op_branches at the six corners (run R). The reference's change took
-       33 uA off at slow_passives_low (run J). The row still misses (448 and
-       449 uA), and the three attempts are in the study (section 9).
+       33 uA off at slow_passives_low (run J), and four smaller changes 16 uA
+       more (run U). The row still misses (430 uA at both, run R), and the
+       attempts are in the study (section 9.4).
    * - DR-30
      - The halved-pair catch at slow needs gm to fall about 24%. It is lost if
        the fault also halves the servo's replica or if gm is trimmed.
@@ -523,7 +527,7 @@ section (section 2).
      - The patch halves only the drawn pair cells, and gm is never trimmed.
      - The fault entries come with the crossings and planted faults. A copy
        of the schematic with the pair cells halved (run P) is caught at slow
-       and slow_cold (pole 8.10 and 8.85 MHz at code 0).
+       (pole 8.38 MHz at code 0).
    * - DR-31
      - T(0) = -(gm_C/gm_Z) a_n has a sigma of 2.4 to 3.4%, which the C1 and
        R1 trims leave as it is.
@@ -545,9 +549,9 @@ section (section 2).
        gm, short of the 24% that the catch at slow needs.
      - Blocks the halved-pair fault
      - None that keeps the design. The entry is kept and its escape listed.
-     - Run P: at the chosen point the pair's gm falls 26 to 28% at the six
+     - Run P: at the chosen point the pair's gm falls 25 to 27% at the six
        corners, because the halved pair also loses VSD margin, so the slow
-       corner's code goes from 5 to 0 and the pole to 8.10 MHz.
+       corner's code goes from 5 to 0 and the pole to 8.38 MHz.
    * - DR-34
      - Parallel trim branches of 1 um bars put 107 to 206 fF on p, and a
        branch on one side moves the level.
@@ -555,7 +559,7 @@ section (section 2).
      - Series segments of Ra and Rb at their rail ends, changed together.
      - Not built yet (R1's trim). The capacitance on p is 77 to 91 fF at the
        six corners without a trim (run R), and the sweep's budget is the
-       R1 Cp pole of 600 MHz.
+       R1 Cp pole of 600 MHz (613 to 895 MHz in run R).
    * - DR-35
      - No single lever closes the supply or the slow and cold window, and the
        window's lower edge moves by 88 mV or more between slow and slow and

@@ -59,8 +59,11 @@ SERVO_RATIO      = 1.0466   # servo resistor over SERVO_SCALE R1
 # small-signal gm of the pairs. The factor is the servo ratio times the gm R1'
 # that study_section measures at tt: 1.053 x 0.970 in run A, 1.094 x 0.944 with
 # the cascode gates on the tails (run N), and 1.094 x 0.903 once the replica pair
-# and its mirror were enlarged (run T), where the ratio then came down to hold
-# 0.944 at tt.
+# and its mirror were enlarged (run T), where the ratio came down to 1.0466. Run R
+# measures 0.930 at tt after the supply's changes, against the model's 0.944, and
+# the factor is kept, because at 0.930 the behavioural model, which leaves out
+# the conveyor's gain of 1.03 to 1.12 at 30 MHz, reads a gain error of 0.58 dB
+# where the schematic gives 0.19 dB.
 SERVO_COMPRESSION = 0.988
 # gm R1' stays 3% or more below 1 at five corners: at 0.974 at tt (run Q) the
 # phase at slow is -95.7 deg and the gain error 0.54 dB, because the low gm R1'
@@ -103,16 +106,16 @@ HEAD_SHEET       = 345.8312
 
 # Conveyor, its reference and its shunt by condition, in A, which the sweep
 # holds while it moves the stage and R1 (op_branches, conveyor_ua plus
-# conveyor_reference_ua, run J of the section's study)
+# conveyor_reference_ua, run R of the section's study)
 CONVEYOR_SUPPLY_A = {
-    "tt":                 79.44e-6,
-    "slow":               75.80e-6,
-    "fast":               82.49e-6,
-    "slow_passives_low":  87.90e-6,
-    "slow_cold":          50.97e-6,
-    "fast_hot":           96.41e-6,
-    "fast_hot_low":       89.13e-6,
-    "fast_passives_high": 67.16e-6,
+    "tt":                 73.79e-6,
+    "slow":               71.74e-6,
+    "fast":               74.63e-6,
+    "slow_passives_low":  84.11e-6,
+    "slow_cold":          46.67e-6,
+    "fast_hot":           88.33e-6,
+    "fast_hot_low":       81.40e-6,
+    "fast_passives_high": 60.57e-6,
 }
 
 # Small bias devices of fixed size (device, W um, L um)
@@ -446,16 +449,16 @@ def checked_band(band):
 # Sizing
 # ------------------------------------------------------------------------------
 
-# The sweep's stage. The terms that the model can't derive come from runs H, M and
-# N of the section's study (study_section, op_branches and study_stage at the six
+# The sweep's stage. The terms that the model can't derive come from runs H, M, N
+# and R of the section's study (study_section, op_branches and study_stage at the six
 # corners), with their spread over those runs.
 STAGE = design_point.Stage(
     body_tie=False, pair_vds=PAIR_VDS_V, tail_gm_id=TAIL_GM_ID, mirror_gm_id=MIRROR_GM_ID,
     cascode_l=CASCODE_CHOICES[0][0], cascode_gm_id=CASCODE_CHOICES[0][1],
     divider_scale=DIVIDER_SCALE,
-    effective=0.92,                               # stage_gm_us over pair_gm_us, 0.908 to 0.930
+    effective=0.925,                              # stage_gm_us over pair_gm_us, 0.917 to 0.932
     servo_gain=SERVO_COMPRESSION / SERVO_RATIO,
-    servo_share=0.23,                             # tails, shifts and servo over four sides, 0.215 to 0.249
+    servo_share=0.206,                            # tails, shifts and servo over four sides, 0.192 to 0.225
     # Each edge is moved by the mean of the simulated saturation margins less the
     # model's: the tail's up 20 mV (5 to 33), the NMOS cascode's at n up 35 mV (11 to
     # 65) and the room of the pair and its cascode down 71 mV (45 to 109)
