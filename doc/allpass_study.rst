@@ -66,7 +66,7 @@ the servo's own range is used up.
 The figures of this study come from the runs in the following table. Runs A,
 A2, B, C, F and G simulate the schematic as it was before the cascode gate
 shift of section 5.8, runs H, J and N intermediate schematics of this study,
-and runs O and R the committed schematic. Runs D, E, I, K, L, M, P, Q, S, T and U were
+and runs O and R the committed schematic. Runs D, E, I, K, L, M, P, Q, S, T, U and V were
 made on copies of the project or on branches while the design was changed, and
 their edits are not committed. Their figures describe the variants of sections
 7 and 9, not the committed schematic.
@@ -183,6 +183,9 @@ their edits are not committed. Their figures describe the variants of sections
      - ``signoff sim signoff/allpass.toml op ac tran op_branches --schematic
        --samples 0 -j 3`` on a branch, for each of 18 variants
      - The supply at slow_passives_low and fast_hot
+   * - V
+     - The command of run N on a copy with run L's class-AB tail
+     - The class-AB tail on the committed schematic
 
 The study benches that no row uses are listed in the following table. Each
 runs the trim search of the ac bench where it needs C1, and each takes its
@@ -1534,7 +1537,10 @@ names the budgets that the point misses.
             16    SWT    SWT    SWT     WT   WLCT   WLCT
             17    SWT    SWT    WCT    WCT   WLCT   WLCT
 
-No point holds every budget. The THD share at slow_cold misses everywhere:
+No point holds every budget. The window misses at every point, because the
+room of the pair and its cascode at fast_hot_low (ff, 1.35 V, 85 C, the
+crossing with the lowest VSG and the highest VDSAT) stays below 50 mV, and the
+THD share at slow_cold misses everywhere too:
 the servo lowers the tail where gm/ID rises, and even the pair sized for
 gm/ID 12 at 2400 ohm delivers its 20 uA peak from 48 uA of tail at slow_cold,
 with a share estimate of 0.69%. A lower R1 or a lower gm/ID buys tail current
@@ -1770,7 +1776,10 @@ the following table were not kept.
      - The stage's THD share fell from 0.33 to 0.18% at tt and from 1.50 to
        1.31% at slow_cold, whose rest is second harmonic from the tail's
        headroom. It added 1.1 to 5.2 uA, took 0.02 degrees off the phase at
-       slow, and up to 6.4 uA of added tail at rest in 10 mismatch samples
+       slow, and up to 6.4 uA of added tail at rest in 10 mismatch samples.
+       Ported to the committed schematic (run V), it raised the share at slow
+       from 0.50 to 0.55% and the THD there from 0.87 to 0.91%, lowered the
+       THD at slow_cold from 1.40 to 1.35% only, and added 3 to 5 uA
    * - Cascodes at gm/ID 16 (run M)
      - The phase at slow was -95.66 degrees, against -94.95 degrees with
        cascodes at gm/ID 14 and the rest alike
