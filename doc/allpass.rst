@@ -71,13 +71,13 @@ The blocks of the section are listed in the following table.
        network sits at the NMOS gate node.
    * - Bias
      - A gm servo for the transconductance stage. A replica of one pair at
-       1/6 of its width, with its own cascode gate shift at the same
-       scale, sees the drop of 3 uA across a res_high_po resistor of 6.56 R1
-       at its gates, and its output current is compared with the
+       1/6 of its W/L with twice its W and L, with its own cascode gate shift
+       at 1/6 scale, sees the drop of 3 uA across a res_high_po resistor of
+       6.28 R1 at its gates, and its output current is compared with the
        same 3 uA. The difference sets the tail line of both pairs and of the
-       replica. A reference without a resistor, with its own start-up,
-       biases the conveyor, the servo and the sinks of the cascode gate
-       shifts.
+       replica, and the sinks of the cascode gate shifts copy that line. A
+       reference without a resistor, with its own start-up, biases the
+       conveyor and the servo.
    * - R1
      - res_high_po, split into Ra to vdd and Rb to vss. Their Thevenin
        equivalent is R1 at the reference level.
@@ -87,14 +87,14 @@ The blocks of the section are listed in the following table.
 
 The servo makes the stage's effective gm, the pair's gm as reduced by its own
 output conductance against the cascode, follow 1/R of a resistor of the same
-type and width as R1, so gm R1' stays at 0.967 to 0.979 over the locked
-corners and the two crossings of the sign-off configuration (Study of the
-first-order all-pass section, run H). A constant-gm core was
+type and width as R1, so gm R1' stays at 0.913 to 0.972 over the six
+corners of the sign-off configuration (Study of the first-order all-pass
+section, run R), below 1 because a low gm R1' offsets the excess phase and the
+conveyor's gain near 30 MHz at slow (Study, section 5.2). A constant-gm core was
 tried first and dropped, because its gm R1 moved from -12% to +16% over the
 locked corners and took the pole at fast and the gain at fast and slow out of
-their rows. The servo's resistor is 9.4% above 6 R1, which offsets the
-replica's compression under its drop, part of the stage's excess phase and the
-conveyor's rise near 30 MHz. A 20 kohm resistor in the source of the tail line's
+their rows. The servo's resistor is 4.7% above 6 R1, which together with the
+replica's compression under its drop sets that gm R1'. A 20 kohm resistor in the source of the tail line's
 driver bounds the tails, because without it the servo found a second state
 with the tails several times their value in one of 30 mismatch samples. The R C product still spreads from 0.73
 to 1.31 of nominal over the kit's res and cap corners, and C1 is trimmed to

@@ -42,8 +42,9 @@ frequency n swings by about 2 I R1 and p by I R1 around the reference level,
 so the stage's differential input is I R1, and the stage delivers the whole
 output current at every frequency.
 
-gm is held near 1/R1 by a servo. A replica of one pair, at 1/6 of its width,
-sees the drop of 3 uA across a res_high_po resistor of 6.56 R1 at its gates,
+gm is held near 1/R1 by a servo. A replica of one pair, at 1/6 of its W/L
+with twice its W and L (section 9.8), sees the drop of 3 uA across a
+res_high_po resistor of 6.28 R1 at its gates,
 and its output current is compared with the same 3 uA on a MIM capacitor. The
 result sets the tail line of both pairs through a source-degenerated driver.
 The conveyor and the servo take their currents from a reference without a
@@ -960,8 +961,11 @@ cascode at n fell 112 mV below its VDSAT at fast_hot and kept 32 mV at slow
 (run G).
 
 Each pair's cascode gates now sit one diode VSG below its own tail. The
-devices are listed in the following table, per pair (Z, C) and for the
-servo's replica (R).
+devices of run H are listed in the following table, per pair (Z, C) and for
+the servo's replica (R). In the committed schematic the cascodes sit in their
+pair's tail well, the diode is W 4.44 um, and its sink copies the tail line
+from the cascode bias's gate (vcnt) at 1.7 uA, so that the shift follows the
+pair's current (section 9).
 
 .. list-table:: Cascode gate shift
    :header-rows: 1
