@@ -16,7 +16,7 @@ iin     0 in dc 0 ac 1
 vout    out 0 dc {ref*vdd}
 
 * stage, R1 and C1 around an ideal conveyor
-xstage  vdd 0 ps ns outs tune xdut.vcnt xdut.wn allpass_ta
+xstage  vdd 0 ps ns outs tune xdut.vcnt allpass_ta
 xr1s    vdd 0 ps allpass_r1
 xc1s    ns 0 trim0 trim1 trim2 trim3 trim4 allpass_c1
 iws     0 ws dc 0 sin(0 20u 1meg)

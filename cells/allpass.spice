@@ -61,7 +61,7 @@ XTAILCOPY pt x xs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 XRLIMIT xs vss vss sky130_fd_pr__res_high_po w=1 l=60.31
 .ends allpass_servo
 
-.subckt allpass_ta vdd vss p n out pt vcnt wn
+.subckt allpass_ta vdd vss p n out pt vcnt
 * pair Z: A gate at p, B gate at n
 XTAILZ tz pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=321.5 l=1
 XPAIRZ1 p n az bz tz vdd vss allpass_pair
@@ -234,7 +234,7 @@ XSW4 bottom4 trim4 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
 .subckt allpass vdd vss in out trim0 trim1 trim2 trim3 trim4 tune
 XBIAS vdd vss tune vcnt vcpt vrc wp wn allpass_bias
 XSERVO vdd vss tune vcnt vcpt vrc wp wn allpass_servo
-XTA vdd vss p n out tune vcnt wn allpass_ta
+XTA vdd vss p n out tune vcnt allpass_ta
 XCONV vdd vss in in p n vcpt wp wn allpass_conveyor
 XR1 vdd vss p allpass_r1
 XC1 n vss trim0 trim1 trim2 trim3 trim4 allpass_c1

@@ -271,12 +271,12 @@ and the design point is set against the sizing's sweep in section 9.
        benches hold ``out``
    * - Stage cascodes
      - PMOS W 76 um, L 0.5 um near gm/ID 14, in their pair's tail well, with
-       the gate one diode VSG (W 4.44 um, L 4 um, 1.7 uA at tt) below the tail
+       the gate one diode VSG (W 3.78 um, L 4 um, 1.7 uA at tt) below the tail
      - The pair's VSD (0.21 V at tt, run R), about 0.1 V above its VDSAT at
        rest. The diode's sink copies the tail line, so its current follows the
        pair's
    * - Tails
-     - PMOS W 323 um, L 1 um near gm/ID 14
+     - PMOS W 321.5 um, L 1 um near gm/ID 14
      - The tail's VDSAT, which sets the window's upper edge at slow_cold
    * - Conveyor bias
      - 3.1 uA per branch from a reference without a resistor, whose core runs
@@ -963,7 +963,7 @@ cascode at n fell 112 mV below its VDSAT at fast_hot and kept 32 mV at slow
 Each pair's cascode gates now sit one diode VSG below its own tail. The
 devices of run H are listed in the following table, per pair (Z, C) and for
 the servo's replica (R). In the committed schematic the cascodes sit in their
-pair's tail well, the diode is W 4.44 um, and its sink copies the tail line
+pair's tail well, the diode is W 3.78 um, and its sink copies the tail line
 from the cascode bias's gate (vcnt) at 1.7 uA, so that the shift follows the
 pair's current (section 9).
 

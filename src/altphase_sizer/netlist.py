@@ -211,7 +211,7 @@ def shift(cell, label, tail, gate, diode, sink, cap_um):
 def section_stage(design):
     cells_per_side = sizing_number(design, "pair", "cells_per_side", whole=True)
     cap_um = sizing_number(design, "shift", "cap_um")
-    cell = Cell("allpass_ta", ["vdd", "vss", "p", "n", "out", "pt", "vcnt", "wn"], design)
+    cell = Cell("allpass_ta", ["vdd", "vss", "p", "n", "out", "pt", "vcnt"], design)
     for label, a_out, b_out, mirrored in (("Z", "za", "n", "za"), ("C", "out", "cb", "cb")):
         tail, gate = f"t{label.lower()}", f"g{label.lower()}"
         cell.comment(f"pair {label}: A gate at p, B gate at n")
@@ -335,7 +335,7 @@ def section(design):
     lines.append(".subckt allpass " + " ".join(SECTION_PORTS))
     lines += ["XBIAS vdd vss tune vcnt vcpt vrc wp wn allpass_bias",
               "XSERVO vdd vss tune vcnt vcpt vrc wp wn allpass_servo",
-              "XTA vdd vss p n out tune vcnt wn allpass_ta",
+              "XTA vdd vss p n out tune vcnt allpass_ta",
               "XCONV vdd vss in in p n vcpt wp wn allpass_conveyor",
               "XR1 vdd vss p allpass_r1",
               "XC1 n vss trim0 trim1 trim2 trim3 trim4 allpass_c1",

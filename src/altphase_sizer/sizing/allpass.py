@@ -99,7 +99,7 @@ SWITCH_W_UM      = 1.0      # bottom-plate switch width per unit capacitor
 PAIR_VDS_V       = 0.25
 
 # Kit spread of the passives, from the res and cap parameter files
-RES_SHEET        = {"low": 277.0, "nom": 325.0, "high": 370.0}
+RES_SHEET        = design_point.RES_SHEET
 MIM_CA           = {"low": 1.78e-15, "nom": 2.0e-15, "high": 2.23e-15}
 MIM_DW           = {"low": 0.055, "nom": 0.15, "high": 0.245}
 HEAD_SHEET       = 345.8312
@@ -158,7 +158,7 @@ COMPENSATION = {"cc_um": 6.0, "rc_ohm": 6900.0, "shunt_ohm": 2650.0}
 DIVIDER_SCALE = 80          # reference divider against R1's Thevenin pair
 CASCODE_GATE_RATIO = 0.10   # PMOS cascode gate of the servo and error amplifier, over VDD
 
-# Cascode gate shift of each pair, a diode from the tail into a sink from the reference
+# Cascode gate shift of each pair, a diode from the tail into a sink that copies the tail line
 SHIFT_L_UM       = 4.0
 SHIFT_A          = 1.7e-6   # per pair at tt, a copy of the tail line so that it follows the pair
 SHIFT_MOST_W_UM  = 100.0
@@ -170,14 +170,7 @@ SHIFT_CAP_UM     = 12.0     # gate node to tail, per pair
 # cascode move apart with temperature, so the band is 50 to 150 mV (run R gives
 # 66 to 104 mV at rest, op_branches pair_margin_mv).
 SHIFT_MARGIN_V   = (0.05, 0.15)
-SHIFT_CORNERS = {
-    "tt":                ("tt", 27, 1.5, "nom"),
-    "slow":              ("ss", 85, 1.35, "high"),
-    "fast":              ("ff", -40, 1.65, "low"),
-    "slow_passives_low": ("ss", 85, 1.65, "low"),
-    "slow_cold":         ("ss", -40, 1.35, "high"),
-    "fast_hot":          ("ff", 85, 1.65, "low"),
-}
+SHIFT_CORNERS    = ("tt", "slow", "fast", "slow_passives_low", "slow_cold", "fast_hot")
 
 
 @dataclass(frozen=True)
@@ -245,7 +238,7 @@ def _finite_positive(**values):
             raise DesignError(f"triode reference: {name} is {value!r}, not a number above zero")
 
 
-def _diode_vgs(table, current_w, l, vsb=0.0):
+def diode_vgs(table, current_w, l, vsb=0.0):
     """VGS of a diode-connected device, whose VDS is its own VGS."""
     vgs = 0.5
     for _ in range(40):
@@ -290,16 +283,16 @@ def solve_triode(table, current, diode, ratio, triode_ratio, l=TRIODE_L_UM, wide
     diode_w, diode_l = diode
     _finite_positive(current=current, diode_w=diode_w, diode_l=diode_l, ratio=ratio, triode_ratio=triode_ratio)
     least = DEVICES["nfet_01v8_lvt"]["min_w"] / 1000
-    diode_vgs = _diode_vgs(table, current / diode_w, diode_l)
+    core_vgs = diode_vgs(table, current / diode_w, diode_l)
 
     # drop at the wide device's source
     def excess(drop):
         wide_vgs = table.lookup("vgs", l=diode_l, vds=wide_vds, vsb=drop, id_w=current / (ratio * diode_w))
-        return wide_vgs + drop - diode_vgs
+        return wide_vgs + drop - core_vgs
     if not excess(0.0) < 0:
         raise DesignError(f"triode reference: a wide device {ratio:g} times the diode leaves no drop at "
                           f"{current * 1e6:g} uA")
-    low, high = 0.0, min(diode_vgs, table.grid["vsb"][-1])
+    low, high = 0.0, min(core_vgs, table.grid["vsb"][-1])
     for _ in range(50):
         drop = (low + high) / 2
         low, high = (drop, high) if excess(drop) < 0 else (low, drop)
@@ -315,7 +308,7 @@ def solve_triode(table, current, diode, ratio, triode_ratio, l=TRIODE_L_UM, wide
     # counts as too narrow.
     def balance(width):
         try:
-            gate_v = drop + _diode_vgs(table, current / width, l, drop) + gate_shift
+            gate_v = drop + diode_vgs(table, current / width, l, drop) + gate_shift
             return triode_gain * triode_ratio * width * triode_current_w(table, l, gate_v, drop) - 2 * current
         except DesignError:
             return -math.inf
@@ -330,7 +323,7 @@ def solve_triode(table, current, diode, ratio, triode_ratio, l=TRIODE_L_UM, wide
         middle = (low + high) / 2
         low, high = (middle, high) if balance(math.exp(middle)) < 0 else (low, middle)
     width = math.exp((low + high) / 2)
-    gate_v = drop + _diode_vgs(table, current / width, l, drop) + gate_shift
+    gate_v = drop + diode_vgs(table, current / width, l, drop) + gate_shift
     return {"gate_w_um": width, "drop_v": drop, "gate_v": gate_v}
 
 
@@ -347,53 +340,37 @@ def solve_increasing(function, target, low, high, name):
     return math.sqrt(low * high)
 
 
-def current_for_gm(table, w, l, gm, vds, vsb):
-    return solve_increasing(lambda current: w * table.lookup("gm", l=l, vds=vds, vsb=vsb, id_w=current / w),
-                            gm, 0.1e-6, 500e-6, f"a gm of {gm * 1e6:.0f} uS at W = {w:g} um")
-
-
-def diode_vgs(table, current, w, l, vsb=0.0):
-    vgs = 0.7
-    for _ in range(4):
-        vgs = table.lookup("vgs", l=l, vds=vgs, vsb=vsb, id_w=current / w)
-    return vgs
-
-
 def shift_corners(tables, pair_gm, pair_w, cascode_l, cascode_w, side_tt, level):
     """Bias of the pair, its cascode and the shift at each shift corner.
 
-    The servo holds gm at 1/R, so the pair's gm follows the sheet resistance. The
-    conveyor's reference does not depend on resistance, so the shift's sink is
-    taken at its current at slow.
+    The servo holds gm at 1/R, so the pair's gm follows the resistance, and the
+    shift's sink copies the tail line, so its current follows the pair's.
     """
     pair_l = CELLS["allpass_pair"]["l"]
     corners = {}
-    for name, (process, temp, vdd, res) in SHIFT_CORNERS.items():
-        p = tables[("pfet_01v8_lvt", process, temp)]
-        n = tables[("nfet_01v8_lvt", process, temp)]
-        scale = RES_SHEET[res] / RES_SHEET["nom"]
-
+    for name in SHIFT_CORNERS:
+        condition = design_point.lookup_condition(name)
+        p = tables[("pfet_01v8_lvt", condition.process, condition.temp)]
+        gm = pair_gm / design_point.resistance_factor(condition)
         vsb = 0.45
         for _ in range(3):
-            side = current_for_gm(p, pair_w, pair_l, pair_gm / scale, PAIR_VDS_V, vsb)
-            vsg = p.lookup("vgs", l=pair_l, vds=PAIR_VDS_V, vsb=vsb, id_w=side / pair_w)
-            vsb = min(max(vdd * (1 - level) - vsg, 0.0), 0.8)
+            vsg, side = design_point.bias_for_gm(p, pair_w, pair_l, PAIR_VDS_V, vsb, gm)
+            vsb = min(max(condition.vdd * (1 - level) - vsg, 0.0), 0.8)
 
         # The cascodes share a well with the shift diode at the tail, so their VSB is
         # the pair's VSD, whatever the level
-        cascode_vsb = PAIR_VDS_V
         corners[name] = {
             "pfet": p,
             "shift_a": SHIFT_A * side / side_tt,
             "pair_vdsat": abs(p.at("vdsat", pair_l, vsg, PAIR_VDS_V, vsb)),
-            "cascode_vsg": p.lookup("vgs", l=cascode_l, vds=0.3, vsb=cascode_vsb, id_w=side / cascode_w),
+            "cascode_vsg": p.lookup("vgs", l=cascode_l, vds=0.3, vsb=PAIR_VDS_V, id_w=side / cascode_w),
         }
     return corners
 
 
 def margins_at(corners, shift_w):
     """Pair VSD over its VDSAT at each corner, with the cascode gate one shift VSG below the tail."""
-    return {name: diode_vgs(point["pfet"], point["shift_a"], shift_w, SHIFT_L_UM)
+    return {name: diode_vgs(point["pfet"], point["shift_a"] / shift_w, SHIFT_L_UM)
             - point["cascode_vsg"] - point["pair_vdsat"] for name, point in corners.items()}
 
 
@@ -546,7 +523,6 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
     pair_w = PAIR_CELLS * pair_cell["w"]
     devices = {}
 
-    # shift sinks, mirrors of the reference core at a longer L
     shift_current = SHIFT_A
 
     # stage, whose tail also carries the shift current
@@ -790,12 +766,6 @@ def report(design):
     return "\n".join(lines) + "\n"
 
 
-def chosen_view(chosen):
-    """The chosen point's record in the form that design_point.describe reads."""
-    return {"figures": chosen["figures"], "limits": {name: (None, None, limit)
-                                                     for name, limit in chosen["limits"].items()}}
-
-
 def point_report(record):
     chosen = record["chosen"]
     figures, limits = chosen["figures"], chosen["limits"]
@@ -806,15 +776,15 @@ def point_report(record):
         f"  chosen              R1 {chosen['r1_ohm']:g} ohm, gm/ID {chosen['gm_id']:g}, "
         f"{chosen['width_um']:.1f} um and {chosen['side_a'] * 1e6:.1f} uA per side at tt, "
         f"bodies {'at the common source' if chosen['body_tie'] else 'at vdd'}",
-        f"  supply              {figures['supply_a'] * 1e6:6.1f} uA against {limits['supply'] * 1e6:g} uA",
-        f"  narrowest window    {figures['window_v'] * 1e3:6.1f} mV against {limits['window'] * 1e3:g} mV",
-        f"  shared window       {figures['common_v'] * 1e3:6.1f} mV against {limits['common'] * 1e3:g} mV",
-        f"  capacitance on p    {figures['cp_f'] * 1e15:6.1f} fF against {limits['cp'] * 1e15:.1f} fF",
-        f"  THD share at slow_cold {figures['thd_pct']:5.2f} % against {limits['thd']:g} %",
     ]
+    labels = {"supply": "supply", "window": "narrowest window", "common": "shared window",
+              "cp": "capacitance on p", "thd": "THD share at slow_cold"}
+    lines += [f"  {labels[name]:22} {design_point.describe(name, figures, limits[name])}"
+              for name in design_point.BUDGETS]
     for name in design_point.BUDGETS:
         if chosen["margins"][name] < 0:
-            lines.append(f"  miss: the {name} budget, {design_point.describe(name, chosen_view(chosen))}")
+            lines.append(f"  miss: the {name} budget, "
+                         f"{design_point.describe(name, figures, limits[name])}")
     for name, branches in chosen["supply"].items():
         lines.append(f"  supply at {name:18} " + ", ".join(
             f"{branch} {value * 1e6:.1f}" for branch, value in branches.items()) + " uA")

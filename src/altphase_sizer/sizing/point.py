@@ -152,8 +152,6 @@ class Stage:
     divider_scale:   float = 40.0      # reference divider over R1's Thevenin pair
     cp_other_f:      float = 32e-15    # capacitance on p besides the pairs' gates
     thd_gain:        float = 1.0       # simulated THD share over the pair's own HD3 times HARMONIC_GAIN
-    class_ab:        float = 1.0       # stage HD3 over a plain pair's at the same tail
-    extra_a:         float = 0.0       # quiescent current of the class-AB tail control
     offsets:         dict  = field(default_factory=lambda: {"tail": 0.0, "nmos": 0.0, "stack": 0.0})  # V, up
 
 
@@ -253,7 +251,7 @@ def supply(tables, stage, point, condition, level, conveyor_a, servo=1.0, trim=0
     side = bias_at(tables, stage, point, condition, level, servo)["side_a"]
     share = level * (1 - level) * condition.vdd
     branches = {
-        "stage":    4 * side * (1 + stage.servo_share) + stage.extra_a,
+        "stage":    4 * side * (1 + stage.servo_share),
         "r1_pair":  share / (point.r1 * rf * (1 - trim)),
         "divider":  share / (stage.divider_scale * point.r1 * rf),
         "conveyor": conveyor_a[condition.name],
@@ -285,7 +283,7 @@ def evaluate(tables, stage, point, conveyor_a, level=0.33):
     cp = tt["width_um"] * typical.at("cgs", stage.pair_l, tt["vsg"], stage.pair_vds, tt["vsb"]) + stage.cp_other_f
     cold = lookup_condition("slow_cold")
     bias = bias_at(tables, stage, point, cold, level)
-    thd = stage.thd_gain * stage.class_ab * HARMONIC_GAIN * third_harmonic(
+    thd = stage.thd_gain * HARMONIC_GAIN * third_harmonic(
         tables[("pfet_01v8_lvt", cold.process, cold.temp)], bias["width_um"], stage.pair_l, stage.pair_vds,
         bias["vsb"], 2 * bias["side_a"])
 
@@ -361,7 +359,7 @@ def pick(points):
                           + ", ".join(unmet) + " is met somewhere, never together)")
     best = {name: max(evaluated, key=lambda point: point["margins"][name]) for name in unmet}
     raise DesignError("no point of the sweep meets the " + ", ".join(
-        f"{name} budget (best {describe(name, best[name])} at R1 {best[name]['r1_ohm']:g} ohm, "
+        f"{name} budget (best {describe(name, best[name]['figures'], best[name]['limits'][name][2])} at R1 {best[name]['r1_ohm']:g} ohm, "
         f"gm/ID {best[name]['gm_id']:g})" for name in unmet))
 
 
@@ -369,10 +367,10 @@ UNITS = {"supply": ("supply_a", 1e6, "uA"), "window": ("window_v", 1e3, "mV"), "
          "cp": ("cp_f", 1e15, "fF"), "thd": ("thd_pct", 1.0, "%")}
 
 
-def describe(name, point):
+def describe(name, figures, limit):
+    """A budget's figure against its limit, in the budget's unit."""
     figure, scale, unit = UNITS[name]
-    limit = point["limits"][name][2]
-    return f"{point['figures'][figure] * scale:.3g} {unit} against {limit * scale:.3g} {unit}"
+    return f"{figures[figure] * scale:.3g} {unit} against {limit * scale:.3g} {unit}"
 
 
 def region_text(points, chosen=None):
