@@ -132,3 +132,16 @@ def test_a_wrong_kit_is_refused_before_the_sizing_record_is_read(tmp_path, capsy
     error = capsys.readouterr().err
     assert "kit 'nokit' is not supported" in error and "none.json" not in error
     assert not out.exists()
+
+
+@pytest.mark.parametrize("point", ["2600", "2600,12.8,1", "r1,12.8", ""])
+def test_a_garbled_design_point_is_refused(tmp_path, capsys, point):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["size", "allpass", "--point", point, "--out", str(tmp_path / "size")])
+    assert stop.value.code == 2
+    assert "is not R1 and gm/ID" in capsys.readouterr().err
+    assert not (tmp_path / "size").exists()
+
+
+def test_a_design_point_is_read_as_r1_and_gm_id():
+    assert cli.design_point("2600,12.8") == (2600.0, 12.8)

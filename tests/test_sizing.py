@@ -110,7 +110,8 @@ def test_the_chosen_point_reports_its_misses(design):
         assert f"miss: the {name} budget" in text
 
 
-@pytest.mark.parametrize("point", [(1499.0, 12.8), (2490.0, 20.01), (6001.0, 12.8), (2490.0, 7.99)])
+@pytest.mark.parametrize("point", [(1499.0, 12.8), (2490.0, 20.01), (6001.0, 12.8), (2490.0, 7.99),
+                                   (float("nan"), 12.8), (2600.0, float("inf"))])
 def test_a_point_outside_the_model_is_refused(point):
     with pytest.raises(DesignError, match="outside the 1500 to 6000 ohm and 8 to 20"):
         allpass.size(allpass.Request(tables=TABLES, point=point))
