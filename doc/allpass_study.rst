@@ -1760,8 +1760,9 @@ left to the next study of the conveyor.
 9.6 Levers tried
 ----------------
 
-The window levers of the plan were built and measured, and those listed in
-the following table were not kept.
+The window levers of the specification's architecture (section 3.3) and the
+other levers listed in the following table were built and simulated, and were
+not kept.
 
 .. list-table:: Levers not kept
    :header-rows: 1

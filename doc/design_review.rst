@@ -453,10 +453,10 @@ The section's first schematic was simulated at the four locked corners and on
 two sets of 30 mismatch samples, and one mismatch run removed the mismatch of
 one group of devices at a time. DR-26 to DR-30 came from those runs and from the
 sizing's window estimate, and DR-31 to DR-35 from a reviewer who was given the
-requirements and the changed plan and who checked the plan with short runs of
-the kit's models. The findings are listed in the following table with the run
-that covers each. Runs G to R are those of the Study of the first-order all-pass
-section (section 2).
+requirements and the changed design description, and whose cases rest on short
+runs of the kit's models. The findings are listed in the following table with
+the run that covers each. Runs G to V are those of the Study of the first-order
+all-pass section (section 2).
 
 .. list-table:: Findings DR-26 to DR-35
    :header-rows: 1
