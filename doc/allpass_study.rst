@@ -165,10 +165,11 @@ their edits are not committed. Their figures describe the variants of sections
      - The benches of run N on a copy with the servo ratio at 1.059
      - gm R1' raised toward 0.975 at tt
    * - R
-     - The command of run N, and ``signoff sim signoff/allpass.toml ac tran
-       --schematic --samples 30 --corner tt``
-     - The committed schematic, at the six corners and on signoff's 30
-       samples at tt
+     - The command of run N, ``signoff sim signoff/allpass.toml ac tran
+       --schematic --samples 30 --corner tt``, and op_branches at
+       fast_hot_low and fast_passives_high in a copy of the configuration
+     - The committed schematic, at the six corners, on signoff's 30 samples
+       at tt and at the two crossings
    * - S
      - ``signoff sim signoff/allpass.toml op ac tran op_branches study_conveyor
        study_section --schematic --samples 0 -j 3`` on a branch, with each
