@@ -1,0 +1,323 @@
+# ==============================================================================
+# attribution.py  Gain terms with one device group's mismatch removed
+# ==============================================================================
+"""Gain terms of the section in one mismatch sample, with the mismatch of one
+device group removed at a time.
+
+The kit's ``mult`` enters only a device's mismatch term, so ``mult=1e12`` on
+every kit device of a group removes that group's mismatch and keeps every
+other draw of the sample. The section's netlist is rewritten with 0 V sources
+between the conveyor and p and n and in series with C1, and
+benches/study_terms.sp reads the gain terms from their currents, or
+benches/tran.sp gives the THD of the output current. Each group gives one
+ngspice run, whose figures are printed as ``GROUP_FIGURE = value``.
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from altphase_sizer import DesignError
+from altphase_sizer.measure import read_number, read_wrdata, run_folder, thd
+
+BENCHES  = Path(__file__).resolve().parents[3] / "benches"
+TOP      = "allpass"
+REMOVED  = "mult=1e12"
+TIMEOUT  = 600
+SPICEINIT = "set num_threads=1\n"
+
+# device groups by the subcircuits that hold them
+GROUPS = {
+    "none":     (),
+    "servo":    ("allpass_servo",),
+    "pairs":    ("allpass_pair",),
+    "stage":    ("allpass_ta",),
+    "conveyor": ("allpass_conveyor",),
+    "bias":     ("allpass_bias",),
+    "r1":       ("allpass_r1",),
+    "c1":       ("allpass_c1",),
+}
+
+# figures that study_terms.sp prints
+FIGURES = ("gain_10k_db", "gain_30m_db", "gm_r1", "gm_ratio", "a_p", "a_n", "lf_term", "hf_term")
+
+# the terms bench, or the tran bench with its THD taken from iout.txt
+KINDS = {
+    "terms": {"deck": BENCHES / "study_terms.sp", "figures": FIGURES},
+    "thd":   {"deck": BENCHES / "tran.sp", "figures": ("thd_pct",)},
+}
+
+# conveyor and C1 pins split from their nodes, with the probe between
+SPLITS = (
+    ("XCONV", "p", "pconv", "VCONVP pconv p 0"),
+    ("XCONV", "n", "nconv", "VCONVN nconv n 0"),
+    ("XC1",   "n", "nc1",   "VC1 n nc1 0"),
+)
+
+KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+")
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def subcircuits(text):
+    """Port lists and (start, end) line ranges of every subcircuit in `text`."""
+    lines = text.splitlines()
+    found, open_name = {}, None
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if open_name is not None:
+                raise DesignError(f"netlist line {index + 1}: subcircuit {fields[1]} opens inside {open_name}")
+            if len(fields) < 2:
+                raise DesignError(f"netlist line {index + 1}: .subckt without a name")
+            open_name, start, ports = fields[1], index, fields[2:]
+        elif keyword == ".ends":
+            if open_name is None:
+                raise DesignError(f"netlist line {index + 1}: .ends outside a subcircuit")
+            found[open_name] = (ports, start, index)
+            open_name = None
+    if open_name is not None:
+        raise DesignError(f"subcircuit {open_name} has no .ends")
+    return found
+
+
+def instance_line(lines, start, end, name):
+    matches = [index for index in range(start + 1, end) if lines[index].split()[:1] == [name]]
+    if len(matches) != 1:
+        raise DesignError(f"the section's subcircuit holds {len(matches)} instances named {name}, not one")
+    return matches[0]
+
+
+def split(text):
+    """The netlist with probes between the conveyor and p and n and in series with C1."""
+    found = subcircuits(text)
+    if TOP not in found:
+        raise DesignError(f"the netlist has no subcircuit {TOP}")
+    lines = text.splitlines()
+    _, start, end = found[TOP]
+    probes = []
+    for instance, pin, net, probe in SPLITS:
+        index = instance_line(lines, start, end, instance)
+        fields = lines[index].split()
+        cell = fields[-1]
+        if cell not in found:
+            raise DesignError(f"{instance} is an instance of {cell}, which the netlist does not hold")
+        ports = found[cell][0]
+        if pin not in ports:
+            raise DesignError(f"{cell} has no port {pin}")
+        nodes = fields[1:-1]
+        if len(nodes) != len(ports):
+            raise DesignError(f"{instance} connects {len(nodes)} nodes to the {len(ports)} ports of {cell}")
+        nodes[ports.index(pin)] = net
+        lines[index] = " ".join([instance] + nodes + [cell])
+        probes.append(probe)
+    return "\n".join(lines[:end] + probes + lines[end:]) + "\n"
+
+
+def remove_mismatch(text, group):
+    """The netlist with mult=1e12 on every kit device of the group's subcircuits."""
+    if group not in GROUPS:
+        raise DesignError(f"no device group {group!r}; the groups are {', '.join(GROUPS)}")
+    found = subcircuits(text)
+    lines = text.splitlines()
+    for cell in GROUPS[group]:
+        if cell not in found:
+            raise DesignError(f"group {group}: the netlist has no subcircuit {cell}")
+        _, start, end = found[cell]
+        devices = 0
+        for index in range(start + 1, end):
+            fields = lines[index].split()
+            if fields and fields[0][0] in "xX" and any(KIT_DEVICE.fullmatch(field) for field in fields):
+                if any(field.lower().startswith("mult=") for field in fields):
+                    raise DesignError(f"{fields[0]} of {cell} already carries a mult")
+                lines[index] = f"{lines[index]} {REMOVED}"
+                devices += 1
+        if not devices:
+            raise DesignError(f"group {group}: subcircuit {cell} holds no kit device")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Deck and figures
+# ------------------------------------------------------------------------------
+
+def deck(header, netlist_path, bench):
+    """The run's deck: signoff's header, the rewritten netlist and the bench's lines."""
+    bench = Path(bench)
+    lines = [header.rstrip("\n"), f".include {netlist_path}"]
+    for number, line in enumerate(bench.read_text(encoding="utf-8").splitlines(), start=1):
+        fields = line.split()
+        if number == 1:
+            continue
+        if fields and fields[0].lower() == ".include":
+            if len(fields) != 2:
+                raise DesignError(f"{bench.name} line {number}: an .include needs one path")
+            lines.append(f".include {(bench.parent / fields[1]).resolve()}")
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def read_figures(text, names=FIGURES):
+    """The figures named `names` that a run printed, each once and finite."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name = match.group(1)
+        if name in figures:
+            raise DesignError(f"log line {number}: {name} printed twice")
+        figures[name] = read_number(match.group(2), f"log line {number}: {name}")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DesignError(f"the run printed no {', '.join(missing)}")
+    return figures
+
+
+def run_group(folder, header, netlist, group, kind="terms", runner=subprocess.run):
+    """Figures of one group's run in folder/GROUP."""
+    if kind not in KINDS:
+        raise DesignError(f"no attribution bench {kind!r}; the benches are {', '.join(KINDS)}")
+    where = Path(folder) / group
+    where.mkdir(parents=True, exist_ok=True)
+    (where / "cells.spice").write_text(remove_mismatch(split(netlist), group))
+    (where / "run.sp").write_text(deck(header, where / "cells.spice", KINDS[kind]["deck"]))
+    (where / ".spiceinit").write_text(SPICEINIT)
+    try:
+        run = runner(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise DesignError(f"group {group}: ngspice ran past {TIMEOUT} s")
+    except FileNotFoundError:
+        raise DesignError("ngspice is not on the PATH")
+    (where / "run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise DesignError(f"group {group}: ngspice exited with {run.returncode}, see {where / 'run.log'}")
+    for line in (run.stdout + run.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            raise DesignError(f"group {group}: ngspice reported '{line.strip()}'")
+    if kind == "thd":
+        time, current = read_wrdata(where / thd.WAVEFORM, "output current")
+        return {"thd_pct": thd.thd(time, current)}
+    return read_figures(run.stdout)
+
+
+# ------------------------------------------------------------------------------
+# Summary over samples
+# ------------------------------------------------------------------------------
+
+def spread(values):
+    """Mean, sigma over the mean (sample sigma, n - 1), least and greatest."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise DesignError(f"a spread needs at least 2 samples, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise DesignError("a spread's samples hold nan or inf")
+    mean = float(values.mean())
+    if mean == 0:
+        raise DesignError("a spread's mean is zero, so its relative sigma is undefined")
+    return {"mean": mean, "sigma": float(values.std(ddof=1) / abs(mean)),
+            "least": float(values.min()), "greatest": float(values.max())}
+
+
+def read_values(folder):
+    """Per-sample figures of an attribution run, as {GROUP_FIGURE: {sample: value}}
+    from the command.log of every CORNER_sample_N folder under `folder`."""
+    folder = Path(folder)
+    logs = sorted(folder.glob("*_sample_*/command.log"))
+    if not logs:
+        raise DesignError(f"no mismatch sample of the attribution bench under {folder}")
+    table = {}
+    for log in logs:
+        sample = log.parent.name
+        for number, line in enumerate(log.read_text(encoding="utf-8", errors="replace").splitlines(), start=1):
+            match = FIGURE_LINE.match(line)
+            if not match:
+                continue
+            name, value = match.groups()
+            if name in table and sample in table[name]:
+                raise DesignError(f"{sample}: {name} printed twice")
+            table.setdefault(name, {})[sample] = read_number(value, f"{sample} line {number}: {name}")
+    return table
+
+
+def summary(table, groups=tuple(GROUPS), figures=FIGURES):
+    """Spread of every figure of every group over the samples, each of which must hold it."""
+    rows = []
+    for group in groups:
+        for figure in figures:
+            name = f"{group}_{figure}"
+            if name not in table:
+                raise DesignError(f"the values hold no {name}")
+            missing = sorted(set().union(*table.values()) - set(table[name]))
+            if missing:
+                raise DesignError(f"{name} is missing from {', '.join(missing)}")
+            rows.append((group, figure, spread(list(table[name].values())), len(table[name])))
+    return rows
+
+
+def summary_text(rows):
+    lines = [f"{'group':<10} {'figure':<12} {'samples':>7} {'mean':>10} {'sigma %':>8} {'least':>10} {'greatest':>10}"]
+    for group, figure, values, count in rows:
+        lines.append(f"{group:<10} {figure:<12} {count:>7} {values['mean']:>10.4f} {100 * values['sigma']:>8.2f} "
+                     f"{values['least']:>10.4f} {values['greatest']:>10.4f}")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m altphase_sizer.measure.attribution",
+                                     description="Gain terms of one sample with each device group's "
+                                                 "mismatch removed in turn, or their spread over samples.")
+    parser.add_argument("--groups", default=",".join(GROUPS),
+                        help=f"comma-separated groups (default {','.join(GROUPS)})")
+    parser.add_argument("--bench", choices=tuple(KINDS), default="terms",
+                        help="the gain terms (default) or the tran bench's THD")
+    parser.add_argument("--summary", metavar="FOLDER",
+                        help="print the spread over the samples of a run, from its folder "
+                             "(OUT/spec/attribution of signoff sim), instead of running")
+    args = parser.parse_args(argv)
+
+    try:
+        groups = [group.strip() for group in args.groups.split(",") if group.strip()]
+        unknown = [group for group in groups if group not in GROUPS]
+        if not groups or unknown:
+            raise DesignError(f"unknown or no groups {unknown or args.groups!r}; the groups are "
+                              f"{', '.join(GROUPS)}")
+        names = KINDS[args.bench]["figures"]
+        if args.summary:
+            print(summary_text(summary(read_values(args.summary), groups, names)))
+            return 0
+
+        folder = run_folder()
+        header, netlist = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        if not header or not netlist:
+            raise DesignError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name signoff's header and netlist")
+        header, netlist = Path(header).read_text(encoding="utf-8"), Path(netlist).read_text(encoding="utf-8")
+        results = {group: run_group(folder, header, netlist, group, args.bench) for group in groups}
+    except (DesignError, OSError) as error:
+        print(f"attribution: {error}", file=sys.stderr)
+        return 1
+
+    for group, figures in results.items():
+        for name in names:
+            print(f"{group}_{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
