@@ -1,8 +1,8 @@
-* ac: trim search at 27 C, then pole, phase, gain, input and output impedance
+* ac: trim searches at 27 C, then pole, phase, gain, input and output impedance
 * ==============================================================================
 * ac.sp  Small-signal bench of the all-pass section
 * ==============================================================================
-* The trim search of trim_search.inc runs first and leaves the chosen code
+* The trim searches of trim_search.inc run first and leave the chosen codes
 * applied at the corner's temperature.
 
 * pole target and reference level from the sizing
@@ -17,7 +17,7 @@ vout    out 0 dc {ref*vdd} ac 0
 .include trim_search.inc
 
 .control
-* figures with the chosen code
+* figures with the chosen codes
 .include pole.inc
 let gain = db(i(vout))
 let phase = cph(i(vout)) * 180 / pi
