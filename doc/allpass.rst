@@ -495,15 +495,20 @@ tran) before the corners are closed. signoff runs only configured corners, so a
 crossing that misses a row becomes a [[corner]] of signoff/allpass.toml. It
 stays pending until it is mended and is kept afterwards.
 
-Every bench trims as a part is trimmed at test. It sets 27 C, searches the code
-whose pole is nearest the target and then measures every figure with that code
-at the corner's temperature. C1 rises with the code, so the search
-approximates the code bit by bit from the top, measures the code above its
-result, and then both neighbours of the nearer of the two, which takes 5 to 7
-AC analyses. The pole is measured by one include (benches/pole.inc) in the
-search and in the ac, tune and study benches alike. ``reset`` re-reads the
-deck and restores the corner's temperature, so the search sets 27 C again
-after every ``reset``. The bench prints the chosen code.
+Every bench trims as a part is trimmed at test. It sets 27 C and searches
+three codes in turn: the C pair's tail (gtrim) for the gain at 10 kHz nearest
+0 dB, R1 for the gain at three times the pole target nearest 0 dB, and C1 for
+the pole nearest the target. C1 is held at code 16 during the gain searches,
+and each chosen code stays applied for the searches that follow. Every figure
+is then measured with the three codes at the corner's temperature. Each
+figure moves monotonically with its code, so a search approximates the code
+bit by bit from the top, measures the code above its result, and then both
+neighbours of the nearer of the two. That takes 4 or 5 AC analyses for a gain
+trim and 5 or 6 for C1. The pole is measured by one include (benches/pole.inc)
+in the search and in the ac, tune and study benches alike. ``reset`` re-reads
+the deck and restores the corner's temperature, so the search sets 27 C again
+after every ``reset``. The bench logs every search, and its post script checks
+them and prints the chosen codes as trim_code, gtrim_code and r1_code.
 
 Three planted faults are added with the parts they test: a halved input pair
 (must fail spec:pole), a shortened R1 with the bias resistor left alone (must
