@@ -171,7 +171,7 @@ def test_a_group_run_returns_its_figures_and_keeps_its_deck(tmp_path):
     seen = {}
 
     def runner(command, cwd, **options):
-        seen.update(command=command, cwd=cwd)
+        seen.update(command=command, cwd=cwd, env=options["env"])
         return Finished(0, LOG)
 
     figures = run_group(tmp_path, "* tt\n", NETLIST, "servo", runner=runner)
@@ -179,6 +179,9 @@ def test_a_group_run_returns_its_figures_and_keeps_its_deck(tmp_path):
     assert seen["command"] == ["ngspice", "-b", "run.sp"] and seen["cwd"] == tmp_path / "servo"
     assert "VCONVP pconv p 0" in (tmp_path / "servo" / "cells.spice").read_text()
     assert (tmp_path / "servo" / "run.sp").read_text().startswith("* tt\n.include ")
+    # the kit's start-up settings of signoff's runs, so that a seed draws signoff's sample
+    assert "set ngbehavior=hsa" in (tmp_path / "servo" / ".spiceinit").read_text().splitlines()
+    assert "SPICE_USERINIT_DIR" not in seen["env"]
 
 
 @pytest.mark.parametrize("finished, message", [

@@ -22,14 +22,13 @@ from pathlib import Path
 
 import numpy as np
 
-from altphase_sizer import DesignError
+from altphase_sizer import DesignError, lut
 from altphase_sizer.measure import read_number, read_wrdata, run_folder, thd
 
 BENCHES  = Path(__file__).resolve().parents[3] / "benches"
 TOP      = "allpass"
 REMOVED  = "mult=1e12"
 TIMEOUT  = 600
-SPICEINIT = "set num_threads=1\n"
 
 # device groups by the subcircuits that hold them
 GROUPS = {
@@ -194,9 +193,13 @@ def run_group(folder, header, netlist, group, kind="terms", runner=subprocess.ru
     where.mkdir(parents=True, exist_ok=True)
     (where / "cells.spice").write_text(remove_mismatch(split(netlist), group))
     (where / "run.sp").write_text(deck(header, where / "cells.spice", KINDS[kind]["deck"]))
-    (where / ".spiceinit").write_text(SPICEINIT)
+    # The kit's start-up settings, as signoff's own runs have them, draw the
+    # same mismatch sample for the same seed.
+    (where / ".spiceinit").write_text(lut.SPICEINIT)
+    environment = {name: value for name, value in os.environ.items() if name != "SPICE_USERINIT_DIR"}
     try:
-        run = runner(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True, timeout=TIMEOUT)
+        run = runner(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True, timeout=TIMEOUT,
+                     env=environment)
     except subprocess.TimeoutExpired:
         raise DesignError(f"group {group}: ngspice ran past {TIMEOUT} s")
     except FileNotFoundError:
