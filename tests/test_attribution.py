@@ -119,7 +119,7 @@ def test_a_group_that_cannot_be_applied_fails(text, group, message):
 def test_every_group_names_a_subcircuit_of_the_section():
     cells = Path(__file__).resolve().parent.parent / "cells"
     text = (cells / "allpass_pair.spice").read_text() + (cells / "allpass.spice").read_text()
-    for group in GROUPS:
+    for group in [*GROUPS, *attribution.PARTS]:
         remove_mismatch(text, group)
     split(text)
 
@@ -331,3 +331,14 @@ def test_a_thd_run_without_its_waveform_fails(tmp_path):
 def test_an_unknown_bench_fails(tmp_path):
     with pytest.raises(DesignError, match="no attribution bench 'nokit'"):
         run_group(tmp_path, "* tt\n", NETLIST, "none", "nokit", runner=lambda *args, **options: Finished(0, ""))
+
+
+def test_a_part_removes_the_mismatch_of_the_named_devices_only():
+    text = NETLIST.replace("XOUTNP anp gn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5\n",
+                           "XOUTNP anp gn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5\n"
+                           "XOUTPP app gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1\n")
+    removed = remove_mismatch(text, "conveyor_out_n")
+    assert lines_of(removed, "XOUTNP")[0].endswith(" mult=1e12")
+    assert lines_of(removed, "XOUTPP") == lines_of(text, "XOUTPP")
+    with pytest.raises(DesignError, match="holds no kit device named"):
+        remove_mismatch(NETLIST, "conveyor_out_p")

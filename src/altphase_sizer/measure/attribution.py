@@ -30,16 +30,25 @@ TOP      = "allpass"
 REMOVED  = "mult=1e12"
 TIMEOUT  = 600
 
-# device groups by the subcircuits that hold them
+# device groups, as subcircuits and a pattern of the instance names in each
+EVERY = r"X\w+"
 GROUPS = {
     "none":     (),
-    "servo":    ("allpass_servo",),
-    "pairs":    ("allpass_pair",),
-    "stage":    ("allpass_ta",),
-    "conveyor": ("allpass_conveyor",),
-    "bias":     ("allpass_bias",),
-    "r1":       ("allpass_r1",),
-    "c1":       ("allpass_c1",),
+    "servo":    (("allpass_servo", EVERY),),
+    "pairs":    (("allpass_pair", EVERY),),
+    "stage":    (("allpass_ta", EVERY),),
+    "conveyor": (("allpass_conveyor", EVERY),),
+    "bias":     (("allpass_bias", EVERY),),
+    "r1":       (("allpass_r1", EVERY),),
+    "c1":       (("allpass_c1", EVERY),),
+}
+
+# finer groups inside the conveyor, run by name
+PARTS = {
+    "conveyor_out_n":   (("allpass_conveyor", r"XOUTN[WPN]"),),
+    "conveyor_out_p":   (("allpass_conveyor", r"XOUTP[WPN]"),),
+    "conveyor_cascode": (("allpass_conveyor", r"XOUT[NP]C[WPN]"),),
+    "conveyor_shunt":   (("allpass_conveyor", r"XSHUNT\w*|XRSHUNT"),),
 }
 
 # figures that study_terms.sp prints
@@ -125,25 +134,29 @@ def split(text):
 
 
 def remove_mismatch(text, group):
-    """The netlist with mult=1e12 on every kit device of the group's subcircuits."""
-    if group not in GROUPS:
-        raise DesignError(f"no device group {group!r}; the groups are {', '.join(GROUPS)}")
+    """The netlist with mult=1e12 on every kit device of the group."""
+    known = {**GROUPS, **PARTS}
+    if group not in known:
+        raise DesignError(f"no device group {group!r}; the groups are {', '.join(known)}")
     found = subcircuits(text)
     lines = text.splitlines()
-    for cell in GROUPS[group]:
+    for cell, pattern in known[group]:
         if cell not in found:
             raise DesignError(f"group {group}: the netlist has no subcircuit {cell}")
         _, start, end = found[cell]
         devices = 0
         for index in range(start + 1, end):
             fields = lines[index].split()
-            if fields and fields[0][0] in "xX" and any(KIT_DEVICE.fullmatch(field) for field in fields):
-                if any(field.lower().startswith("mult=") for field in fields):
-                    raise DesignError(f"{fields[0]} of {cell} already carries a mult")
-                lines[index] = f"{lines[index]} {REMOVED}"
-                devices += 1
+            if not fields or not re.fullmatch(pattern, fields[0]):
+                continue
+            if not any(KIT_DEVICE.fullmatch(field) for field in fields):
+                continue
+            if any(field.lower().startswith("mult=") for field in fields):
+                raise DesignError(f"{fields[0]} of {cell} already carries a mult")
+            lines[index] = f"{lines[index]} {REMOVED}"
+            devices += 1
         if not devices:
-            raise DesignError(f"group {group}: subcircuit {cell} holds no kit device")
+            raise DesignError(f"group {group}: subcircuit {cell} holds no kit device named {pattern}")
     return "\n".join(lines) + "\n"
 
 
@@ -287,7 +300,7 @@ def main(argv=None):
                                      description="Gain terms of one sample with each device group's "
                                                  "mismatch removed in turn, or their spread over samples.")
     parser.add_argument("--groups", default=",".join(GROUPS),
-                        help=f"comma-separated groups (default {','.join(GROUPS)})")
+                        help=f"comma-separated groups (default {','.join(GROUPS)}; also {','.join(PARTS)})")
     parser.add_argument("--bench", choices=tuple(KINDS), default="terms",
                         help="the gain terms (default) or the tran bench's THD")
     parser.add_argument("--summary", metavar="FOLDER",
@@ -297,10 +310,10 @@ def main(argv=None):
 
     try:
         groups = [group.strip() for group in args.groups.split(",") if group.strip()]
-        unknown = [group for group in groups if group not in GROUPS]
+        unknown = [group for group in groups if group not in GROUPS and group not in PARTS]
         if not groups or unknown:
             raise DesignError(f"unknown or no groups {unknown or args.groups!r}; the groups are "
-                              f"{', '.join(GROUPS)}")
+                              f"{', '.join({**GROUPS, **PARTS})}")
         names = KINDS[args.bench]["figures"]
         if args.summary:
             print(summary_text(summary(read_values(args.summary), groups, names)))
