@@ -442,6 +442,104 @@ def test_the_sized_shift_keeps_the_replica_at_its_scale(design):
 
 
 # ------------------------------------------------------------------------------
+# Gain trims
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, message", [
+    ([1.0 + 0.02 * (8 - code) for code in range(16)], ""),
+    ([1.0 + 0.02 * (8 - code) - (0.00101 if code < 5 else 0) for code in range(16)], "to code 5 is -1.899%"),
+    ([1.0 + 0.02 * (8 - code) + (0.00101 if code < 5 else 0) for code in range(16)], "to code 5 is -2.101%"),
+    ([1.0 + 0.02 * (8 - code) + (0.00099 if code < 5 else 0) for code in range(16)], ""),
+], ids=["equal", "short step", "long step", "just inside"])
+def test_a_step_just_past_the_tolerance_is_refused(values, message):
+    if message:
+        with pytest.raises(DesignError, match=message):
+            allpass.check_steps(values, -0.02, "R1 trim")
+    else:
+        assert allpass.check_steps(values, -0.02, "R1 trim") < allpass.STEP_TOLERANCE
+
+
+def test_a_trim_that_runs_the_wrong_way_is_refused():
+    with pytest.raises(DesignError, match=r"tail trim: the step to code 1 is -2\.500% against \+2\.500%"):
+        allpass.check_steps([1.0 + 0.025 * (8 - code) for code in range(16)], 0.025, "tail trim")
+
+
+@pytest.mark.parametrize("values", [[1.0] * 15, [1.0] * 15 + [float("nan")], [1.0] * 15 + [0.0],
+                                    [1.0] * 15 + ["1.0"]], ids=["fifteen", "nan", "zero", "text"])
+def test_garbled_trim_values_are_refused(values):
+    with pytest.raises(DesignError, match="R1 trim: .* is not a value above zero for each of the 16 codes"):
+        allpass.check_steps(values, -0.02, "R1 trim")
+
+
+def head(w):
+    return 345.8312 / (w - 0.001 + 0.1558)
+
+
+def test_a_segment_bar_is_the_narrowest_whose_head_fits():
+    # the head of a 4 um bar is 83.18 ohm, a quarter of 332.7 ohm
+    assert allpass.bar_width(4 * head(4.0) * 1.0001) == 4.0
+    assert allpass.bar_width(4 * head(4.0) * 0.9999) == 5.0
+    assert allpass.bar_width(5000.0) == 1.0
+
+
+@pytest.mark.parametrize("ohm, message", [(4 * head(64.0) * 0.999, "wider than 64 um"), (0.0, "not a resistance"),
+                                          (float("nan"), "not a resistance"), ("100", "not a resistance")],
+                         ids=["too wide", "zero", "nan", "text"])
+def test_a_segment_that_can_not_be_drawn_is_refused(ohm, message):
+    with pytest.raises(DesignError, match=message):
+        allpass.bar_width(ohm)
+
+
+def test_a_switch_resistance_follows_its_parabola():
+    # 20 uA/V per um at VDS near zero, so 100 um give 500 ohm
+    assert allpass.switch_resistance(Parabola(), 100.0, 0.35, 1.5) == pytest.approx(500.0, rel=1e-9)
+
+
+class Dead(Parabola):
+    def at(self, quantity, l, vgs, vds, vsb=0.0):
+        return 0.0 * vds
+
+
+def test_a_switch_that_does_not_conduct_is_refused():
+    with pytest.raises(DesignError, match="does not conduct"):
+        allpass.switch_resistance(Dead(), 100.0, 0.35, 0.2)
+
+
+@pytest.mark.parametrize("kind, w, l, vgs, vsb", [("pfet_01v8_lvt", 300.0, 0.35, 1.5, 0.0),
+                                                 ("pfet_01v8_lvt", 300.0, 0.35, 1.2, 0.3),
+                                                 ("nfet_01v8_lvt", 100.0, 0.15, 1.4, 0.1)],
+                         ids=["pfet at vdd", "pfet below vdd", "nfet above vss"])
+def test_switch_resistance_against_ngspice(tmp_path, kind, w, l, vgs, vsb):
+    """A wide switch at 1 mV, as the R1 trim's switches sit, against the tables' W = 5 um device."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    model = f"sky130_fd_pr__{kind}"
+    sign = 1 if kind.startswith("n") else -1
+    deck = tmp_path / "switch.sp"
+    deck.write_text(f"""* on-resistance of one switch
+.lib {model_library()} tt
+.temp 27
+vb b 0 0
+vs s 0 {sign * vsb}
+vd d 0 {sign * (vsb + 0.001)}
+vg g 0 {sign * (vsb + vgs)}
+xs d g s b {model} w={w} l={l}
+.control
+op
+let ron = 0.001 / abs(i(vd))
+echo "ron = $&ron"
+.endc
+.end
+""")
+    (tmp_path / ".spiceinit").write_text(lut.SPICEINIT)
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout[-2000:]
+    simulated = float(re.findall(r"^ron = (\S+)$", run.stdout, re.M)[0])
+    table = lut.load(kind, "tt", 27, TABLES)
+    assert allpass.switch_resistance(table, w, l, vgs, vsb) == pytest.approx(simulated, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
 # Sizing record
 # ------------------------------------------------------------------------------
 

@@ -172,6 +172,25 @@ SHIFT_CAP_UM     = 12.0     # gate node to tail, per pair
 SHIFT_MARGIN_V   = (0.05, 0.15)
 SHIFT_CORNERS    = ("tt", "slow", "fast", "slow_passives_low", "slow_cold", "fast_hot")
 
+# Gain trims: R1 (rtrim) and the C pair's tail (gtrim), four bits each. Code 8
+# is the untrimmed section.
+GAIN_BITS         = 4
+GAIN_CENTRE       = 8
+R1_STEP           = 0.02     # of R1 per code, falling as the code rises
+TAIL_STEP         = 0.025    # of the C pair's drawn tail per code, rising with the code
+STEP_TOLERANCE    = 0.001    # of R1 or of the tail, each step against its nominal
+LEVEL_TOLERANCE   = 0.001    # of VDD, the level at p over the codes
+# R1 switch's on-resistance over its own step, at most, by bit. The top bit's
+# switch sits farthest from the rail, and its VGS follows the drop of the three
+# segments outside it, which the signal moves too. At a tenth `altphase-sizer
+# size allpass` found the small-signal step into code 8 0.17% of R1 short, and
+# at 4% every step is within 0.07%.
+SWITCH_SHARE      = (0.10, 0.10, 0.10, 0.04)
+SWITCH_L_UM       = {"pfet_01v8_lvt": 0.35, "nfet_01v8_lvt": 0.15}
+HEAD_SHARE        = 0.25     # head of a segment's bar over the segment, at most
+SEGMENT_MOST_W_UM = 64.0
+SLICE_DROP_V      = 0.001    # tail slice switch at the slice's current at tt
+
 
 @dataclass(frozen=True)
 class Request:
@@ -249,7 +268,7 @@ def diode_vgs(table, current_w, l, vsb=0.0):
     return updated
 
 
-def triode_current_w(table, l, vgs, vds):
+def triode_current_w(table, l, vgs, vds, vsb=0.0):
     """Current per um of a device in its linear region, at VGS and VDS."""
     grid = table.grid["vds"]
     if not grid[0] <= vds <= grid[-1]:
@@ -261,12 +280,24 @@ def triode_current_w(table, l, vgs, vds):
     # parabola through the origin and the two grid points around VDS is used
     # instead, as the linear region's current is near one.
     index = min(int(np.searchsorted(grid, vds, side="right")) - 1, len(grid) - 2)
-    low, high = float(grid[index]), float(grid[index + 1])
-    at_low, at_high = table.at("id", l, vgs, low), table.at("id", l, vgs, high)
-    span = low * high * (high - low)
-    slope = (at_low * high ** 2 - at_high * low ** 2) / span
-    bend = (at_high * low - at_low * high) / span
+    slope, bend = triode_parabola(table, l, vgs, float(grid[index]), float(grid[index + 1]), vsb)
     return slope * vds + bend * vds ** 2
+
+
+def triode_parabola(table, l, vgs, low, high, vsb=0.0):
+    """Slope and bend of the parabola through the origin and the currents at VDS low and high."""
+    at_low, at_high = table.at("id", l, vgs, low, vsb), table.at("id", l, vgs, high, vsb)
+    span = low * high * (high - low)
+    return (at_low * high ** 2 - at_high * low ** 2) / span, (at_high * low - at_low * high) / span
+
+
+def switch_resistance(table, w, l, vgs, vsb=0.0):
+    """On-resistance of a switch near zero VDS, from the parabola on the tables' two least VDS."""
+    grid = table.grid["vds"]
+    slope, _ = triode_parabola(table, l, vgs, float(grid[0]), float(grid[1]), vsb)
+    if not (math.isfinite(slope) and slope > 0):
+        raise DesignError(f"switch: W = {w:g} um at VGS = {vgs:.3f} V does not conduct in the tables")
+    return 1 / (w * slope)
 
 
 def solve_triode(table, current, diode, ratio, triode_ratio, l=TRIODE_L_UM, wide_vds=WIDE_VDS_V,
@@ -420,6 +451,190 @@ def checked_band(band):
     if not all(isinstance(edge, (int, float)) and math.isfinite(edge) for edge in band) or not 0 < low < high:
         raise DesignError(f"cascode gate shift: the margin band {band!r} is not two rising voltages above zero")
     return low, high
+
+
+# ------------------------------------------------------------------------------
+# Gain trims
+# ------------------------------------------------------------------------------
+
+def round_up_um(value, step=0.05):
+    return round(math.ceil(value / step - 1e-9) * step, 6)
+
+
+def bar_width(ohm, share=HEAD_SHARE, least=RESISTOR_W_UM, most=SEGMENT_MOST_W_UM):
+    """Narrowest whole multiple of `least` whose head is at most `share` of a bar of `ohm`."""
+    if not (isinstance(ohm, (int, float)) and math.isfinite(ohm) and ohm > 0):
+        raise DesignError(f"R1 trim: a segment of {ohm!r} ohm is not a resistance above zero")
+    needed = HEAD_SHEET / (share * ohm) - 0.1558 + 0.001
+    width = max(math.ceil(needed / least - 1e-9), 1) * least
+    if width > most:
+        raise DesignError(f"R1 trim: a {ohm:.1f} ohm segment needs a bar {width:g} um wide to keep its head "
+                          f"within {share:.0%} of it, wider than {most:g} um")
+    return width
+
+
+def shorted(segment, switch_ohm):
+    return segment * switch_ohm / (segment + switch_ohm)
+
+
+def segment_voltages(side, code, current, vdd, count=GAIN_BITS):
+    """Drop across each of the first `count` segments from the rail, a shorted one in parallel with its switch.
+
+    The least bit's segment sits at the rail, so a switch's source lies below
+    vdd (Ra's PMOS) or above vss (Rb's NMOS) by the drop of the segments
+    outside it, which lowers its VGS and raises its VSB alike.
+    """
+    drop, voltages = 0.0, []
+    for bit in range(count):
+        segment = side["segments"][bit]
+        if code >> bit & 1:
+            segment = shorted(segment, switch_resistance(side["table"], side["switch_w"][bit], side["switch_l"],
+                                                         vdd - drop, drop))
+        voltages.append(segment * current)
+        drop += segment * current
+    return voltages
+
+
+def side_value(side, code, current, vdd):
+    """Ra or Rb at a code, as the DC level at p sees it."""
+    return side["bar_ohm"] + sum(segment_voltages(side, code, current, vdd)) / current
+
+
+def increment(voltage, current, share=1e-3):
+    """Small-signal resistance of a drop that `voltage(current)` gives."""
+    return (voltage(current * (1 + share)) - voltage(current * (1 - share))) / (2 * share * current)
+
+
+def side_increment(side, code, current, vdd):
+    """Ra or Rb at a code, as the signal sees it.
+
+    A switch's on-resistance follows the drop outside it, which the signal
+    moves, so the small-signal value differs from the DC one by up to a few
+    ohm at the top bits.
+    """
+    return side["bar_ohm"] + increment(lambda flowing: sum(segment_voltages(side, code, flowing, vdd)), current)
+
+
+def r1_codes(sides, vdd):
+    """Small-signal Ra, Rb and R1, and the DC level at p (a share of VDD), at every code."""
+    codes = []
+    for code in range(2 ** GAIN_BITS):
+        current = vdd / (sides["ra"]["nominal_ohm"] + sides["rb"]["nominal_ohm"])
+        for _ in range(4):
+            ra, rb = (side_value(sides[name], code, current, vdd) for name in ("ra", "rb"))
+            current = vdd / (ra + rb)
+        ra_signal, rb_signal = (side_increment(sides[name], code, current, vdd) for name in ("ra", "rb"))
+        codes.append({"ra_ohm": ra_signal, "rb_ohm": rb_signal,
+                      "r1_ohm": ra_signal * rb_signal / (ra_signal + rb_signal), "level": rb / (ra + rb)})
+    return codes
+
+
+def trim_side(nominal, table, vdd, current_at):
+    """Segments, switches and plain bar of Ra or Rb for R1_STEP per code.
+
+    `current_at(code)` is the pair's current at a code. Each switch is held to
+    SWITCH_SHARE of its own step at its lowest VGS, and each segment is
+    lengthened by the small-signal value of its shorted state, the mean over the
+    codes that short it, so every step stays equal with the switch counted in.
+    """
+    kind = table.key.device
+    l = SWITCH_L_UM[kind]
+    steps = [2 ** bit * R1_STEP * nominal for bit in range(GAIN_BITS)]
+    widths = []
+    for bit in range(GAIN_BITS):
+        drop = sum(steps[outer] * (1 + SWITCH_SHARE[outer]) for outer in range(bit)) * current_at(0)
+        per_um = switch_resistance(table, 1.0, l, vdd - drop, drop)
+        widths.append(round_up_um(per_um / (SWITCH_SHARE[bit] * steps[bit])))
+
+    side = {"table": table, "switch_w": widths, "switch_l": l, "segments": [None] * GAIN_BITS}
+    bars, switch_ohm, residual_ohm = [None] * GAIN_BITS, [None] * GAIN_BITS, [None] * GAIN_BITS
+    for bit in range(GAIN_BITS):
+        shorting = [code for code in range(2 ** GAIN_BITS) if code >> bit & 1]
+        target = steps[bit] * (1 + SWITCH_SHARE[bit])
+        for _ in range(4):
+            side["segments"][bit] = target
+            residual_ohm[bit] = sum(increment(lambda flowing: segment_voltages(side, code, flowing, vdd, bit + 1)[bit],
+                                              current_at(code)) for code in shorting) / len(shorting)
+            target = steps[bit] + residual_ohm[bit]
+        outside = [sum(segment_voltages(side, code, current_at(code), vdd, bit)) for code in shorting]
+        switch_ohm[bit] = sum(switch_resistance(table, widths[bit], l, vdd - drop, drop)
+                              for drop in outside) / len(shorting)
+        width = bar_width(target)
+        length = resistor_length(target, width)
+        bars[bit] = {"w": width, "l": length}
+        side["segments"][bit] = resistor_value(length, width)
+
+    # plain bar at p, which sets the centre code to the nominal value
+    side["bar_ohm"] = 0.0
+    bar_length = resistor_length(nominal - side_increment(side, GAIN_CENTRE, current_at(GAIN_CENTRE), vdd))
+    side.update(bar_ohm=resistor_value(bar_length), nominal_ohm=nominal, bar={"w": RESISTOR_W_UM, "l": bar_length},
+                bars=bars, switch_ohm=switch_ohm, residual_ohm=residual_ohm, steps=steps)
+    return side
+
+
+def r1_trim(r1, ratio, tables, vdd):
+    """R1's trim: Ra and Rb scaled together by 1 + (GAIN_CENTRE - code) R1_STEP."""
+    nominal = {"ra": r1 / ratio, "rb": r1 / (1 - ratio)}
+
+    def current_at(code):
+        return vdd / ((1 + (GAIN_CENTRE - code) * R1_STEP) * (nominal["ra"] + nominal["rb"]))
+
+    sides = {"ra": trim_side(nominal["ra"], tables["pfet_01v8_lvt"], vdd, current_at),
+             "rb": trim_side(nominal["rb"], tables["nfet_01v8_lvt"], vdd, current_at)}
+    codes = r1_codes(sides, vdd)
+    deviation = check_steps([code["r1_ohm"] for code in codes], -R1_STEP, "R1 trim")
+    levels = [code["level"] for code in codes]
+    if max(levels) - min(levels) > LEVEL_TOLERANCE:
+        raise DesignError(f"R1 trim: the level at p moves from {min(levels):.4f} to {max(levels):.4f} of VDD over "
+                          f"the codes, more than {LEVEL_TOLERANCE:g}")
+    record = {"step": R1_STEP, "centre": GAIN_CENTRE, "switch_share": list(SWITCH_SHARE), "step_deviation": deviation,
+              "codes": codes, "sides": {}}
+    for name, side in sides.items():
+        record["sides"][name] = {
+            "nominal_ohm": side["nominal_ohm"], "bar_ohm": side["bar_ohm"],
+            "segments": [{"ohm": side["segments"][bit], "step_ohm": side["steps"][bit],
+                          "switch_ohm": side["switch_ohm"][bit], "residual_ohm": side["residual_ohm"][bit]}
+                         for bit in range(GAIN_BITS)]}
+    return record, sides
+
+
+def check_steps(values, step, name, tolerance=None):
+    """Largest deviation of a trim's steps from `step` (a share of the centre code's value, signed).
+
+    A step off by more than `tolerance` is refused, so every step also keeps its sign.
+    """
+    if len(values) != 2 ** GAIN_BITS or not all(isinstance(value, (int, float)) and math.isfinite(value)
+                                                and value > 0 for value in values):
+        raise DesignError(f"{name}: {values!r} is not a value above zero for each of the "
+                          f"{2 ** GAIN_BITS} codes")
+    tolerance = STEP_TOLERANCE if tolerance is None else tolerance
+    centre = values[GAIN_CENTRE]
+    deviation = 0.0
+    for code in range(1, len(values)):
+        error = (values[code] - values[code - 1]) / centre - step
+        if abs(error) > tolerance:
+            raise DesignError(f"{name}: the step to code {code} is {(error + step) * 100:+.3f}% against "
+                              f"{step * 100:+.3f}%, more than {tolerance * 100:g}% apart")
+        deviation = max(deviation, abs(error))
+    return deviation
+
+
+def tail_slices(tail_w, tail_current, table, vdd):
+    """The C pair's tail as a fixed part and binary slices of TAIL_STEP, each with its source switch."""
+    unit = round_um(TAIL_STEP * tail_w, 0.01)
+    fixed = round_um(tail_w - GAIN_CENTRE * unit, 0.01)
+    ron_w = switch_resistance(table, 1.0, SWITCH_L_UM["pfet_01v8_lvt"], vdd)
+    slices = []
+    for bit in range(GAIN_BITS):
+        width = round_um(unit * 2 ** bit, 0.01)
+        current = tail_current * width / tail_w
+        switch_w = round_up_um(current * ron_w / SLICE_DROP_V)
+        slices.append({"w": width, "current_a": current, "switch_w": switch_w, "drop_v": current * ron_w / switch_w})
+    codes = [(fixed + sum(piece["w"] for bit, piece in enumerate(slices) if code >> bit & 1)) / tail_w
+             for code in range(2 ** GAIN_BITS)]
+    deviation = check_steps(codes, TAIL_STEP, "tail trim")
+    return {"step": TAIL_STEP, "centre": GAIN_CENTRE, "tail_w_um": tail_w, "fixed_w_um": fixed, "slices": slices,
+            "codes": codes, "step_deviation": deviation}
 
 
 # ------------------------------------------------------------------------------
