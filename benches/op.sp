@@ -10,7 +10,8 @@
 * pole target and reference level from the sizing
 .include ../cells/allpass_targets.spice
 
-xdut vdd 0 in out 0 0 0 0 0 tune allpass
+* gain trims at code 8 (rtrim3 and gtrim3 high)
+xdut vdd 0 in out 0 0 0 0 0 0 0 0 vdd 0 0 0 vdd tune allpass
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 iin     0 in dc 0
 vout    out 0 dc {ref*vdd}

@@ -8,7 +8,8 @@
 * pole target and reference level from the sizing
 .include ../cells/allpass_targets.spice
 
-xdut vdd 0 in out 0 0 vdd vdd 0 tune allpass
+* gain trims at code 8 (rtrim3 and gtrim3 high)
+xdut vdd 0 in out 0 0 vdd vdd 0 0 0 0 vdd 0 0 0 vdd tune allpass
 vsupply vdd 0 {vdd}
 iin     0 in dc 0
 vout    out 0 dc {ref*vdd}
@@ -21,10 +22,12 @@ vout    out 0 dc {ref*vdd}
 .control
 op
 let idd_ua = -i(vsupply) * 1e6
-let stage_tails_ua = (abs(@m.xdut.xta.xtailz.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xta.xtailc.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
+* the C pair's tail is its fixed part and its four slices
+let stage_tails_ua = (abs(@m.xdut.xta.xtailz.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xta.xtailc.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xta.xslice0.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xta.xslice1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xta.xslice2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xta.xslice3.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
 let stage_bias_ua = (abs(@m.xdut.xbias.xtaildiode.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xservo.xrtail.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xservo.xsrc.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xservo.xcmp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xvcntfeed.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
 let conveyor_reference_ua = (abs(@m.xdut.xbias.xrefp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xrefpd.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xrefpg.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xrefpcopy.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xbias.xpullupw.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
 let conveyor_ua = (abs(@m.xdut.xconv.xeatail.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xabp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xstacknf.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xstackp2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xvcp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xvcnfeed.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xvcsfeed.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xsreffeed.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xoutpw.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xoutpp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xconv.xoutpn.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e6
+* R1's plain bars at p carry the whole current of Ra and of Rb, whatever the code
 let r1_pair_ua = abs(@r.xdut.xr1.xra.rhead[i]) * 1e6
 let divider_ua = abs(@r.xdut.xbias.xdtop.rhead[i]) * 1e6
 let rest_ua = idd_ua - stage_tails_ua - stage_bias_ua - conveyor_reference_ua - conveyor_ua - r1_pair_ua - divider_ua
@@ -47,6 +50,8 @@ let reference_gate_v = v(xdut.xbias.wg)
 * level of in against the reference level
 let in_offset_mv = (v(in) - v(xdut.vrc)) * 1e3
 let r1_kohm = 1 / (1 / ((v(vdd) - v(xdut.p)) / abs(@r.xdut.xr1.xra.rhead[i])) + 1 / (v(xdut.p) / abs(@r.xdut.xr1.xrb.rhead[i]))) / 1e3
+* drop across the switch of the tail's top slice, the one on at code 8
+let slice_switch_mv = (v(vdd) - v(xdut.xta.slice3)) * 1e3
 echo "idd_ua = $&idd_ua"
 echo "stage_tails_ua = $&stage_tails_ua"
 echo "stage_bias_ua = $&stage_bias_ua"
@@ -70,5 +75,6 @@ echo "reference_drop_mv = $&reference_drop_mv"
 echo "reference_gate_v = $&reference_gate_v"
 echo "in_offset_mv = $&in_offset_mv"
 echo "r1_kohm = $&r1_kohm"
+echo "slice_switch_mv = $&slice_switch_mv"
 .endc
 .end

@@ -12,7 +12,8 @@
 .include ../cells/allpass_targets.spice
 .param bias=0
 
-xdut vdd 0 in out 0 0 0 0 0 tune allpass
+* gain trims at code 8 (rtrim3 and gtrim3 high)
+xdut vdd 0 in out 0 0 0 0 0 0 0 0 vdd 0 0 0 vdd tune allpass
 vsupply vdd 0 {vdd}
 iin     0 in dc 0
 vout    out 0 dc {ref*vdd}

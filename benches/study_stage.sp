@@ -10,14 +10,14 @@
 * pole target and reference level from the sizing
 .include ../cells/allpass_targets.spice
 
-xdut vdd 0 in out trim0 trim1 trim2 trim3 trim4 tune allpass
+xdut vdd 0 in out trim0 trim1 trim2 trim3 trim4 rtrim0 rtrim1 rtrim2 rtrim3 gtrim0 gtrim1 gtrim2 gtrim3 tune allpass
 vsupply vdd 0 {vdd}
 iin     0 in dc 0 ac 1
 vout    out 0 dc {ref*vdd}
 
 * stage, R1 and C1 around an ideal conveyor
-xstage  vdd 0 ps ns outs tune xdut.vcnt allpass_ta
-xr1s    vdd 0 ps allpass_r1
+xstage  vdd 0 ps ns outs tune xdut.vcnt gtrim0 gtrim1 gtrim2 gtrim3 allpass_ta
+xr1s    vdd 0 ps rtrim0 rtrim1 rtrim2 rtrim3 allpass_r1
 xc1s    ns 0 trim0 trim1 trim2 trim3 trim4 allpass_c1
 iws     0 ws dc 0 sin(0 20u 1meg)
 vws     ws 0 dc {ref*vdd}

@@ -11,15 +11,9 @@
 * is set again after every reset. The chosen code is applied and the last
 * reset returns the corner's temperature for the bench's own analyses. The
 * target comes from allpass_targets.spice, and the deck connects the
-* section's trim inputs to the nets trim0 to trim4.
+* section's trim inputs to the nets of trim_inputs.inc.
 
-* trim inputs, driven from the bits b0 to b4
-.param b0=0 b1=0 b2=0 b3=0 b4=0
-vtrim0  trim0 0 {b0*vdd}
-vtrim1  trim1 0 {b1*vdd}
-vtrim2  trim2 0 {b2*vdd}
-vtrim3  trim3 0 {b3*vdd}
-vtrim4  trim4 0 {b4*vdd}
+.include trim_inputs.inc
 
 .control
 let target_mhz = pole_target_hz / 1e6

@@ -61,7 +61,7 @@ XTAILCOPY pt x xs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 XRLIMIT xs vss vss sky130_fd_pr__res_high_po w=1 l=60.31
 .ends allpass_servo
 
-.subckt allpass_ta vdd vss p n out pt vcnt
+.subckt allpass_ta vdd vss p n out pt vcnt gtrim0 gtrim1 gtrim2 gtrim3
 * pair Z: A gate at p, B gate at n
 XTAILZ tz pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=321.5 l=1
 XPAIRZ1 p n az bz tz vdd vss allpass_pair
@@ -77,7 +77,24 @@ XMIRINBZ zas za vss vss sky130_fd_pr__nfet_01v8_lvt w=42.8 l=1
 XMIROUTZ zao za vss vss sky130_fd_pr__nfet_01v8_lvt w=42.8 l=1
 XMIROUTCZ n vcnt zao vss sky130_fd_pr__nfet_01v8_lvt w=20.35 l=0.5
 * pair C: A gate at p, B gate at n
-XTAILC tc pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=321.5 l=1
+* tail of pair C, a fixed part and slices on gtrim0 to gtrim3
+XTAILC tc pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=257.18 l=1
+XINVPG0 gtrimb0 gtrim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XINVNG0 gtrimb0 gtrim0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XSLICESW0 slice0 gtrimb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.2 l=0.35
+XSLICE0 tc pt slice0 vdd sky130_fd_pr__pfet_01v8_lvt w=8.04 l=1
+XINVPG1 gtrimb1 gtrim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XINVNG1 gtrimb1 gtrim1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XSLICESW1 slice1 gtrimb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.4 l=0.35
+XSLICE1 tc pt slice1 vdd sky130_fd_pr__pfet_01v8_lvt w=16.08 l=1
+XINVPG2 gtrimb2 gtrim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XINVNG2 gtrimb2 gtrim2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XSLICESW2 slice2 gtrimb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32.8 l=0.35
+XSLICE2 tc pt slice2 vdd sky130_fd_pr__pfet_01v8_lvt w=32.16 l=1
+XINVPG3 gtrimb3 gtrim3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XINVNG3 gtrimb3 gtrim3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XSLICESW3 slice3 gtrimb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=65.55 l=0.35
+XSLICE3 tc pt slice3 vdd sky130_fd_pr__pfet_01v8_lvt w=64.32 l=1
 XPAIRC1 p n ac bc tc vdd vss allpass_pair
 XPAIRC2 p n ac bc tc vdd vss allpass_pair
 XCASAC out gc ac tc sky130_fd_pr__pfet_01v8_lvt w=76.1 l=0.5
@@ -153,9 +170,35 @@ XOUTNN ann gn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
 XOUTNCN n vcn ann vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
 .ends allpass_conveyor
 
-.subckt allpass_r1 vdd vss p
-XRA vdd p vss sky130_fd_pr__res_high_po w=1 l=23.07
-XRB p vss vss sky130_fd_pr__res_high_po w=1 l=10.82
+.subckt allpass_r1 vdd vss p rtrim0 rtrim1 rtrim2 rtrim3
+* plain bars at p
+XRA ra4 p vss sky130_fd_pr__res_high_po w=1 l=19.18
+XRB p rb4 vss sky130_fd_pr__res_high_po w=1 l=8.91
+* Ra's segments at vdd and Rb's at vss, the least bit's outermost
+XINVPR0 rtrimb0 rtrim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XINVNR0 rtrimb0 rtrim0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XRASEG0 vdd ra1 vss sky130_fd_pr__res_high_po w=8 l=2.95
+XRASW0 ra1 rtrimb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=312.35 l=0.35
+XRBSEG0 rb1 vss vss sky130_fd_pr__res_high_po w=17 l=3.15
+XRBSW0 rb1 rtrim0 vss vss sky130_fd_pr__nfet_01v8_lvt w=106.9 l=0.15
+XINVPR1 rtrimb1 rtrim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XINVNR1 rtrimb1 rtrim1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XRASEG1 ra1 ra2 vss sky130_fd_pr__res_high_po w=4 l=2.97
+XRASW1 ra2 rtrimb1 ra1 vdd sky130_fd_pr__pfet_01v8_lvt w=159 l=0.35
+XRBSEG1 rb2 rb1 vss sky130_fd_pr__res_high_po w=8 l=2.9
+XRBSW1 rb2 rtrim1 rb1 vss sky130_fd_pr__nfet_01v8_lvt w=53.9 l=0.15
+XINVPR2 rtrimb2 rtrim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XINVNR2 rtrimb2 rtrim2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XRASEG2 ra2 ra3 vss sky130_fd_pr__res_high_po w=2 l=3.01
+XRASW2 ra3 rtrimb2 ra2 vdd sky130_fd_pr__pfet_01v8_lvt w=82.55 l=0.35
+XRBSEG2 rb3 rb2 vss sky130_fd_pr__res_high_po w=4 l=2.92
+XRBSW2 rb3 rtrim2 rb2 vss sky130_fd_pr__nfet_01v8_lvt w=27.4 l=0.15
+XINVPR3 rtrimb3 rtrim3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XINVNR3 rtrimb3 rtrim3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XRASEG3 ra3 ra4 vss sky130_fd_pr__res_high_po w=1 l=2.87
+XRASW3 ra4 rtrimb3 ra3 vdd sky130_fd_pr__pfet_01v8_lvt w=112.15 l=0.35
+XRBSEG3 rb4 rb3 vss sky130_fd_pr__res_high_po w=2 l=2.76
+XRBSW3 rb4 rtrim3 rb3 vss sky130_fd_pr__nfet_01v8_lvt w=35.4 l=0.15
 .ends allpass_r1
 
 .subckt allpass_c1 n vss trim0 trim1 trim2 trim3 trim4
@@ -231,11 +274,11 @@ XCB4_16 n bottom4 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
 XSW4 bottom4 trim4 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15
 .ends allpass_c1
 
-.subckt allpass vdd vss in out trim0 trim1 trim2 trim3 trim4 tune
+.subckt allpass vdd vss in out trim0 trim1 trim2 trim3 trim4 rtrim0 rtrim1 rtrim2 rtrim3 gtrim0 gtrim1 gtrim2 gtrim3 tune
 XBIAS vdd vss tune vcnt vcpt vrc wp wn allpass_bias
 XSERVO vdd vss tune vcnt vcpt vrc wp wn allpass_servo
-XTA vdd vss p n out tune vcnt allpass_ta
+XTA vdd vss p n out tune vcnt gtrim0 gtrim1 gtrim2 gtrim3 allpass_ta
 XCONV vdd vss in in p n vcpt wp wn allpass_conveyor
-XR1 vdd vss p allpass_r1
+XR1 vdd vss p rtrim0 rtrim1 rtrim2 rtrim3 allpass_r1
 XC1 n vss trim0 trim1 trim2 trim3 trim4 allpass_c1
 .ends allpass

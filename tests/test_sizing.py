@@ -304,7 +304,7 @@ def test_model_pole_matches_the_schematic_at_the_nominal_code(design, tmp_path):
 .include {cells / 'allpass_pair.spice'}
 .include {cells / 'allpass.spice'}
 .temp 27
-xdut vdd 0 in out 0 0 vdd vdd 0 tune allpass
+xdut vdd 0 in out 0 0 vdd vdd 0 0 0 0 vdd 0 0 0 vdd tune allpass
 vsupply vdd 0 1.5
 iin 0 in dc 0 ac 1
 vout out 0 dc {design['reference_ratio'] * 1.5}
@@ -445,6 +445,77 @@ def test_the_sized_shift_keeps_the_replica_at_its_scale(design):
 # Gain trims
 # ------------------------------------------------------------------------------
 
+def bar_ohm(w, l):
+    """res_high_po at nominal: one head of 345.8312/(weff + 0.1558) and a body of 325 (l + 0.247)/weff."""
+    weff = w - 0.001
+    return 345.8312 / (weff + 0.1558) + 325 * (l + 0.247) / weff
+
+
+def test_every_r1_bar_follows_the_kit_formula(design):
+    trim = design["r1_trim"]
+    for name in ("ra", "rb"):
+        side = trim["sides"][name]
+        bar = design["resistors"][name]
+        assert bar["w"] == allpass.RESISTOR_W_UM
+        assert side["bar_ohm"] == pytest.approx(bar_ohm(bar["w"], bar["l"]), rel=1e-9)
+        for bit, segment in enumerate(side["segments"]):
+            drawn = design["resistors"][f"{name}_segment{bit}"]
+            assert drawn["w"] >= 0.35 and drawn["l"] >= 0.5
+            assert segment["ohm"] == pytest.approx(bar_ohm(drawn["w"], drawn["l"]), rel=1e-9)
+            assert 345.8312 / (drawn["w"] - 0.001 + 0.1558) <= allpass.HEAD_SHARE * segment["ohm"]
+
+
+def test_each_r1_step_counts_its_switch_within_the_length_grid(design):
+    # A bar is drawn on a 0.01 um length grid, so its step is off by at most half
+    # a grid step of body: 325 ohm/sq x 0.005 um / weff.
+    for name, side in design["r1_trim"]["sides"].items():
+        nominal = side["nominal_ohm"]
+        for bit, segment in enumerate(side["segments"]):
+            width = design["resistors"][f"{name}_segment{bit}"]["w"]
+            switch, residual = segment["switch_ohm"], segment["residual_ohm"]
+            assert segment["step_ohm"] == pytest.approx(2 ** bit * allpass.R1_STEP * nominal, rel=1e-12)
+            assert segment["ohm"] - residual == pytest.approx(segment["step_ohm"], abs=325 * 0.005 / (width - 0.001))
+            assert switch <= allpass.SWITCH_SHARE[bit] * segment["step_ohm"]
+            # the small-signal residual stays near the DC one, the switch in parallel with its segment
+            assert residual == pytest.approx(allpass.shorted(segment["ohm"], switch), rel=0.25)
+
+
+def test_the_r1_trim_falls_in_equal_steps(design):
+    values = [code["r1_ohm"] for code in design["r1_trim"]["codes"]]
+    centre = values[allpass.GAIN_CENTRE]
+    # code 8 is the untrimmed R1, within the bars' length grid
+    assert centre == pytest.approx(design["r1_ohm"], rel=5e-4)
+    steps = np.diff(values) / centre
+    assert np.all(steps < 0)
+    assert np.max(np.abs(steps + allpass.R1_STEP)) <= allpass.STEP_TOLERANCE
+    assert values[0] / centre == pytest.approx(1.16, abs=0.002)
+    assert values[15] / centre == pytest.approx(0.86, abs=0.002)
+
+
+def test_the_level_at_p_keeps_its_share_over_the_r1_trim(design):
+    codes = design["r1_trim"]["codes"]
+    for code in (0, 8, 15):
+        assert codes[code]["level"] == pytest.approx(design["reference_ratio"], abs=allpass.LEVEL_TOLERANCE)
+        assert codes[code]["ra_ohm"] / codes[8]["ra_ohm"] == pytest.approx(
+            codes[code]["rb_ohm"] / codes[8]["rb_ohm"], rel=2e-3)
+
+
+def test_the_c_pair_tail_rises_in_equal_steps(design):
+    devices, trim = design["devices"], design["tail_trim"]
+    tail = devices["tail"]
+    for code in range(16):
+        slices = sum(devices[f"tail_slice{bit}"]["w"] for bit in range(4) if code >> bit & 1)
+        drawn = devices["tail_fixed"]["w"] + slices
+        assert drawn / tail["w"] == pytest.approx(1 + (code - 8) * allpass.TAIL_STEP, abs=1e-4)
+        assert trim["codes"][code] == pytest.approx(drawn / tail["w"], rel=1e-12)
+    assert devices["tail_fixed"]["w"] + devices["tail_slice3"]["w"] == pytest.approx(tail["w"], abs=1e-9)
+    for bit, piece in enumerate(trim["slices"]):
+        slice_device, switch = devices[f"tail_slice{bit}"], devices[f"slice_switch{bit}"]
+        assert (slice_device["device"], slice_device["l"]) == (tail["device"], tail["l"])
+        assert switch["device"] == "pfet_01v8_lvt" and switch["l"] >= 0.35
+        assert piece["drop_v"] <= allpass.SLICE_DROP_V <= 0.002
+
+
 @pytest.mark.parametrize("values, message", [
     ([1.0 + 0.02 * (8 - code) for code in range(16)], ""),
     ([1.0 + 0.02 * (8 - code) - (0.00101 if code < 5 else 0) for code in range(16)], "to code 5 is -1.899%"),
@@ -539,6 +610,37 @@ echo "ron = $&ron"
     assert allpass.switch_resistance(table, w, l, vgs, vsb) == pytest.approx(simulated, rel=0.05)
 
 
+def subcircuit(text, name):
+    return re.search(rf"^\.subckt {name} .*?^\.ends {name}$", text, re.M | re.S).group(0).splitlines()
+
+
+def test_the_section_netlist_places_the_trims(design, tmp_path):
+    from altphase_sizer import netlist
+    [path, _] = netlist.write("allpass", design, tmp_path)
+    text = path.read_text()
+    assert subcircuit(text, "allpass")[0] == (".subckt allpass vdd vss in out trim0 trim1 trim2 trim3 trim4 rtrim0 "
+                                              "rtrim1 rtrim2 rtrim3 gtrim0 gtrim1 gtrim2 gtrim3 tune")
+    assert " m=" not in text
+
+    # p touches only the two plain bars
+    r1 = subcircuit(text, "allpass_r1")
+    assert [line.split()[0] for line in r1[1:-1] if " p " in f" {line} " and not line.startswith("*")] == ["XRA", "XRB"]
+    for bit in range(4):
+        for side in ("A", "B"):
+            segment = next(line.split() for line in r1 if line.startswith(f"XR{side}SEG{bit} "))
+            switch = next(line.split() for line in r1 if line.startswith(f"XR{side}SW{bit} "))
+            assert {switch[1], switch[3]} == {segment[1], segment[2]}
+            assert switch[2] == (f"rtrimb{bit}" if side == "A" else f"rtrim{bit}")
+
+    # the Z pair's tail stays whole, and only pair C carries slices
+    stage = subcircuit(text, "allpass_ta")
+    tails = {line.split()[0]: line for line in stage if line.startswith(("XTAIL", "XSLICE"))}
+    assert f"w={design['devices']['tail']['w']:g} " in tails["XTAILZ"]
+    assert sorted(tails) == ["XSLICE0", "XSLICE1", "XSLICE2", "XSLICE3", "XSLICESW0", "XSLICESW1", "XSLICESW2",
+                             "XSLICESW3", "XTAILC", "XTAILZ"]
+    assert all(tails[f"XSLICE{bit}"].split()[1:3] == ["tc", "pt"] for bit in range(4))
+
+
 # ------------------------------------------------------------------------------
 # Sizing record
 # ------------------------------------------------------------------------------
@@ -567,6 +669,13 @@ def edited(path, change):
     ("fraction of units", lambda data: data["c1"].update(fixed_units=28.5), "not a whole number"),
     ("four bits", lambda data: data["c1"]["bits"].pop(), "'c1.bits'"),
     ("unknown device", lambda data: data["devices"]["tail"].update(device="pfet_01v8"), "not one of"),
+    ("no segment", lambda data: data["resistors"].pop("ra_segment2"), "no 'resistors.ra_segment2'"),
+    ("text segment width", lambda data: data["resistors"]["rb_segment0"].update(w="17"),
+     "'resistors.rb_segment0.w' is '17'"),
+    ("no R1 switch", lambda data: data["devices"].pop("rb_switch3"), "no 'devices.rb_switch3'"),
+    ("no slice", lambda data: data["devices"].pop("tail_slice1"), "no 'devices.tail_slice1'"),
+    ("negative slice switch", lambda data: data["devices"]["slice_switch0"].update(w=-8.2),
+     "'devices.slice_switch0.w' is -8.2, not a number above zero"),
 ], ids=lambda value: value if isinstance(value, str) else "")
 def test_a_sizing_record_without_a_key_names_the_file_and_key(tmp_path, capsys, record, label, change, message):
     edited(record, change)

@@ -237,7 +237,7 @@ def test_the_bench_search_keeps_the_nearest_code_in_at_most_seven_analyses(tmp_p
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
     assert min(range(32), key=lambda code: abs(code_pole_hz(code) - target_mhz * 1e6)) == expected
-    for name in ("trim_search.inc", "trim_step.inc", "pole.inc"):
+    for name in ("trim_search.inc", "trim_inputs.inc", "trim_step.inc", "pole.inc"):
         shutil.copy(BENCHES / name, tmp_path / name)
     (tmp_path / "search.sp").write_text(f"""* trim search on an RC node
 .param vdd=1.5

@@ -22,7 +22,7 @@ def banner(cell, description, command="altphase-sizer netlist", source="src/altp
 
 def fet(name, drain, gate, source, body, device, w_um, l_um):
     model = DEVICES[device]["model"]
-    return f"{name} {drain} {gate} {source} {body} {model} w={w_um:.4g} l={l_um:.4g}"
+    return f"{name} {drain} {gate} {source} {body} {model} w={w_um:.6g} l={l_um:.6g}"
 
 
 def matched_pair(cell, description, size, terminals):
@@ -77,7 +77,11 @@ def write(cell, size, folder, kit="sky130"):
 # All-pass section
 # ------------------------------------------------------------------------------
 
-SECTION_PORTS = ["vdd", "vss", "in", "out", "trim0", "trim1", "trim2", "trim3", "trim4", "tune"]
+GAIN_BITS     = 4
+C1_TRIM       = [f"trim{bit}" for bit in range(5)]
+R1_TRIM       = [f"rtrim{bit}" for bit in range(GAIN_BITS)]
+TAIL_TRIM     = [f"gtrim{bit}" for bit in range(GAIN_BITS)]
+SECTION_PORTS = ["vdd", "vss", "in", "out", *C1_TRIM, *R1_TRIM, *TAIL_TRIM, "tune"]
 RESISTOR = "sky130_fd_pr__res_high_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -208,14 +212,32 @@ def shift(cell, label, tail, gate, diode, sink, cap_um):
     cell.capacitor(f"CSHIFT{label}", gate, tail, cap_um)
 
 
+def inverter(cell, label, bit, inverted):
+    cell.fet(f"INVP{label}", "inverter_p", inverted, bit, "vdd")
+    cell.fet(f"INVN{label}", "inverter_n", inverted, bit, "vss")
+
+
+def tail_slices(cell, tail):
+    """The C pair's tail as a fixed part and binary slices, each switched at its source."""
+    cell.comment("tail of pair C, a fixed part and slices on gtrim0 to gtrim3")
+    cell.fet("TAILC", "tail_fixed", tail, "pt", "vdd")
+    for bit, port in enumerate(TAIL_TRIM):
+        inverter(cell, f"G{bit}", port, f"gtrimb{bit}")
+        cell.fet(f"SLICESW{bit}", f"slice_switch{bit}", f"slice{bit}", f"gtrimb{bit}", "vdd")
+        cell.fet(f"SLICE{bit}", f"tail_slice{bit}", tail, "pt", f"slice{bit}")
+
+
 def section_stage(design):
     cells_per_side = sizing_number(design, "pair", "cells_per_side", whole=True)
     cap_um = sizing_number(design, "shift", "cap_um")
-    cell = Cell("allpass_ta", ["vdd", "vss", "p", "n", "out", "pt", "vcnt"], design)
+    cell = Cell("allpass_ta", ["vdd", "vss", "p", "n", "out", "pt", "vcnt", *TAIL_TRIM], design)
     for label, a_out, b_out, mirrored in (("Z", "za", "n", "za"), ("C", "out", "cb", "cb")):
         tail, gate = f"t{label.lower()}", f"g{label.lower()}"
         cell.comment(f"pair {label}: A gate at p, B gate at n")
-        cell.fet(f"TAIL{label}", "tail", tail, "pt", "vdd")
+        if label == "C":
+            tail_slices(cell, tail)
+        else:
+            cell.fet(f"TAIL{label}", "tail", tail, "pt", "vdd")
         for k in range(cells_per_side):
             cell.lines.append(f"XPAIR{label}{k + 1} p n a{label.lower()} b{label.lower()} {tail} vdd vss "
                               f"allpass_pair")
@@ -287,9 +309,19 @@ def section_conveyor(design):
 
 
 def section_r1(design):
-    cell = Cell("allpass_r1", ["vdd", "vss", "p"], design)
-    cell.resistor("RA", "ra", "vdd", "p")
-    cell.resistor("RB", "rb", "p", "vss")
+    cell = Cell("allpass_r1", ["vdd", "vss", "p", *R1_TRIM], design)
+    cell.comment("plain bars at p")
+    cell.resistor("RA", "ra", f"ra{GAIN_BITS}", "p")
+    cell.resistor("RB", "rb", "p", f"rb{GAIN_BITS}")
+    cell.comment("Ra's segments at vdd and Rb's at vss, the least bit's outermost")
+    for bit in range(GAIN_BITS):
+        upper = "vdd" if bit == 0 else f"ra{bit}"
+        lower = "vss" if bit == 0 else f"rb{bit}"
+        inverter(cell, f"R{bit}", f"rtrim{bit}", f"rtrimb{bit}")
+        cell.resistor(f"RASEG{bit}", f"ra_segment{bit}", upper, f"ra{bit + 1}")
+        cell.fet(f"RASW{bit}", f"ra_switch{bit}", f"ra{bit + 1}", f"rtrimb{bit}", upper)
+        cell.resistor(f"RBSEG{bit}", f"rb_segment{bit}", f"rb{bit + 1}", lower)
+        cell.fet(f"RBSW{bit}", f"rb_switch{bit}", f"rb{bit + 1}", f"rtrim{bit}", lower)
     return cell.end()
 
 
@@ -300,7 +332,7 @@ def section_c1(design):
     if not isinstance(bits, list) or len(bits) != 5:
         raise DesignError(f"the sizing record's 'c1.bits' is {bits!r}, not the units of the five trim bits")
     bits = [sizing_number(design, "c1", "bits", bit, whole=True) for bit in range(5)]
-    cell = Cell("allpass_c1", ["n", "vss", "trim0", "trim1", "trim2", "trim3", "trim4"], design)
+    cell = Cell("allpass_c1", ["n", "vss", *C1_TRIM], design)
     cell.comment(f"fixed part, {fixed_units} units")
     for k in range(fixed_units):
         cell.capacitor(f"CF{k + 1}", "n", "vss", unit_side)
@@ -335,9 +367,9 @@ def section(design):
     lines.append(".subckt allpass " + " ".join(SECTION_PORTS))
     lines += ["XBIAS vdd vss tune vcnt vcpt vrc wp wn allpass_bias",
               "XSERVO vdd vss tune vcnt vcpt vrc wp wn allpass_servo",
-              "XTA vdd vss p n out tune vcnt allpass_ta",
+              "XTA vdd vss p n out tune vcnt " + " ".join(TAIL_TRIM) + " allpass_ta",
               "XCONV vdd vss in in p n vcpt wp wn allpass_conveyor",
-              "XR1 vdd vss p allpass_r1",
-              "XC1 n vss trim0 trim1 trim2 trim3 trim4 allpass_c1",
+              "XR1 vdd vss p " + " ".join(R1_TRIM) + " allpass_r1",
+              "XC1 n vss " + " ".join(C1_TRIM) + " allpass_c1",
               ".ends allpass"]
     return lines

@@ -146,6 +146,8 @@ FIXED = {
     "out_pc":          ("pfet_01v8_lvt", 10.0, 1.0),
     "cascode_diode_p": ("pfet_01v8_lvt", 1.0, 4.0),
     "cascode_diode_n": ("nfet_01v8_lvt", 1.2, 4.0),
+    "inverter_p":      ("pfet_01v8_lvt", 1.0, 0.35),
+    "inverter_n":      ("nfet_01v8_lvt", 0.5, 0.15),
 }
 
 # Conveyor currents as multiples of the reference current
@@ -887,10 +889,24 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
         windows[name]["reference_v"] = reference_ratio * window["vdd"]
     outside = level_misses(windows)
 
+    # gain trims, R1's segments at the rails and the C pair's tail slices
+    trim_tables = {kind: tables[(kind, "tt", 27)] for kind in ("pfet_01v8_lvt", "nfet_01v8_lvt")}
+    r1_record, sides = r1_trim(r1, reference_ratio, trim_tables, request.vdd)
+    tail_record = tail_slices(devices["tail"]["w"], tail_current, pfet, request.vdd)
+    trim_bars = {}
+    for name, leg in sides.items():
+        trim_bars[name] = leg["bar"]
+        kind = leg["table"].key.device
+        for bit in range(GAIN_BITS):
+            trim_bars[f"{name}_segment{bit}"] = leg["bars"][bit]
+            devices[f"{name}_switch{bit}"] = device(kind, leg["switch_w"][bit], leg["switch_l"])
+    devices["tail_fixed"] = device("pfet_01v8_lvt", tail_record["fixed_w_um"], devices["tail"]["l"])
+    for bit, piece in enumerate(tail_record["slices"]):
+        devices[f"tail_slice{bit}"] = device("pfet_01v8_lvt", piece["w"], devices["tail"]["l"])
+        devices[f"slice_switch{bit}"] = device("pfet_01v8_lvt", piece["switch_w"], SWITCH_L_UM["pfet_01v8_lvt"])
+
     # resistors
     resistors = {
-        "ra":      resistor_length(r1 / reference_ratio),
-        "rb":      resistor_length(r1 / (1 - reference_ratio)),
         "r_servo": resistor_length(servo_resistor),
         "r_limit": resistor_length(LIMIT_OHM),
         "rc":      resistor_length(COMPENSATION["rc_ohm"]),
@@ -929,7 +945,9 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
         "budget_misses": misses,
         "section": asdict(section),
         "devices": devices,
-        "resistors": {name: {"w": RESISTOR_W_UM, "l": length} for name, length in resistors.items()},
+        "resistors": {**trim_bars, **{name: {"w": RESISTOR_W_UM, "l": length} for name, length in resistors.items()}},
+        "r1_trim": r1_record,
+        "tail_trim": tail_record,
     }
 
 
@@ -971,6 +989,7 @@ def report(design):
               f"per pair, MIM {shift['cap_um']:g} um to the tail",
               "  pair VSD over VDSAT " + ", ".join(f"{name} {value * 1e3:.0f}" for name, value in
                                                   shift["margins_v"].items()) + " mV"]
+    lines += trim_report(design)
     lines += point_report(design["design_point"])
     lines.append("Behavioural model at tt")
     for name in ("pole_mhz", "phase_deg", "gain_error_db", "excess_phase_deg", "gm_r1_eff", "r1_cp_pole_mhz"):
@@ -979,6 +998,29 @@ def report(design):
                  "  misses: " + ", ".join(f"{name} {value:.3g} against {limit:g}"
                                           for name, value, limit in design["budget_misses"]))
     return "\n".join(lines) + "\n"
+
+
+def trim_report(design):
+    r1, tail = design["r1_trim"], design["tail_trim"]
+    codes = r1["codes"]
+    centre = codes[GAIN_CENTRE]["r1_ohm"]
+    levels = [code["level"] for code in codes]
+    lines = [f"Gain trims (code {GAIN_CENTRE} untrimmed)",
+             f"  R1 (rtrim)          {codes[0]['r1_ohm']:.0f} to {codes[-1]['r1_ohm']:.0f} ohm, {centre:.0f} at code "
+             f"{GAIN_CENTRE}, steps within {r1['step_deviation']:.3%} of R1 of {R1_STEP:.0%}, level "
+             f"{min(levels):.4f} to {max(levels):.4f} of VDD"]
+    for name, side in r1["sides"].items():
+        bars = [design["resistors"][f"{name}_segment{bit}"] for bit in range(GAIN_BITS)]
+        switches = [design["devices"][f"{name}_switch{bit}"] for bit in range(GAIN_BITS)]
+        lines.append(f"  {name} segments         " + ", ".join(f"{bar['w']:g}/{bar['l']:g}" for bar in bars)
+                     + " um, switches " + ", ".join(f"{switch['w']:g}" for switch in switches)
+                     + f"/{switches[0]['l']:g} um, bar at p {design['resistors'][name]['w']:g}/"
+                     f"{design['resistors'][name]['l']:g} um ({side['bar_ohm']:.0f} ohm)")
+    lines.append(f"  C pair tail (gtrim) fixed {tail['fixed_w_um']:g} um, slices "
+                 + ", ".join(f"{piece['w']:g}" for piece in tail["slices"]) + " um, switches "
+                 + ", ".join(f"{piece['switch_w']:g}" for piece in tail["slices"])
+                 + f" um, {max(piece['drop_v'] for piece in tail['slices']) * 1e3:.2f} mV at most")
+    return lines
 
 
 def point_report(record):
