@@ -19,6 +19,12 @@ vout    out 0 dc {ref*vdd}
 .nodeset v(xdut.xservo.x)=0.5 v(tune)=0.85
 .nodeset v(xdut.wp)=0.8 v(xdut.wn)=0.55
 
+* Gear integration, because the trapezoidal rule rang from sample to sample at
+* the 20 ns step once the gain trims were in, and the settling window read the
+* ringing as a supply that never settles (30 us at fast in `signoff sim
+* signoff/allpass.toml op --schematic --samples 0` without this option).
+.option method=gear
+
 .control
 op
 let live = -i(vsupply)
