@@ -10,7 +10,8 @@ The allpass cell is a first-order current-mode all-pass filter on SKY130 for a
 1.5 V supply. It is built around an MCBTA (a transconductance stage and a
 current conveyor) with its bias, a resistor R1 and a trimmed capacitor C1, and
 its pole is trimmed to 10 MHz. With gm R1 = 1 the transfer function is
-T(s) = (s - wp)/(s + wp), where wp = gm/C1.
+T(s) = (s - wp)/(s + wp), where wp = gm/C1. Two gain trims, on R1 and on the
+tail of the stage's C pair, set the gain at each end of the band.
 
 The section's schematic (cells/allpass.spice) holds the transconductance stage,
 the conveyor, the bias and servo, R1 and C1. Only the stage's input pair
@@ -60,7 +61,8 @@ The blocks of the section are listed in the following table.
        cascoded outputs z (into n) and zc (``out``). Each pair's PMOS cascode
        gates sit one diode VSG below that pair's own tail, so the pair's VSD
        does not move with the reference level or the common-mode swing. Any
-       later degeneration keeps gm Rs at 0.2 or less.
+       later degeneration keeps gm Rs at 0.2 or less. The C pair's tail is a
+       fixed part and four switched slices (section 2.3).
    * - Current conveyor
      - Class-AB loop. A cascoded error amplifier holds w at the level of a
        small replica diode by driving a complementary common-source output
@@ -79,7 +81,8 @@ The blocks of the section are listed in the following table.
        reference without a resistor, with its own start-up, biases the
        conveyor and the servo.
    * - R1
-     - res_high_po, split into Ra to vdd and Rb to vss. Their Thevenin
+     - res_high_po, split into Ra to vdd and Rb to vss, each a plain bar at p
+       and four switched segments at its rail (section 2.3). Their Thevenin
        equivalent is R1 at the reference level.
    * - C1
      - cap_mim_m3_1, a fixed part and a 5-bit binary bank switched at its
@@ -207,7 +210,154 @@ the pole. The range covers the R C spread of the corners
 inputs are static logic levels, and a part is trimmed once at test, at 27 C.
 
 
-2.3 Results on the schematic
+2.3 Gain trims
+--------------
+
+The gain at each end of the band rests on matches that the C1 trim does not
+touch. The gain at low frequency, (gm_C/gm_Z) a_n, is trimmed on the tail of
+the stage's C pair, which moves gm_C alone. The gain at high frequency,
+gm_C R1' a_p, is then trimmed on R1. The Z pair's tail, the servo and C1 are
+not trimmed, so the pole stays at gm_Z/C1 and a halved input pair meets the
+pole search as it would without these trims. Both trims take static logic
+levels (high at vdd), bit i has the weight 2^i, and code 8 leaves the section
+as sized. They are listed in the following table.
+
+.. list-table:: Gain trims
+   :header-rows: 1
+   :widths: 20 20 30 15 15
+
+   * - Trim
+     - Inputs
+     - Value at code k
+     - Code 0
+     - Code 15
+   * - R1
+     - rtrim0 to rtrim3
+     - R1 (1 + (8 - k) 0.02)
+     - 1.16 R1
+     - 0.86 R1
+   * - C pair's tail
+     - gtrim0 to gtrim3
+     - W_tail (1 + (k - 8) 0.025)
+     - 0.80 W_tail
+     - 1.175 W_tail
+
+Ra and Rb each carry four series segments at their rail end, Ra's at vdd and
+Rb's at vss, with the least bit's segment outermost, and keep a plain bar of
+1 um at p, so the capacitance on p does not grow. Each segment is shorted by
+its own switch, a PMOS (L 0.35 um, body at vdd) in Ra and an NMOS (L 0.15 um)
+in Rb, and an inverter per bit drives the PMOS gates, so both switches follow
+one bit. Ra and Rb scale together, which keeps the Thevenin level at p at its
+share of VDD. A segment is the narrowest whole-micron bar whose head is at
+most a quarter of it, and its length comes from the kit's res_high_po model.
+A switch's on-resistance is at most a tenth of its step at its lowest VGS. The
+top bit's switch is held to 4%, because it sits farthest from the rail and its
+VGS follows the drop of the three segments outside it, which the signal moves
+as well. Each segment is lengthened by the small-signal value of its shorted
+state, averaged over the codes that short it, so the steps stay equal with the
+switches counted in. The least bits' switches are the widest and sit next to
+the rail, so the gate capacitance that loads the segments stays small.
+
+The C pair's tail is a fixed part of 0.80 W_tail and four binary slices of
+0.025 W_tail per code, with the tail's L and gate (pt). Each slice is
+switched by a PMOS (L 0.35 um) in its source to vdd, with an inverter per
+bit, and the switch is sized for 1 mV at the slice's current at tt. At code 8
+the top slice's switch drops 0.61 to 1.23 mV over the six corners
+(op_branches, slice_switch_mv, in the run named in section 2.4).
+
+The sizes of ``make size`` (build/size/allpass.txt) are listed in the
+following table. The sizing models R1 at every code with the switches'
+on-resistance from the gm/ID tables at tt. Its steps are within 0.07% of R1
+of 2%, and the level at p stays within 0.3311 to 0.3314 of VDD.
+
+.. list-table:: Gain trim sizes (W/L in um)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - Part
+     - Bit 0
+     - Bit 1
+     - Bit 2
+     - Bit 3
+     - Fixed part
+   * - Ra segment
+     - 8/2.95
+     - 4/2.97
+     - 2/3.01
+     - 1/2.87
+     - 1/19.18 at p
+   * - Ra switch (PMOS)
+     - 312.35/0.35
+     - 159/0.35
+     - 82.55/0.35
+     - 112.15/0.35
+     -
+   * - Rb segment
+     - 17/3.15
+     - 8/2.9
+     - 4/2.92
+     - 2/2.76
+     - 1/8.91 at p
+   * - Rb switch (NMOS)
+     - 106.9/0.15
+     - 53.9/0.15
+     - 27.4/0.15
+     - 35.4/0.15
+     -
+   * - Tail slice
+     - 8.04/1
+     - 16.08/1
+     - 32.16/1
+     - 64.32/1
+     - 257.18/1
+   * - Slice switch (PMOS)
+     - 8.2/0.35
+     - 16.4/0.35
+     - 32.8/0.35
+     - 65.55/0.35
+     -
+
+The gain at tt with the trims at their ends is listed in the following table,
+from ``signoff sim`` of copies of benches/ac.sp whose trim inputs default to
+other codes, at tt (the searches were not run, so C1 took its own search's
+code 14 in every case).
+
+.. list-table:: Gain at tt by code (dB)
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - rtrim code
+     - gtrim code
+     - Gain at 10 kHz
+     - Gain at 30 MHz
+   * - 8
+     - 8
+     - -0.13
+     - -0.08
+   * - 0
+     - 0
+     - -1.51
+     - -0.28
+   * - 0
+     - 15
+     - +0.76
+     - +2.03
+   * - 15
+     - 0
+     - -1.49
+     - -2.61
+   * - 15
+     - 15
+     - +0.77
+     - -0.30
+
+At code 15 of both trims the supply current is 468.5 uA at slow_passives_low
+and 471.7 uA at fast_hot (``signoff sim`` of a copy of benches/op.sp with
+every gain trim input at vdd), 38.9 and 39.2 uA above code 8. R1's pair
+carries 25.5 to 25.9 uA and the stage's tails 11.6 to 13.0 uA of that.
+
+
+2.4 Results on the schematic
 ----------------------------
 
 The rows on the schematic are listed in the following table, from
@@ -312,6 +462,24 @@ supply current at fast (0.9 uA) are thin.
      - 27
      - 0 to 31
 
+Run R precedes the gain trims. With both gain trims at code 8 and no search
+of them (``signoff sim signoff/allpass.toml op ac tran op_branches
+study_section study_stage study_conveyor --schematic --samples 0 -j 3``), the
+rows moved from run R as follows. The supply current moved by -0.6 to
++2.5 uA, the most at fast_hot, where the off slice switches leak into the C
+pair's tail. The pole moved by at most 0.04% and the input impedance not at
+all. The phase at the pole moved by -0.14 to +0.01 degrees and the excess
+phase at n rose by 0.05 to 0.08 degrees, because R1 at code 8 carries the top
+bit's switch and its gate capacitance 7 steps from the rail. The gain error
+moved by -0.08 to +0.03 dB, the THD by at most 0.9% of its value and the
+output impedance by at most 0.7%. R1 at code 8 is 0.02% above run R's at tt
+and 0.3% above at slow_passives_low (study_section, r1_ohm), because the
+segments' heads follow the res corners and the temperature apart from the
+bodies. The op bench integrates with Gear's method, because the trapezoidal
+rule rang from sample to sample at its 20 ns step with the trims in, which
+read as a supply that never settles. With it the settling time rose by 0.02
+to 0.05 us.
+
 Over the 30 mismatch samples at tt of the schematic before this sizing (runs B
 and F of the study) the pole stays within 9.89 to 10.42 MHz,
 but the phase at the pole reaches -104.4 deg (6 samples outside), the gain
@@ -351,6 +519,12 @@ labelled in the top cell, so that benches can reach it after extraction.
    * - trim0 to trim4
      - input
      - C1 trim code, static
+   * - rtrim0 to rtrim3
+     - input
+     - R1 trim code, static, code 8 untrimmed
+   * - gtrim0 to gtrim3
+     - input
+     - Trim code of the C pair's tail, static, code 8 untrimmed
    * - tune
      - input
      - Bias current adjustment for the pole tuning row, left open in normal
