@@ -10,13 +10,20 @@
 * pole target and reference level from the sizing
 .include ../cells/allpass_targets.spice
 
-xdut vdd 0 in out 0 0 0 0 0 tune allpass
+* gain trims at code 8 (rtrim3 and gtrim3 high)
+xdut vdd 0 in out 0 0 0 0 0 0 0 0 vdd 0 0 0 vdd tune allpass
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 iin     0 in dc 0
 vout    out 0 dc {ref*vdd}
 
 .nodeset v(xdut.xservo.x)=0.5 v(tune)=0.85
 .nodeset v(xdut.wp)=0.8 v(xdut.wn)=0.55
+
+* Gear integration, because the trapezoidal rule rang from sample to sample at
+* the 20 ns step once the gain trims were in, and the settling window read the
+* ringing as a supply that never settles (30 us at fast in `signoff sim
+* signoff/allpass.toml op --schematic --samples 0` without this option).
+.option method=gear
 
 .control
 op
