@@ -48,6 +48,8 @@ PARTS = {
     "conveyor_out_n":   (("allpass_conveyor", r"XOUTN[WPN]"),),
     "conveyor_out_p":   (("allpass_conveyor", r"XOUTP[WPN]"),),
     "conveyor_cascode": (("allpass_conveyor", r"XOUT[NP]C[WPN]"),),
+    "conveyor_cascode_n": (("allpass_conveyor", r"XOUTNC[WPN]"),),
+    "conveyor_cascode_p": (("allpass_conveyor", r"XOUTPC[WPN]"),),
     "conveyor_shunt":   (("allpass_conveyor", r"XSHUNT\w*|XRSHUNT"),),
 }
 
