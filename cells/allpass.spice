@@ -34,14 +34,14 @@ XDLOW vcpt vss vss sky130_fd_pr__res_high_po w=1 l=288.7
 
 .subckt allpass_servo vdd vss pt vcnt vcpt vrc wp wn
 * drop across the servo resistor, returned to the reference level
-XSRC sa wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XSRC sa wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8
 XSRCC ga vcpt sa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 XRSERVO ga vrc vss sky130_fd_pr__res_high_po w=1 l=49.21
 XSINK vrc wn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 * replica of one pair, its cascodes and its mirror
 XRTAIL rt pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=53.6 l=1
-XRA ra ga rt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1
-XRB rb vrc rt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1
+XRA ra ga rt vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2
+XRB rb vrc rt vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2
 XRCASA x rg ra rt sky130_fd_pr__pfet_01v8_lvt w=12.7 l=0.5
 XRCASB rm rg rb rt sky130_fd_pr__pfet_01v8_lvt w=12.7 l=0.5
 * cascode gate rg, one diode below rt
@@ -53,7 +53,7 @@ XRMIRINB rms rm vss vss sky130_fd_pr__nfet_01v8_lvt w=28.55 l=4
 XRMIROUT rmo rm vss vss sky130_fd_pr__nfet_01v8_lvt w=28.55 l=4
 XRMIROUTC x vcnt rmo vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5
 * copy of the drop current, compared with the replica's at x
-XCMP sb wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XCMP sb wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8
 XCMPC x vcpt sb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 XCX x vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * x sets the tail line
@@ -127,10 +127,10 @@ XFLOATN gp vbn gn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1
 XFLOATP gn vbp gp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1
 XSTACKNF vbn wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=2
 XSTACKN1 vbn vbn xn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2
-XSTACKN2 xn xn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.33 l=0.5
+XSTACKN2 xn xn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=1
 XSTACKPF vbp wn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=2
 XSTACKP1 vbp vbp xp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
-XSTACKP2 xp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.44 l=1
+XSTACKP2 xp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.11 l=0.7
 * nulling zero at gn
 XRCN gn gnc vss sky130_fd_pr__res_high_po w=1 l=20.04
 XCCN gnc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -154,19 +154,19 @@ XVCS vcs vcs vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4
 XVCPSINK vcp wn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=2
 XVCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 XVCNFEED vcn wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=2
-XVCN vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4
+XVCN vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=4
 * output pair at w and its copies to p and n, cascoded alike
-XOUTPW apw gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1
+XOUTPW apw gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.7
 XOUTPCW in vcp apw vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
-XOUTNW anw gn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
+XOUTNW anw gn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1
 XOUTNCW in vcn anw vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
-XOUTPP app gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1
+XOUTPP app gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.7
 XOUTPCP p vcp app vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
-XOUTNP anp gn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
+XOUTNP anp gn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1
 XOUTNCP p vcn anp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
-XOUTPN apn gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1
+XOUTPN apn gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.7
 XOUTPCN n vcp apn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
-XOUTNN ann gn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
+XOUTNN ann gn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1
 XOUTNCN n vcn ann vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
 .ends allpass_conveyor
 

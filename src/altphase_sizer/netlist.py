@@ -297,7 +297,7 @@ def section_conveyor(design):
     cell.fet("VCPSINK", "cascode_bias_n", "vcp", "wn", "vss")
     cell.fet("VCP", "cascode_diode_p", "vcp", "vcp", "vdd")
     cell.fet("VCNFEED", "cascode_bias_p", "vcn", "wp", "vdd")
-    cell.fet("VCN", "cascode_diode_n", "vcn", "vcn", "vss")
+    cell.fet("VCN", "out_cascode_diode_n", "vcn", "vcn", "vss")
     cell.comment("output pair at w and its copies to p and n, cascoded alike")
     for net in ("in", "p", "n"):
         tag = "W" if net == "in" else net.upper()

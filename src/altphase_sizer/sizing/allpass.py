@@ -49,11 +49,14 @@ FEED_SHIFT_V     = 0.022
 SERVO_SCALE      = 6        # main pair over the servo's replica
 SERVO_DROP_A     = 3e-6     # current through the servo resistor
 SERVO_CAP_UM     = 22.0
-# W and L of the replica pair and of its NMOS mirror over those of a sixth of the
-# stage's, at the same W/L. Their offsets set the servo's gm error, which took a
-# sample of 30 past the C1 trim's top with both at one (run T).
-REPLICA_PAIR_STRETCH   = 2
+# W and L of the replica pair, of its NMOS mirror and of the drop's source and
+# its copy over those of a sixth of the stage's (and of the reference's copy),
+# at the same W/L. Their offsets set the servo's gm error, which took a sample of
+# 30 past the C1 trim's top with all at one (run T), and gave gm R1' a sigma of
+# 8.5 to 9.5% with the pair at two and the mirror at four (run W).
+REPLICA_PAIR_STRETCH   = 4
 REPLICA_MIRROR_STRETCH = 4
+SERVO_SOURCE_STRETCH   = 4
 SERVO_RATIO      = 1.0466   # servo resistor over SERVO_SCALE R1
 # The replica sees the whole servo drop, so its large-signal gm is below the
 # small-signal gm of the pairs. The factor is the servo ratio times the gm R1'
@@ -140,15 +143,23 @@ FIXED = {
     "stack_diode_p":   ("pfet_01v8_lvt", 8.0, 2.0),
     "shunt_diode":     ("nfet_01v8_lvt", 6.0, 0.5),
     "shunt_cascode":   ("nfet_01v8_lvt", 6.0, 0.5),
-    "out_n":           ("nfet_01v8_lvt", 6.0, 0.5),
+    "out_n":           ("nfet_01v8_lvt", 12.0, 1.0),
     "out_nc":          ("nfet_01v8_lvt", 6.0, 0.5),
-    "out_p":           ("pfet_01v8_lvt", 20.0, 1.0),
+    "out_p":           ("pfet_01v8_lvt", 14.0, 0.7),
     "out_pc":          ("pfet_01v8_lvt", 10.0, 1.0),
     "cascode_diode_p": ("pfet_01v8_lvt", 1.0, 4.0),
     "cascode_diode_n": ("nfet_01v8_lvt", 1.2, 4.0),
+    "out_cascode_diode_n": ("nfet_01v8_lvt", 0.6, 4.0),
     "inverter_p":      ("pfet_01v8_lvt", 1.0, 0.35),
     "inverter_n":      ("nfet_01v8_lvt", 0.5, 0.15),
 }
+# The output pair's NMOS devices at w, p and n were 6/0.5 under cascodes whose
+# gate diode was the shunt's. They left saturation by 47 to 71 mV at the full
+# swing, and the offsets of their cascodes then reached the conveyed current,
+# up to 1.65% THD in one sample of 30 (run X). The cascodes have their own,
+# narrower gate diode, about 60 mV higher, and the NMOS devices four times the
+# area at the same W/L, while the PMOS devices have half of theirs at the same
+# W/L, which keeps the gate nodes' capacitance that the loop is compensated with.
 
 # Conveyor currents as multiples of the reference current
 CONVEYOR_RATIOS = {"ea_tail": 6.0, "class_ab": 4 / 3, "stack": 2 / 3, "cascode_bias": 2 / 3,
@@ -778,7 +789,8 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
                                    max(round_um(stretch * devices[role]["w"] / SERVO_SCALE, 0.05), least),
                                    stretch * devices[role]["l"])
     servo_w = round_um(SERVO_DROP_A / REFERENCE_A * FIXED["reference_p"][1], 0.01)
-    devices["servo_source_p"] = device("pfet_01v8_lvt", servo_w, 2.0)
+    devices["servo_source_p"] = device("pfet_01v8_lvt", SERVO_SOURCE_STRETCH * servo_w,
+                                       SERVO_SOURCE_STRETCH * FIXED["reference_p"][2])
     devices["servo_cascode_p"] = device("pfet_01v8_lvt", servo_w, 1.0)
     devices["servo_sink_n"] = device("nfet_01v8_lvt", round_um(SERVO_DROP_A / REFERENCE_A * FIXED["reference_n"][1],
                                                                0.01), 2.0)
@@ -817,8 +829,9 @@ def _size_at(request, tables, pair, side, cascode_l, cascode_gm_id, points, chos
     devices["reference_gate"] = device("nfet_01v8_lvt", gate_w, TRIODE_L_UM)
     devices["reference_triode"] = device("nfet_01v8_lvt", reference["triode_w_um"], TRIODE_L_UM)
     quiescent = QUIESCENT_RATIO * CONVEYOR_RATIOS["stack"] * REFERENCE_A
-    devices["stack_n_out"] = device("nfet_01v8_lvt", round_um(devices["out_n"]["w"] / QUIESCENT_RATIO, 0.01), 0.5)
-    devices["stack_p_out"] = device("pfet_01v8_lvt", round_um(devices["out_p"]["w"] / QUIESCENT_RATIO, 0.01), 1.0)
+    for stack, out in (("stack_n_out", "out_n"), ("stack_p_out", "out_p")):
+        devices[stack] = device(devices[out]["device"], round_um(devices[out]["w"] / QUIESCENT_RATIO, 0.01),
+                                devices[out]["l"])
     for name, ratio in CONVEYOR_RATIOS.items():
         devices[f"{name}_p"] = device("pfet_01v8_lvt", round_um(ratio * FIXED["reference_p"][1], 0.01), 2.0)
         devices[f"{name}_n"] = device("nfet_01v8_lvt", round_um(ratio * reference_w, 0.01), 2.0)
