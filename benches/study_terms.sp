@@ -12,7 +12,7 @@
 * pole target and reference level from the sizing
 .include ../cells/allpass_targets.spice
 
-xdut vdd 0 in out trim0 trim1 trim2 trim3 trim4 tune allpass
+xdut vdd 0 in out trim0 trim1 trim2 trim3 trim4 rtrim0 rtrim1 rtrim2 rtrim3 gtrim0 gtrim1 gtrim2 gtrim3 tune allpass
 vsupply vdd 0 {vdd}
 iin     0 in dc 0 ac 1
 * out into a load held at the section's reference level

@@ -342,3 +342,14 @@ def test_a_part_removes_the_mismatch_of_the_named_devices_only():
     assert lines_of(removed, "XOUTPP") == lines_of(text, "XOUTPP")
     with pytest.raises(DesignError, match="holds no kit device named"):
         remove_mismatch(NETLIST, "conveyor_out_p")
+
+
+def test_every_bench_connects_every_port_of_the_cell_it_instantiates():
+    root = Path(__file__).resolve().parent.parent
+    text = (root / "cells" / "allpass_pair.spice").read_text() + (root / "cells" / "allpass.spice").read_text()
+    ports = {cell: found[0] for cell, found in attribution.subcircuits(text).items()}
+    for bench in sorted((root / "benches").glob("*.sp")):
+        for number, line in enumerate(bench.read_text().splitlines(), start=1):
+            fields = line.split()
+            if fields and fields[0].lower().startswith("x") and fields[-1] in ports:
+                assert len(fields) - 2 == len(ports[fields[-1]]), f"{bench.name} line {number}: {line}"

@@ -51,6 +51,8 @@ PARTS = {
     "conveyor_cascode_n": (("allpass_conveyor", r"XOUTNC[WPN]"),),
     "conveyor_cascode_p": (("allpass_conveyor", r"XOUTPC[WPN]"),),
     "conveyor_shunt":   (("allpass_conveyor", r"XSHUNT\w*|XRSHUNT"),),
+    "conveyor_amplifier": (("allpass_conveyor", r"XEA\w*"),),
+    "conveyor_class_ab": (("allpass_conveyor", r"XAB[NP]|XFLOAT[NP]|XSTACK\w*"),),
 }
 
 # figures that study_terms.sp prints
