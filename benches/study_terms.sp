@@ -1,4 +1,4 @@
-* study_terms: gain terms of the section at 10 kHz, after the trims
+* study_terms: gain terms of the section at 10 kHz, trimmed and untrimmed
 * ==============================================================================
 * study_terms.sp  Gain terms of the all-pass section
 * ==============================================================================
@@ -21,33 +21,21 @@ vout    out 0 dc {ref*vdd} ac 0
 .include trim_search.inc
 
 .control
-ac lin 1 10k 10k
-let i_p = real(i(v.xdut.vconvp))
-let i_n = real(i(v.xdut.vconvn))
-let i_z = real(i(v.xdut.vc1)) - i_n
-let i_c = real(i(vout))
-let v_in = real(v(xdut.p)) - real(v(xdut.n))
-* the conveyor draws from p and n what enters in, and out carries -gm_C/gm_Z of z
-let a_p = -i_p
-let a_n = -i_n
-let r1_eff = real(v(xdut.p)) / i_p
-* out is held, so its current is gm_C alone, while z carries n's own conductance
-let gm_r1 = -i_c / v_in * r1_eff
-let gm_ratio = -i_c / i_z
-let lf_term = gm_ratio * a_n
-let hf_term = gm_r1 * a_p
-let gain_10k_db = db(i(vout))
-echo "gain_10k_db = $&gain_10k_db"
-echo "gm_r1 = $&gm_r1"
-echo "gm_ratio = $&gm_ratio"
-echo "a_p = $&a_p"
-echo "a_n = $&a_n"
-echo "lf_term = $&lf_term"
-echo "hf_term = $&hf_term"
-echo "r1_eff = $&r1_eff"
+* with the searched codes
+set suffix = ""
+.include terms.inc
 
-ac lin 1 30meg 30meg
-let gain_30m_db = db(i(vout))
-echo "gain_30m_db = $&gain_30m_db"
+* again with the gain trims at code 8, as the section leaves the servo
+alterparam rb0 = 0
+alterparam rb1 = 0
+alterparam rb2 = 0
+alterparam rb3 = 1
+alterparam gb0 = 0
+alterparam gb1 = 0
+alterparam gb2 = 0
+alterparam gb3 = 1
+reset
+set suffix = "_untrimmed"
+.include terms.inc
 .endc
 .end

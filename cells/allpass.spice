@@ -127,7 +127,7 @@ XFLOATN gp vbn gn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1
 XFLOATP gn vbp gp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1
 XSTACKNF vbn wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=2
 XSTACKN1 vbn vbn xn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2
-XSTACKN2 xn xn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=1
+XSTACKN2 xn xn vss vss sky130_fd_pr__nfet_01v8_lvt w=3.78 l=1.4
 XSTACKPF vbp wn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=2
 XSTACKP1 vbp vbp xp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
 XSTACKP2 xp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.11 l=0.7
@@ -152,21 +152,21 @@ XVCSFEED vcs wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=2
 XVCS vcs vcs vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4
 * cascode gates of the output pair
 XVCPSINK vcp wn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=2
-XVCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4
+XVCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
 XVCNFEED vcn wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=2
-XVCN vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=4
+XVCN vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4
 * output pair at w and its copies to p and n, cascoded alike
 XOUTPW apw gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.7
 XOUTPCW in vcp apw vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
-XOUTNW anw gn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1
+XOUTNW anw gn vss vss sky130_fd_pr__nfet_01v8_lvt w=17 l=1.4
 XOUTNCW in vcn anw vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
 XOUTPP app gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.7
 XOUTPCP p vcp app vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
-XOUTNP anp gn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1
+XOUTNP anp gn vss vss sky130_fd_pr__nfet_01v8_lvt w=17 l=1.4
 XOUTNCP p vcn anp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
 XOUTPN apn gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.7
 XOUTPCN n vcp apn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
-XOUTNN ann gn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1
+XOUTNN ann gn vss vss sky130_fd_pr__nfet_01v8_lvt w=17 l=1.4
 XOUTNCN n vcn ann vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
 .ends allpass_conveyor
 

@@ -46,9 +46,10 @@ XC1 n vss trim0 allpass_c1
 .ends allpass
 """
 
-LOG = "\n".join(["Circuit: terms", "gain_10k_db = -0.11", "gm_r1 = 0.93", "gm_ratio = 0.9885", "a_p = 0.9994",
-                 "a_n = 0.9989", "lf_term = 0.9874", "hf_term = 0.9295", "r1_eff = 2605",
-                 "gain_30m_db = -0.027", ""])
+TERMS = ["gain_10k_db = -0.11", "gm_r1 = 0.93", "gm_ratio = 0.9885", "a_p = 0.9994", "a_n = 0.9989",
+         "lf_term = 0.9874", "hf_term = 0.9295", "r1_eff = 2605", "gain_30m_db = -0.027"]
+UNTRIMMED = [line.replace(" = ", "_untrimmed = ") for line in TERMS]
+LOG = "\n".join(["Circuit: terms"] + TERMS + UNTRIMMED + [""])
 
 
 def lines_of(text, name):
@@ -152,11 +153,12 @@ def test_the_figures_are_read_from_the_log():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("a_n = 0.9989\n", "", "printed no a_n"),
+    ("a_n = 0.9989\n", "", "printed no a_n$"),
+    ("a_n_untrimmed = 0.9989\n", "", "printed no a_n_untrimmed"),
     ("hf_term = 0.9295", "hf_term = 0.9295\nhf_term = 0.9", "hf_term printed twice"),
     ("gm_ratio = 0.9885", "gm_ratio = 0.98x5", "not a number"),
     ("gm_ratio = 0.9885", "gm_ratio = nan", "not finite"),
-], ids=["missing", "twice", "garbled", "nan"])
+], ids=["missing", "missing untrimmed", "twice", "garbled", "nan"])
 def test_a_bad_log_fails(old, new, message):
     with pytest.raises(DesignError, match=message):
         read_figures(LOG.replace(old, new))

@@ -56,7 +56,8 @@ PARTS = {
 }
 
 # figures that study_terms.sp prints
-FIGURES = ("gain_10k_db", "gain_30m_db", "gm_r1", "gm_ratio", "a_p", "a_n", "lf_term", "hf_term")
+TERMS   = ("gain_10k_db", "gain_30m_db", "gm_r1", "gm_ratio", "a_p", "a_n", "lf_term", "hf_term")
+FIGURES = TERMS + tuple(f"{name}_untrimmed" for name in TERMS)
 
 # the terms bench, or the tran bench with its THD taken from iout.txt
 KINDS = {

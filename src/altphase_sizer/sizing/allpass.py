@@ -143,23 +143,26 @@ FIXED = {
     "stack_diode_p":   ("pfet_01v8_lvt", 8.0, 2.0),
     "shunt_diode":     ("nfet_01v8_lvt", 6.0, 0.5),
     "shunt_cascode":   ("nfet_01v8_lvt", 6.0, 0.5),
-    "out_n":           ("nfet_01v8_lvt", 12.0, 1.0),
+    "out_n":           ("nfet_01v8_lvt", 17.0, 1.4),
     "out_nc":          ("nfet_01v8_lvt", 6.0, 0.5),
     "out_p":           ("pfet_01v8_lvt", 14.0, 0.7),
     "out_pc":          ("pfet_01v8_lvt", 10.0, 1.0),
-    "cascode_diode_p": ("pfet_01v8_lvt", 1.0, 4.0),
+    "cascode_diode_p": ("pfet_01v8_lvt", 0.42, 4.0),
     "cascode_diode_n": ("nfet_01v8_lvt", 1.2, 4.0),
-    "out_cascode_diode_n": ("nfet_01v8_lvt", 0.6, 4.0),
+    "out_cascode_diode_n": ("nfet_01v8_lvt", 0.8, 4.0),
     "inverter_p":      ("pfet_01v8_lvt", 1.0, 0.35),
     "inverter_n":      ("nfet_01v8_lvt", 0.5, 0.15),
 }
-# The output pair's NMOS devices at w, p and n were 6/0.5 under cascodes whose
-# gate diode was the shunt's. They left saturation by 47 to 71 mV at the full
-# swing, and the offsets of their cascodes then reached the conveyed current,
-# up to 1.65% THD in one sample of 30 (run X). The cascodes have their own,
-# narrower gate diode, about 60 mV higher, and the NMOS devices four times the
-# area at the same W/L, while the PMOS devices have half of theirs at the same
-# W/L, which keeps the gate nodes' capacitance that the loop is compensated with.
+# The output pair's devices at w, p and n left saturation by 37 to 71 mV at the
+# full swing, under cascodes whose gates the shunt's and a 1 um diode set, and
+# the offsets of the cascodes and of the NMOS devices then reached the conveyed
+# current, up to 1.65% THD in one sample of 30 (run X). The NMOS cascodes have
+# their own, narrower gate diode and the PMOS cascodes a narrower one, which
+# gives both bottom devices room at the full swing, and the NMOS devices have
+# eight times the area at about the same W/L, while the PMOS devices have half
+# of theirs, which holds the gate nodes' capacitance that the loop is
+# compensated with. Four times the NMOS area again raised the gain error at
+# slow_cold to 0.92 dB (run Z).
 
 # Conveyor currents as multiples of the reference current
 CONVEYOR_RATIOS = {"ea_tail": 6.0, "class_ab": 4 / 3, "stack": 2 / 3, "cascode_bias": 2 / 3,
