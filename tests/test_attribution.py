@@ -355,3 +355,23 @@ def test_every_bench_connects_every_port_of_the_cell_it_instantiates():
             fields = line.split()
             if fields and fields[0].lower().startswith("x") and fields[-1] in ports:
                 assert len(fields) - 2 == len(ports[fields[-1]]), f"{bench.name} line {number}: {line}"
+
+
+def test_the_summary_of_chosen_figures(tmp_path, capsys):
+    write_samples(tmp_path, {"tt_sample_1": {"none_a_p": 0.99}, "tt_sample_2": {"none_a_p": 1.01}})
+    assert attribution.main(["--summary", str(tmp_path), "--groups", "none", "--figures", "a_p"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split()[:3] == ["none", "a_p", "2"]
+    assert lines[1].split()[4:6] == [f"{100 * 0.01 * math.sqrt(2):.2f}", "%"]
+
+
+def test_a_gain_spreads_in_db_not_over_its_mean(tmp_path, capsys):
+    write_samples(tmp_path, {"tt_sample_1": {"none_gain_10k_db": -0.1}, "tt_sample_2": {"none_gain_10k_db": 0.1}})
+    assert attribution.main(["--summary", str(tmp_path), "--groups", "none", "--figures", "gain_10k_db"]) == 0
+    # sample sigma of -0.1 and 0.1 dB, whose mean is zero
+    assert capsys.readouterr().out.splitlines()[1].split()[4:6] == [f"{0.2 / math.sqrt(2):.3f}", "dB"]
+
+
+def test_an_unknown_figure_of_the_summary_fails(tmp_path, capsys):
+    assert attribution.main(["--summary", str(tmp_path), "--figures", "a_p,nokit"]) == 1
+    assert "unknown or no figures ['nokit']" in capsys.readouterr().err

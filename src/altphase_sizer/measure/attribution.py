@@ -238,18 +238,20 @@ def run_group(folder, header, netlist, group, kind="terms", runner=subprocess.ru
 # Summary over samples
 # ------------------------------------------------------------------------------
 
-def spread(values):
-    """Mean, sigma over the mean (sample sigma, n - 1), least and greatest."""
+def spread(values, relative=True):
+    """Mean, sigma (sample sigma, n - 1) over the mean or, for a figure in dB,
+    in its own unit, least and greatest."""
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or len(values) < 2:
         raise DesignError(f"a spread needs at least 2 samples, got {values.size}")
     if not np.all(np.isfinite(values)):
         raise DesignError("a spread's samples hold nan or inf")
-    mean = float(values.mean())
-    if mean == 0:
-        raise DesignError("a spread's mean is zero, so its relative sigma is undefined")
-    return {"mean": mean, "sigma": float(values.std(ddof=1) / abs(mean)),
-            "least": float(values.min()), "greatest": float(values.max())}
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    if relative:
+        if mean == 0:
+            raise DesignError("a spread's mean is zero, so its relative sigma is undefined")
+        sigma /= abs(mean)
+    return {"mean": mean, "sigma": sigma, "least": float(values.min()), "greatest": float(values.max())}
 
 
 def read_values(folder):
@@ -284,14 +286,17 @@ def summary(table, groups=tuple(GROUPS), figures=FIGURES):
             missing = sorted(set().union(*table.values()) - set(table[name]))
             if missing:
                 raise DesignError(f"{name} is missing from {', '.join(missing)}")
-            rows.append((group, figure, spread(list(table[name].values())), len(table[name])))
+            relative = not figure.startswith("gain_")
+            rows.append((group, figure, spread(list(table[name].values()), relative), len(table[name])))
     return rows
 
 
 def summary_text(rows):
-    lines = [f"{'group':<10} {'figure':<12} {'samples':>7} {'mean':>10} {'sigma %':>8} {'least':>10} {'greatest':>10}"]
+    """The spread table: sigma in % of the mean, or in dB for a gain."""
+    lines = [f"{'group':<10} {'figure':<24} {'samples':>7} {'mean':>10} {'sigma':>10} {'least':>10} {'greatest':>10}"]
     for group, figure, values, count in rows:
-        lines.append(f"{group:<10} {figure:<12} {count:>7} {values['mean']:>10.4f} {100 * values['sigma']:>8.2f} "
+        sigma = (f"{values['sigma']:.3f} dB" if figure.startswith("gain_") else f"{100 * values['sigma']:.2f} %")
+        lines.append(f"{group:<10} {figure:<24} {count:>7} {values['mean']:>10.4f} {sigma:>10} "
                      f"{values['least']:>10.4f} {values['greatest']:>10.4f}")
     return "\n".join(lines)
 
@@ -308,6 +313,8 @@ def main(argv=None):
                         help=f"comma-separated groups (default {','.join(GROUPS)}; also {','.join(PARTS)})")
     parser.add_argument("--bench", choices=tuple(KINDS), default="terms",
                         help="the gain terms (default) or the tran bench's THD")
+    parser.add_argument("--figures", help="comma-separated figures of the summary (default every figure of "
+                                           "the bench)")
     parser.add_argument("--summary", metavar="FOLDER",
                         help="print the spread over the samples of a run, from its folder "
                              "(OUT/spec/attribution of signoff sim), instead of running")
@@ -320,6 +327,13 @@ def main(argv=None):
             raise DesignError(f"unknown or no groups {unknown or args.groups!r}; the groups are "
                               f"{', '.join({**GROUPS, **PARTS})}")
         names = KINDS[args.bench]["figures"]
+        if args.figures:
+            chosen = [name.strip() for name in args.figures.split(",") if name.strip()]
+            unknown = [name for name in chosen if name not in names]
+            if not chosen or unknown:
+                raise DesignError(f"unknown or no figures {unknown or args.figures!r}; the figures are "
+                                  f"{', '.join(names)}")
+            names = tuple(chosen)
         if args.summary:
             print(summary_text(summary(read_values(args.summary), groups, names)))
             return 0
