@@ -8,8 +8,10 @@
 * pole target and reference level from the sizing
 .include ../cells/allpass_targets.spice
 
-* gain trims at code 8 (rtrim3 and gtrim3 high)
-xdut vdd 0 in out 0 0 vdd vdd 0 0 0 0 vdd 0 0 0 vdd tune allpass
+* trims at the codes of trim_inputs.inc (C1 at 0, the gain trims at 8); the
+* supply with the gain trims at their tops is taken with --at rb0=1,... gb0=1,...
+xdut vdd 0 in out trim0 trim1 trim2 trim3 trim4 rtrim0 rtrim1 rtrim2 rtrim3 gtrim0 gtrim1 gtrim2 gtrim3 tune allpass
+.include trim_inputs.inc
 vsupply vdd 0 {vdd}
 iin     0 in dc 0
 vout    out 0 dc {ref*vdd}

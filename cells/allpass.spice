@@ -127,7 +127,7 @@ XFLOATN gp vbn gn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1
 XFLOATP gn vbp gp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1
 XSTACKNF vbn wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=2
 XSTACKN1 vbn vbn xn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2
-XSTACKN2 xn xn vss vss sky130_fd_pr__nfet_01v8_lvt w=3.78 l=1.4
+XSTACKN2 xn xn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=1
 XSTACKPF vbp wn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=2
 XSTACKP1 vbp vbp xp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
 XSTACKP2 xp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.11 l=0.7
@@ -158,47 +158,47 @@ XVCN vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4
 * output pair at w and its copies to p and n, cascoded alike
 XOUTPW apw gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.7
 XOUTPCW in vcp apw vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
-XOUTNW anw gn vss vss sky130_fd_pr__nfet_01v8_lvt w=17 l=1.4
+XOUTNW anw gn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1
 XOUTNCW in vcn anw vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
 XOUTPP app gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.7
 XOUTPCP p vcp app vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
-XOUTNP anp gn vss vss sky130_fd_pr__nfet_01v8_lvt w=17 l=1.4
+XOUTNP anp gn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1
 XOUTNCP p vcn anp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
 XOUTPN apn gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.7
 XOUTPCN n vcp apn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
-XOUTNN ann gn vss vss sky130_fd_pr__nfet_01v8_lvt w=17 l=1.4
+XOUTNN ann gn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1
 XOUTNCN n vcn ann vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
 .ends allpass_conveyor
 
 .subckt allpass_r1 vdd vss p rtrim0 rtrim1 rtrim2 rtrim3
 * plain bars at p
-XRA ra4 p vss sky130_fd_pr__res_high_po w=1 l=19.18
-XRB p rb4 vss sky130_fd_pr__res_high_po w=1 l=8.91
+XRA ra4 p vss sky130_fd_pr__res_high_po w=1 l=18.5
+XRB p rb4 vss sky130_fd_pr__res_high_po w=1 l=8.57
 * Ra's segments at vdd and Rb's at vss, the least bit's outermost
 XINVPR0 rtrimb0 rtrim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XINVNR0 rtrimb0 rtrim0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XRASEG0 vdd ra1 vss sky130_fd_pr__res_high_po w=8 l=2.95
-XRASW0 ra1 rtrimb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=312.35 l=0.35
-XRBSEG0 rb1 vss vss sky130_fd_pr__res_high_po w=17 l=3.15
-XRBSW0 rb1 rtrim0 vss vss sky130_fd_pr__nfet_01v8_lvt w=106.9 l=0.15
+XRASEG0 vdd ra1 vss sky130_fd_pr__res_high_po w=7 l=3.16
+XRASW0 ra1 rtrimb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=499.75 l=0.35
+XRBSEG0 rb1 vss vss sky130_fd_pr__res_high_po w=14 l=3.1
+XRBSW0 rb1 rtrim0 vss vss sky130_fd_pr__nfet_01v8_lvt w=171.05 l=0.15
 XINVPR1 rtrimb1 rtrim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XINVNR1 rtrimb1 rtrim1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XRASEG1 ra1 ra2 vss sky130_fd_pr__res_high_po w=4 l=2.97
-XRASW1 ra2 rtrimb1 ra1 vdd sky130_fd_pr__pfet_01v8_lvt w=159 l=0.35
-XRBSEG1 rb2 rb1 vss sky130_fd_pr__res_high_po w=8 l=2.9
-XRBSW1 rb2 rtrim1 rb1 vss sky130_fd_pr__nfet_01v8_lvt w=53.9 l=0.15
+XRASEG1 ra1 ra2 vss sky130_fd_pr__res_high_po w=4 l=3.81
+XRASW1 ra2 rtrimb1 ra1 vdd sky130_fd_pr__pfet_01v8_lvt w=255.1 l=0.35
+XRBSEG1 rb2 rb1 vss sky130_fd_pr__res_high_po w=7 l=3.11
+XRBSW1 rb2 rtrim1 rb1 vss sky130_fd_pr__nfet_01v8_lvt w=86.3 l=0.15
 XINVPR2 rtrimb2 rtrim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XINVNR2 rtrimb2 rtrim2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XRASEG2 ra2 ra3 vss sky130_fd_pr__res_high_po w=2 l=3.01
-XRASW2 ra3 rtrimb2 ra2 vdd sky130_fd_pr__pfet_01v8_lvt w=82.55 l=0.35
-XRBSEG2 rb3 rb2 vss sky130_fd_pr__res_high_po w=4 l=2.92
-XRBSW2 rb3 rtrim2 rb2 vss sky130_fd_pr__nfet_01v8_lvt w=27.4 l=0.15
+XRASEG2 ra2 ra3 vss sky130_fd_pr__res_high_po w=2 l=3.85
+XRASW2 ra3 rtrimb2 ra2 vdd sky130_fd_pr__pfet_01v8_lvt w=133.25 l=0.35
+XRBSEG2 rb3 rb2 vss sky130_fd_pr__res_high_po w=4 l=3.76
+XRBSW2 rb3 rtrim2 rb2 vss sky130_fd_pr__nfet_01v8_lvt w=43.95 l=0.15
 XINVPR3 rtrimb3 rtrim3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XINVNR3 rtrimb3 rtrim3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XRASEG3 ra3 ra4 vss sky130_fd_pr__res_high_po w=1 l=2.87
-XRASW3 ra4 rtrimb3 ra3 vdd sky130_fd_pr__pfet_01v8_lvt w=112.15 l=0.35
-XRBSEG3 rb4 rb3 vss sky130_fd_pr__res_high_po w=2 l=2.76
-XRBSW3 rb4 rtrim3 rb3 vss sky130_fd_pr__nfet_01v8_lvt w=35.4 l=0.15
+XRASEG3 ra3 ra4 vss sky130_fd_pr__res_high_po w=1 l=3.78
+XRASW3 ra4 rtrimb3 ra3 vdd sky130_fd_pr__pfet_01v8_lvt w=183.85 l=0.35
+XRBSEG3 rb4 rb3 vss sky130_fd_pr__res_high_po w=2 l=3.66
+XRBSW3 rb4 rtrim3 rb3 vss sky130_fd_pr__nfet_01v8_lvt w=57.15 l=0.15
 .ends allpass_r1
 
 .subckt allpass_c1 n vss trim0 trim1 trim2 trim3 trim4

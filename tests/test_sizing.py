@@ -488,8 +488,9 @@ def test_the_r1_trim_falls_in_equal_steps(design):
     steps = np.diff(values) / centre
     assert np.all(steps < 0)
     assert np.max(np.abs(steps + allpass.R1_STEP)) <= allpass.STEP_TOLERANCE
-    assert values[0] / centre == pytest.approx(1.16, abs=0.002)
-    assert values[15] / centre == pytest.approx(0.86, abs=0.002)
+    # 8 steps of 2.5% up and 7 down
+    assert values[0] / centre == pytest.approx(1.20, abs=0.002)
+    assert values[15] / centre == pytest.approx(0.825, abs=0.002)
 
 
 def test_the_level_at_p_keeps_its_share_over_the_r1_trim(design):

@@ -143,7 +143,7 @@ FIXED = {
     "stack_diode_p":   ("pfet_01v8_lvt", 8.0, 2.0),
     "shunt_diode":     ("nfet_01v8_lvt", 6.0, 0.5),
     "shunt_cascode":   ("nfet_01v8_lvt", 6.0, 0.5),
-    "out_n":           ("nfet_01v8_lvt", 17.0, 1.4),
+    "out_n":           ("nfet_01v8_lvt", 12.0, 1.0),
     "out_nc":          ("nfet_01v8_lvt", 6.0, 0.5),
     "out_p":           ("pfet_01v8_lvt", 14.0, 0.7),
     "out_pc":          ("pfet_01v8_lvt", 10.0, 1.0),
@@ -159,10 +159,10 @@ FIXED = {
 # current, up to 1.65% THD in one sample of 30 (run X). The NMOS cascodes have
 # their own, narrower gate diode and the PMOS cascodes a narrower one, which
 # gives both bottom devices room at the full swing, and the NMOS devices have
-# eight times the area at about the same W/L, while the PMOS devices have half
-# of theirs, which holds the gate nodes' capacitance that the loop is
-# compensated with. Four times the NMOS area again raised the gain error at
-# slow_cold to 0.92 dB (run Z).
+# four times the area at the same W/L, while the PMOS devices have half of
+# theirs, which holds the gate nodes' capacitance that the loop is compensated
+# with. Twice the NMOS area again raised the input impedance at slow to 221 ohm
+# (run AA).
 
 # Conveyor currents as multiples of the reference current
 CONVEYOR_RATIOS = {"ea_tail": 6.0, "class_ab": 4 / 3, "stack": 2 / 3, "cascode_bias": 2 / 3,
@@ -192,16 +192,17 @@ SHIFT_CORNERS    = ("tt", "slow", "fast", "slow_passives_low", "slow_cold", "fas
 # is the untrimmed section.
 GAIN_BITS         = 4
 GAIN_CENTRE       = 8
-R1_STEP           = 0.02     # of R1 per code, falling as the code rises
+R1_STEP           = 0.025    # of R1 per code, falling as the code rises
 TAIL_STEP         = 0.025    # of the C pair's drawn tail per code, rising with the code
 STEP_TOLERANCE    = 0.001    # of R1 or of the tail, each step against its nominal
 LEVEL_TOLERANCE   = 0.001    # of VDD, the level at p over the codes
 # R1 switch's on-resistance over its own step, at most, by bit. The top bit's
 # switch sits farthest from the rail, and its VGS follows the drop of the three
-# segments outside it, which the signal moves too. At a tenth `altphase-sizer
-# size allpass` found the small-signal step into code 8 0.17% of R1 short, and
-# at 4% every step is within 0.07%.
-SWITCH_SHARE      = (0.10, 0.10, 0.10, 0.04)
+# segments outside it, which the signal moves too. At 2.5% a step,
+# `altphase-sizer size allpass` found the step into code 8 short by 0.15% of R1
+# with the lower switches at a tenth and the top one at 4%, and at a twentieth
+# and 2% every step is within 0.08%.
+SWITCH_SHARE      = (0.05, 0.05, 0.05, 0.02)
 SWITCH_L_UM       = {"pfet_01v8_lvt": 0.35, "nfet_01v8_lvt": 0.15}
 HEAD_SHARE        = 0.25     # head of a segment's bar over the segment, at most
 SEGMENT_MOST_W_UM = 64.0
@@ -1023,7 +1024,7 @@ def trim_report(design):
     levels = [code["level"] for code in codes]
     lines = [f"Gain trims (code {GAIN_CENTRE} untrimmed)",
              f"  R1 (rtrim)          {codes[0]['r1_ohm']:.0f} to {codes[-1]['r1_ohm']:.0f} ohm, {centre:.0f} at code "
-             f"{GAIN_CENTRE}, steps within {r1['step_deviation']:.3%} of R1 of {R1_STEP:.0%}, level "
+             f"{GAIN_CENTRE}, steps within {r1['step_deviation']:.3%} of R1 of {R1_STEP:.1%}, level "
              f"{min(levels):.4f} to {max(levels):.4f} of VDD"]
     for name, side in r1["sides"].items():
         bars = [design["resistors"][f"{name}_segment{bit}"] for bit in range(GAIN_BITS)]
