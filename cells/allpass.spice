@@ -152,7 +152,7 @@ XVCSFEED vcs wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=2
 XVCS vcs vcs vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4
 * cascode gates of the output pair
 XVCPSINK vcp wn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=2
-XVCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XVCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4
 XVCNFEED vcn wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=2
 XVCN vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4
 * output pair at w and its copies to p and n, cascoded alike

@@ -52,6 +52,11 @@ PARTS = {
     "conveyor_cascode_p": (("allpass_conveyor", r"XOUTPC[WPN]"),),
     "conveyor_shunt":   (("allpass_conveyor", r"XSHUNT\w*|XRSHUNT"),),
     "conveyor_amplifier": (("allpass_conveyor", r"XEA\w*"),),
+    "servo_replica":    (("allpass_servo", r"XR[AB]"),),
+    "servo_mirror":     (("allpass_servo", r"XRMIR\w*"),),
+    "servo_sources":    (("allpass_servo", r"XSRC|XCMP|XSRCC|XCMPC|XSINK"),),
+    "servo_tail":       (("allpass_servo", r"XRTAIL|XRCAS[AB]|XSHIFTR|XSHIFTSINKR"),),
+    "servo_resistors":  (("allpass_servo", r"XRSERVO|XRLIMIT"),),
     "conveyor_class_ab": (("allpass_conveyor", r"XAB[NP]|XFLOAT[NP]|XSTACK\w*"),),
 }
 

@@ -53,7 +53,9 @@ SERVO_CAP_UM     = 22.0
 # its copy over those of a sixth of the stage's (and of the reference's copy),
 # at the same W/L. Their offsets set the servo's gm error, which took a sample of
 # 30 past the C1 trim's top with all at one (run T), and gave gm R1' a sigma of
-# 8.5 to 9.5% with the pair at two and the mirror at four (run W).
+# 8.5 to 9.5% with the pair at two and the mirror at four (run W), and 7.3% at
+# four (run AB), half of it from each. At eight the servo held the tails 40 to
+# 70 uA higher at the fast and hot corners, and the THD reached 21% (run AE).
 REPLICA_PAIR_STRETCH   = 4
 REPLICA_MIRROR_STRETCH = 4
 SERVO_SOURCE_STRETCH   = 4
@@ -147,7 +149,7 @@ FIXED = {
     "out_nc":          ("nfet_01v8_lvt", 6.0, 0.5),
     "out_p":           ("pfet_01v8_lvt", 14.0, 0.7),
     "out_pc":          ("pfet_01v8_lvt", 10.0, 1.0),
-    "cascode_diode_p": ("pfet_01v8_lvt", 0.42, 4.0),
+    "cascode_diode_p": ("pfet_01v8_lvt", 0.6, 4.0),
     "cascode_diode_n": ("nfet_01v8_lvt", 1.2, 4.0),
     "out_cascode_diode_n": ("nfet_01v8_lvt", 0.8, 4.0),
     "inverter_p":      ("pfet_01v8_lvt", 1.0, 0.35),
@@ -162,7 +164,8 @@ FIXED = {
 # four times the area at the same W/L, while the PMOS devices have half of
 # theirs, which holds the gate nodes' capacitance that the loop is compensated
 # with. Twice the NMOS area again raised the input impedance at slow to 221 ohm
-# (run AA).
+# (run AA), and the PMOS cascode gate diode at 0.42 um took one sample of 30 to
+# 2.36% THD (run AB).
 
 # Conveyor currents as multiples of the reference current
 CONVEYOR_RATIOS = {"ea_tail": 6.0, "class_ab": 4 / 3, "stack": 2 / 3, "cascode_bias": 2 / 3,
