@@ -73,7 +73,7 @@ The blocks of the section are listed in the following table.
        network sits at the NMOS gate node.
    * - Bias
      - A gm servo for the transconductance stage. A replica of one pair at
-       1/6 of its W/L with twice its W and L, with its own cascode gate shift
+       1/6 of its W/L with four times its W and L, with its own cascode gate shift
        at 1/6 scale, sees the drop of 3 uA across a res_high_po resistor of
        6.28 R1 at its gates, and its output current is compared with the
        same 3 uA. The difference sets the tail line of both pairs and of the
@@ -90,10 +90,10 @@ The blocks of the section are listed in the following table.
 
 The servo makes the stage's effective gm, the pair's gm as reduced by its own
 output conductance against the cascode, follow 1/R of a resistor of the same
-type and width as R1, so gm R1' stays at 0.913 to 0.972 over the six
-corners of the sign-off configuration (Study of the first-order all-pass
-section, run R), below 1 because a low gm R1' offsets the excess phase and the
-conveyor's gain near 30 MHz at slow (Study, section 5.2). A constant-gm core was
+type and width as R1, so gm R1' stays at 0.901 to 0.919 over the six
+corners of the sign-off configuration with R1 at code 7 (Study of the
+first-order all-pass section, run AD, study_section), below 1 because R1's
+trim sets the gain at 30 MHz, where the conveyor's own gain is 1.04 to 1.11. A constant-gm core was
 tried first and dropped, because its gm R1 moved from -12% to +16% over the
 locked corners and took the pole at fast and the gain at fast and slow out of
 their rows. The servo's resistor is 4.7% above 6 R1, which together with the
@@ -233,9 +233,9 @@ as sized. They are listed in the following table.
      - Code 15
    * - R1
      - rtrim0 to rtrim3
-     - R1 (1 + (8 - k) 0.02)
-     - 1.16 R1
-     - 0.86 R1
+     - R1 (1 + (8 - k) 0.025)
+     - 1.20 R1
+     - 0.825 R1
    * - C pair's tail
      - gtrim0 to gtrim3
      - W_tail (1 + (k - 8) 0.025)
@@ -250,8 +250,8 @@ in Rb, and an inverter per bit drives the PMOS gates, so both switches follow
 one bit. Ra and Rb scale together, which keeps the Thevenin level at p at its
 share of VDD. A segment is the narrowest whole-micron bar whose head is at
 most a quarter of it, and its length comes from the kit's res_high_po model.
-A switch's on-resistance is at most a tenth of its step at its lowest VGS. The
-top bit's switch is held to 4%, because it sits farthest from the rail and its
+A switch's on-resistance is at most a twentieth of its step at its lowest
+VGS, and the top bit's at 2%, because it sits farthest from the rail and its
 VGS follows the drop of the three segments outside it, which the signal moves
 as well. Each segment is lengthened by the small-signal value of its shorted
 state, averaged over the codes that short it, so the steps stay equal with the
@@ -262,13 +262,13 @@ The C pair's tail is a fixed part of 0.80 W_tail and four binary slices of
 0.025 W_tail per code, with the tail's L and gate (pt). Each slice is
 switched by a PMOS (L 0.35 um) in its source to vdd, with an inverter per
 bit, and the switch is sized for 1 mV at the slice's current at tt. At code 8
-the top slice's switch drops 0.61 to 1.23 mV over the six corners
+the top slice's switch drops 0.58 to 1.16 mV over the six corners
 (op_branches, slice_switch_mv, in the run named in section 2.4).
 
 The sizes of ``make size`` (build/size/allpass.txt) are listed in the
 following table. The sizing models R1 at every code with the switches'
-on-resistance from the gm/ID tables at tt. Its steps are within 0.07% of R1
-of 2%, and the level at p stays within 0.3311 to 0.3314 of VDD.
+on-resistance from the gm/ID tables at tt. Its steps are within 0.073% of R1
+of 2.5%, and the level at p stays within 0.3311 to 0.3313 of VDD.
 
 .. list-table:: Gain trim sizes (W/L in um)
    :header-rows: 1
@@ -281,28 +281,28 @@ of 2%, and the level at p stays within 0.3311 to 0.3314 of VDD.
      - Bit 3
      - Fixed part
    * - Ra segment
-     - 8/2.95
-     - 4/2.97
-     - 2/3.01
-     - 1/2.87
-     - 1/19.18 at p
+     - 7/3.16
+     - 4/3.81
+     - 2/3.85
+     - 1/3.78
+     - 1/18.5 at p
    * - Ra switch (PMOS)
-     - 312.35/0.35
-     - 159/0.35
-     - 82.55/0.35
-     - 112.15/0.35
+     - 499.75/0.35
+     - 255.1/0.35
+     - 133.25/0.35
+     - 183.85/0.35
      -
    * - Rb segment
-     - 17/3.15
-     - 8/2.9
-     - 4/2.92
-     - 2/2.76
-     - 1/8.91 at p
+     - 14/3.1
+     - 7/3.11
+     - 4/3.76
+     - 2/3.66
+     - 1/8.57 at p
    * - Rb switch (NMOS)
-     - 106.9/0.15
-     - 53.9/0.15
-     - 27.4/0.15
-     - 35.4/0.15
+     - 171.05/0.15
+     - 86.3/0.15
+     - 43.95/0.15
+     - 57.15/0.15
      -
    * - Tail slice
      - 8.04/1
@@ -317,44 +317,13 @@ of 2%, and the level at p stays within 0.3311 to 0.3314 of VDD.
      - 65.55/0.35
      -
 
-The gain at tt with the trims at their ends is listed in the following table,
-from ``signoff sim`` of copies of benches/ac.sp whose trim inputs default to
-other codes, at tt (the searches were not run, so C1 took its own search's
-code 14 in every case).
-
-.. list-table:: Gain at tt by code (dB)
-   :header-rows: 1
-   :widths: 20 20 20 20
-
-   * - rtrim code
-     - gtrim code
-     - Gain at 10 kHz
-     - Gain at 30 MHz
-   * - 8
-     - 8
-     - -0.13
-     - -0.08
-   * - 0
-     - 0
-     - -1.51
-     - -0.28
-   * - 0
-     - 15
-     - +0.76
-     - +2.03
-   * - 15
-     - 0
-     - -1.49
-     - -2.61
-   * - 15
-     - 15
-     - +0.77
-     - -0.30
-
-At code 15 of both trims the supply current is 468.5 uA at slow_passives_low
-and 471.7 uA at fast_hot (``signoff sim`` of a copy of benches/op.sp with
-every gain trim input at vdd), 38.9 and 39.2 uA above code 8. R1's pair
-carries 25.5 to 25.9 uA and the stage's tails 11.6 to 13.0 uA of that.
+The searches' logs give the gain at each code they measure. At tt the C pair's
+search measured -0.125 dB at 10 kHz at code 8, +0.158 dB at code 10 and
++0.017 dB at code 9, which it kept, a step of 0.14 dB. R1's search then
+measured -0.324 dB at 30 MHz at code 8, +0.121 dB at code 6 and -0.067 dB at
+code 7, which it kept (run AD of the section's study, benches/ac.sp). The
+supply current with both gain trims at code 15 is given in the Study of the
+first-order all-pass section, section 10.7.
 
 
 2.4 Results on the schematic
@@ -362,14 +331,12 @@ carries 25.5 to 25.9 uA and the stage's tails 11.6 to 13.0 uA of that.
 
 The rows on the schematic are listed in the following table, from
 ``signoff sim signoff/allpass.toml op ac tran tune --schematic --samples 0``
-(run R of the section's study) at the six corners of the configuration, on
+(run AD of the section's study) at the six corners of the configuration, on
 the sizing of section 2. The layout is not drawn, so every row is still open
 in signoff/pending. The supply current misses at slow_passives_low and
-fast_hot, the phase, gain, distortion and input impedance rows miss at
-slow_cold, and the margins of the phase at slow (0.20 degrees) and of the
-supply current at fast (0.9 uA) are thin.
+fast_hot and the distortion at slow_cold.
 
-.. list-table:: Rows on the schematic (run R)
+.. list-table:: Rows on the schematic (run AD)
    :header-rows: 1
    :widths: 22 10 10 10 12 10 10 16
 
@@ -382,111 +349,97 @@ supply current at fast (0.9 uA) are thin.
      - fast_hot
      - Limit
    * - supply_current (uA)
-     - 342.8
-     - 307.2
-     - 382.8
-     - 430.2
-     - 261.6
-     - 429.9
+     - 333.0
+     - 298.2
+     - 373.5
+     - 418.7
+     - 250.2
+     - 422.7
      - 400
    * - start_up (us)
-     - 1.02
-     - 1.19
-     - 0.74
-     - 1.05
-     - 1.26
-     - 0.90
+     - 1.07
+     - 1.45
+     - 0.97
+     - 1.22
+     - 1.88
+     - 1.07
      - 10
    * - pole (MHz)
-     - 9.95
-     - 9.67
-     - 10.42
-     - 9.63
-     - 10.79
+     - 9.98
+     - 9.76
+     - 10.40
+     - 9.60
+     - 10.27
      - 9.65
      - 9 to 11
    * - phase_at_pole (deg)
-     - -93.38
-     - -94.52
-     - -92.85
-     - -92.04
-     - -96.77
-     - -92.33
+     - -92.86
+     - -93.90
+     - -92.51
+     - -91.74
+     - -93.79
+     - -91.98
      - -95 to -85
    * - gain_flatness (dB)
      - 0.19
-     - 0.18
-     - 0.19
-     - 0.35
-     - 0.90
-     - 0.36
+     - 0.15
+     - 0.14
+     - 0.32
+     - 0.31
+     - 0.23
      - 0.5
    * - distortion (%)
-     - 0.62
-     - 0.87
-     - 0.50
-     - 0.35
-     - 1.40
-     - 0.30
+     - 0.46
+     - 0.65
+     - 0.40
+     - 0.27
+     - 1.55
+     - 0.25
      - 1
    * - input_impedance (ohm)
-     - 137
-     - 185
-     - 101
-     - 132
-     - 327
-     - 166
+     - 131
+     - 170
+     - 99
+     - 126
+     - 179
+     - 156
      - 200
    * - output_impedance (kohm)
-     - 509
-     - 516
+     - 514
+     - 529
      - 482
-     - 473
-     - 579
-     - 223
+     - 478
+     - 606
+     - 234
      - 50 (stretch)
    * - pole_tuning
-     - 2.17
-     - 2.38
-     - 2.14
-     - 1.73
-     - 2.48
-     - 1.86
+     - 2.40
+     - 3.15
+     - 2.25
+     - 1.82
+     - 2.73
+     - 2.10
      - 2 (stretch)
-   * - trim_code
-     - 14
-     - 5
-     - 27
-     - 28
-     - 5
-     - 27
-     - 0 to 31
+   * - trim codes (C pair, R1, C1)
+     - 9, 7, 12
+     - 9, 7, 3
+     - 9, 7, 25
+     - 9, 7, 26
+     - 9, 7, 3
+     - 9, 7, 25
+     -
 
-Run R precedes the gain trims. With both gain trims at code 8 and no search
-of them (``signoff sim signoff/allpass.toml op ac tran op_branches
-study_section study_stage study_conveyor --schematic --samples 0 -j 3``), the
-rows moved from run R as follows. The supply current moved by -0.6 to
-+2.5 uA, the most at fast_hot, where the off slice switches leak into the C
-pair's tail. The pole moved by at most 0.04% and the input impedance not at
-all. The phase at the pole moved by -0.14 to +0.01 degrees and the excess
-phase at n rose by 0.05 to 0.08 degrees, because R1 at code 8 carries the top
-bit's switch and its gate capacitance 7 steps from the rail. The gain error
-moved by -0.08 to +0.03 dB, the THD by at most 0.9% of its value and the
-output impedance by at most 0.7%. R1 at code 8 is 0.02% above run R's at tt
-and 0.3% above at slow_passives_low (study_section, r1_ohm), because the
-segments' heads follow the res corners and the temperature apart from the
-bodies. The op bench integrates with Gear's method, because the trapezoidal
-rule rang from sample to sample at its 20 ns step with the trims in, which
-read as a supply that never settles. With it the settling time rose by 0.02
-to 0.05 us.
+The op bench holds both gain trims at code 8 and integrates with Gear's
+method, because the trapezoidal rule rang from sample to sample at its 20 ns
+step with the trims in, which read as a supply that never settles.
 
-Over the 30 mismatch samples at tt of the schematic before this sizing (runs B
-and F of the study) the pole stays within 9.89 to 10.42 MHz,
-but the phase at the pole reaches -104.4 deg (6 samples outside), the gain
-error 3.4 dB (20 samples outside) and the THD 1.80% (7 samples outside),
-because the two pairs, their mirrors, the conveyor's copies and the servo's
-replica mismatch independently and the trim takes out only the pole (Study of
-the first-order all-pass section, section 6).
+Over 30 mismatch samples at tt on signoff's seeds and on seed 2027 (run AD)
+the pole stays within 9.86 to 10.13 MHz, the phase at the pole within -94.43
+to -91.23 degrees and the gain error at or below 0.30 dB, so those rows hold
+on both sets. The THD reaches 1.10% (4 samples outside) and 1.14% (2
+outside), because the mismatch of the conveyor's output devices and of the
+input pairs moves the two halves of the conveyed current apart (Study of the
+first-order all-pass section, section 10).
 
 
 3 Ports

@@ -43,7 +43,7 @@ so the stage's differential input is I R1, and the stage delivers the whole
 output current at every frequency.
 
 gm is held near 1/R1 by a servo. A replica of one pair, at 1/6 of its W/L
-with twice its W and L (section 9.8), sees the drop of 3 uA across a
+with four times its W and L (sections 9.8 and 10.3), sees the drop of 3 uA across a
 res_high_po resistor of 6.28 R1 at its gates,
 and its output current is compared with the same 3 uA on a MIM capacitor. The
 result sets the tail line of both pairs through a source-degenerated driver.
@@ -54,7 +54,9 @@ reference level (0.331 VDD) and the PMOS cascode gate of the error amplifier
 and the servo's current sources (0.10 VDD). The stage's PMOS cascodes, and the
 replica's, take their gates from one diode VSG below their own pair's tail and
 sit in that tail's n-well, and the diodes' sinks copy the tail line (sections
-5.8 and 9). The pole is trimmed once, at 27 C, by a 5-bit bank of C1 units.
+5.8 and 9). The section is trimmed once, at 27 C: the tail of the stage's C
+pair for the gain at 10 kHz, R1 for the gain at 30 MHz and a 5-bit bank of C1
+units for the pole (section 10.4).
 
 The ``tune`` port is the tail line. A current drawn from it adds to the tail
 current and raises the pole, and a current pushed into it lowers both, once
@@ -66,11 +68,12 @@ the servo's own range is used up.
 
 The figures of this study come from the runs in the following table. Runs A,
 A2, B, C, F and G simulate the schematic as it was before the cascode gate
-shift of section 5.8, runs H, J and N intermediate schematics of this study,
-and runs O and R the committed schematic. Runs D, E, I, K, L, M, P, Q, S, T, U and V were
-made on copies of the project or on branches while the design was changed, and
-their edits are not committed. Their figures describe the variants of sections
-7 and 9, not the committed schematic.
+shift of section 5.8, runs H, J, N, O, R, W, Y, AA and AB intermediate
+schematics, and run AD the committed schematic. Runs D, E, I, K, L, M, P, Q,
+S, T, U, V, X, Z, AC and AE were made on copies of the project or on branches
+while the design was changed, and their edits are not committed. Their
+figures describe the variants of sections 7, 9 and 10, not the committed
+schematic.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -188,6 +191,53 @@ their edits are not committed. Their figures describe the variants of sections
    * - V
      - The command of run N on a copy with run L's class-AB tail
      - The class-AB tail on the committed schematic
+   * - W
+     - ``signoff sim signoff/allpass.toml attribution --schematic --corner tt
+       --samples 30``, and the same with ``--seed 2027``
+     - The gain terms by device group on run R's schematic, on both seed sets
+       (section 10.2)
+   * - X
+     - ``python -m altphase_sizer.measure.attribution --bench thd`` on the
+       header and netlist of samples 8 and 2 of run R's tran bench, by group
+       and by part of the conveyor, and on copies V1 to V6 of that netlist
+     - The THD under mismatch on run R's schematic, and the conveyor's
+       cascode gates and output devices changed (section 10.5)
+   * - Y
+     - The command of run N with the attribution bench, and ``signoff sim
+       signoff/allpass.toml ac tran attribution --schematic --corner tt
+       --samples 30``
+     - The schematic with the gain trims, the servo at 16 times the area and
+       the conveyor of copy V6
+   * - Z
+     - The THD attribution of run X on samples 7, 17 and 20 of run Y, and ac
+       and tran on copies Z1 to Z3
+     - The conveyor's bottom devices' room and NMOS area (section 10.5)
+   * - AA
+     - The command of run Y, and ac and tran on copies AA1 and AA2
+     - The conveyor's NMOS output devices at 17/1.4, committed and then
+       reverted
+   * - AB
+     - The command of run Y, ``signoff sim ... ac tran --schematic --corner tt
+       --samples 30 --seed 2027``, and the attribution on both seed sets
+     - R1's trim at 2.5% a step and the NMOS output devices at 12/1, with the
+       PMOS cascode gate diode at 0.42 um
+   * - AC
+     - The THD attribution of run X on samples 2, 6, 11, 17 and 22 of run AB,
+       on copies with the PMOS cascode gate diode at 0.6 and 1 um, and the
+       attribution by part of the servo on the 30 samples of run AB
+     - The PMOS cascode gate, and the servo's error by part (section 10.3)
+   * - AD
+     - The command of run AB, ``signoff sim signoff/allpass.toml attribution
+       --schematic --samples 0 --at temp=27``, and op_branches at tt,
+       slow_passives_low and fast_hot with ``--at rb0=1 ... --at gb3=1``
+     - The committed schematic: every bench at the six corners, both seed
+       sets, the attribution on both, the drift after the trim and the supply
+       with the gain trims at their tops
+   * - AE
+     - ``signoff sim signoff/allpass.toml op ac tran study_section
+       --schematic --samples 0`` on the work tree with the replica pair and
+       its mirror at eight times W and L
+     - The servo at 64 times the area, dropped
 
 The study benches that no row uses are listed in the following table. Each
 runs the trim search of the ac bench where it needs C1, and each takes its
@@ -220,6 +270,11 @@ bias from a full instance of the section.
        conveyed currents at 20 uA peak, current gain at 10 kHz and 30 MHz, and
        the loop gain with w driven from an ideal current source, by
        Middlebrook's double injection at input currents of -20, 0 and +20 uA
+   * - attribution
+     - The section's gain terms at 10 kHz (gm_C R1', gm_C/gm_Z, a_p, a_n and
+       their products), with the searched codes and with the gain trims at
+       code 8, and the gain at 10 kHz and 30 MHz, once for every device group
+       whose mismatch ``mult=1e12`` removes (section 10.1)
 
 The window estimate assumes that the reference level can fall by the least
 margin of the devices whose drain-source voltage shrinks as it falls (the
@@ -1286,7 +1341,9 @@ The phase and gain do not, because the z and zc pairs, their mirrors, the
 conveyor's copies and the servo's replica are separate devices whose offsets
 are not trimmed. Sample 11 of run B is the worst in both. Before the servo's
 replica was widened to 1/6 of a pair with 3 uA of drop, that sample also ran
-the pole to 11.34 MHz at the top trim code (run D).
+the pole to 11.34 MHz at the top trim code (run D). The gain trims of section
+10 bring the phase and the gain under mismatch within their limits on both
+seed sets (run AD).
 
 
 7 Tried and dropped
@@ -1398,7 +1455,9 @@ from a draft of the conveyor's loop bench.
 
 The supply current is the tightest budget: every branch is above its share,
 the row misses at slow_passives_low and fast_hot by about 50 uA, and the
-margin at fast is 0.9 uA (run R). The slow and cold corner comes next, where
+margin at fast is 0.9 uA (run R). With the changes of section 10 the row
+misses by 19 and 23 uA and the margin at fast is 26 uA (run AD), and the
+other rows at slow_cold but the distortion hold. The slow and cold corner comes next, where
 the phase, the gain, the distortion and the input impedance miss with the
 conveyor's loop and current (section 9.5). The phase at slow is 0.20 degrees
 inside its limit, held there by a gm R1' below its own budget (section 5.2).
@@ -1434,9 +1493,11 @@ point are listed in the following table.
    * - Supply (S)
      - 380 uA
      - The larger of slow_passives_low and fast and hot at 1.65 V, with the
-       servo's gm 12% high (3 sigma of the 4% that the enlarged servo is
-       expected to reach, DR-32) and R1 trimmed 15% down, the top of its
-       trim. The conveyor and its reference are taken from run J
+       servo's gm 21.9% high (3 sigma of the 7.3% that the servo at 16 times
+       the area reaches, run AD) and R1 trimmed 17.5% down, the top of its
+       trim. The conveyor and its reference are taken from run J. Before run
+       AD the sweep took 3 sigma of the 4% that DR-32 expected and R1 15%
+       down
    * - Window (W)
      - 50 mV
      - The least, over the six corners and the crossings fast_hot_low (ff,
@@ -1561,7 +1622,8 @@ sizes the section at a chosen one.
 The section is sized at R1 2600 ohm and gm/ID 12.8, the drawn pair's point,
 because the phase and the distortion rows at the locked corners hold there
 and not at the points that save supply (section 9.4). The point misses the
-supply budget (524 uA with the trims, 443 and 457 uA untrimmed in the model,
+supply budget (524 uA with the trims as the sweep took them before run AD,
+565 uA with the servo's and R1's figures of run AD, 443 and 457 uA untrimmed in the model,
 430 uA at both in run R), the THD share (0.82% in the model, 1.31% in run R),
 and the window at fast_hot_low (31 mV, a crossing that is not a corner yet).
 Its windows and the level of 0.331 VDD are listed in the following table
@@ -1827,5 +1889,522 @@ longer replica lowered gm R1', and the servo ratio came down from 1.094 to
 1.0466 to hold it. On the committed schematic (run R) the pole holds at 9.88 to
 10.13 MHz over the 30 samples, while the phase misses in 8 samples (down to
 -100.4 degrees), the gain in 18 (up to 1.89 dB) and the THD in 9 (up to 1.65%),
-which the study of the gain and phase under mismatch takes up.
+which section 10 takes up.
 
+
+
+10 Gain and phase under mismatch
+================================
+
+10.1 Attribution
+----------------
+
+The C1 trim holds the pole under mismatch, but the gain at each end of the
+band rests on matches that it does not touch. At 10 kHz the gain is
+-(gm_C/gm_Z) a_n, and well above the pole it is gm_C R1' a_p, where a_p and
+a_n are the conveyor's copy gains to p and n and R1' is R1 with every output
+resistance at p. The attribution bench (``python -m
+altphase_sizer.measure.attribution``, run by ``signoff sim ... attribution``)
+splits the conveyor's p and n pins and C1 from their nodes with 0 V probes
+in a copy of signoff's netlist, and benches/study_terms.sp reads the terms at
+10 kHz from the probes' currents. out is held by its load, so its current over
+the pair's input is gm_C alone, while the z output's current also carries the
+output conductance at n. With that definition the two low-frequency terms
+give the gain at 10 kHz exactly. The bench runs the three trim searches first,
+measures the terms, and measures them again with both gain trims at code 8,
+as the section leaves the servo and the matches. It repeats the run once for
+each device group of the following table, with ``mult=1e12`` on every kit
+device of the group, which removes that group's mismatch and keeps every
+other draw of the sample. The decks take the kit's start-up settings of
+signoff's own runs (``ngbehavior=hsa``), so that a seed draws signoff's sample
+of the same number.
+
+.. list-table:: Device groups of the attribution
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Group
+     - Devices whose mismatch is removed
+   * - servo
+     - The gm servo: replica pair, its tail, cascodes, shift and NMOS mirror,
+       the drop's source and copy, the servo resistor
+   * - pairs
+     - The drawn input pair cells of Z and C
+   * - stage
+     - The stage but its pair cells: tails and slices, cascodes, shifts,
+       NMOS mirrors
+   * - conveyor
+     - The conveyor: error amplifier, class-AB control, output pair and
+       copies, shunt, cascode gate diodes
+   * - bias, r1, c1
+     - The tail line and the conveyor's reference, R1 with its trim, C1
+       with its bank
+   * - Parts
+     - The conveyor's NMOS and PMOS output devices, their NMOS and PMOS
+       cascodes, the shunt, the error amplifier, the class-AB control, and
+       the servo's replica pair, its mirror, the drop's sources, its tail and
+       shift, its resistors, each apart
+
+The same script runs the tran bench in place of the terms (``--bench thd``)
+and takes the THD of each group's run. Its figures are checked in
+tests/test_attribution.py against the gain at 10 kHz of the same run (20
+log10 of the low-frequency term), against gm R1' of study_section, and
+against the copy gains of study_conveyor, at tt (tests/cases/attribution).
+The second seed set is that of run C (``--seed 2027``).
+
+10.2 Before the changes
+-----------------------
+
+The sigma of each term over the 30 samples at tt of run R's schematic, with
+every group drawn and with one group's mismatch removed, is listed in the
+following table (run W, CI seeds and seed 2027).
+
+.. list-table:: Sigma of the gain terms before the changes, in % (run W)
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Removed
+     - gm_C R1'
+     - gm_C/gm_Z
+     - a_p
+     - a_n
+     - Low end
+     - High end
+   * - none
+     - 9.48, 8.48
+     - 1.53, 1.47
+     - 3.04, 2.36
+     - 2.06, 2.83
+     - 2.61, 3.62
+     - 10.16, 9.05
+   * - servo
+     - 1.31, 1.65
+     - 1.55, 1.46
+     - 3.04, 2.36
+     - 2.06, 2.83
+     - 2.62, 3.60
+     - 2.87, 2.90
+   * - stage
+     - 9.41, 8.50
+     - 0.15, 0.15
+     - 3.04, 2.36
+     - 2.06, 2.83
+     - 2.08, 2.81
+     - 10.23, 9.04
+   * - conveyor
+     - 9.50, 8.46
+     - 1.53, 1.47
+     - 0.01, 0.01
+     - 0.01, 0.01
+     - 1.53, 1.47
+     - 9.50, 8.46
+   * - pairs, bias
+     - 9.36 to 9.52, 8.50 to 8.55
+     - 1.52 to 1.55, 1.50 to 1.52
+     - 3.04 to 3.06, 2.36 to 2.37
+     - 2.06, 2.82 to 2.83
+     - 2.59 to 2.62, 3.65 to 3.68
+     - 10.20, 9.08
+
+The servo sets the high end, the conveyor's copies both ends, and the
+stage's tails and mirrors the ratio gm_C/gm_Z. The input pairs, the bias, R1
+and C1 add nothing that shows in 30 samples. With a budget of 1.2% at each
+end, no match is within reach of area alone, so both ends are trimmed.
+
+10.3 Servo
+----------
+
+The servo's replica pair and the drop's source and its copy were drawn at
+four times W and L of a sixth of the stage's pair and of the reference's
+copy (32/2 and 16/8), and the replica's NMOS mirror stays at four times
+(28.55/4), so every device that a mismatch run named is at 16 times the area
+of the first schematic, at the same W/L and the same drop. gm_C R1' with the
+gain trims at code 8 then has a sigma of 7.30% on the CI seeds (run AB),
+against 9.48% before (run W), not the 4% that the design description expected.
+Removing the mismatch of the replica pair alone leaves 4.88%, and of its
+mirror alone 4.83%, while the drop's sources, the replica's tail and shift
+and the servo's resistors change nothing that shows (run AC, 30 samples). The
+pair and its mirror therefore share the error about equally. At eight times
+W and L of both (64/4 and 57.05/8) the servo held the stage's tails far above
+their value at the fast and hot corners: the supply reached 489 uA at
+slow_passives_low and the THD 6.7 to 20.8% at fast, fast_hot and
+slow_passives_low (run AE), so that size was dropped. R1's trim takes up the
+7.3% (section 10.4).
+
+10.4 Gain trims
+---------------
+
+Both ends of the band are trimmed, the low end first, as a part is trimmed at
+test (the datasheet's section 2.3 gives the circuits). The C pair's tail
+moves gm_C alone in steps of 2.5% of its drawn width, which trims
+(gm_C/gm_Z) a_n. R1 moves in steps of 2.5% of its value, from 1.20 R1 at code
+0 to 0.825 R1 at code 15, with Ra and Rb changed together by series segments
+at their rail ends, which trims gm_C R1' a_p. The first build stepped R1 by
+2%, 1.16 to 0.86 R1, and one sample of 30 on the CI seeds took code 15 and
+still missed the gain (0.59 dB) and the phase (-95.02 degrees) (run AA), so
+the step was widened. The searches run at 27 C with C1 at code 16: the C
+pair's code for the gain at 10 kHz nearest 0 dB, R1's code for the gain at
+three times the pole target nearest 0 dB, and then C1's code for the pole.
+Each is a successive approximation with a check of the neighbours (4 or 5
+AC analyses for a gain trim, 5 or 6 for C1), and measure/trim.py checks each
+log after the run.
+
+10.5 Distortion under mismatch
+------------------------------
+
+On run R's schematic the worst samples of the CI seeds were sample 8 (1.65%)
+and sample 2 (1.63%). With the conveyor's mismatch removed they fell to 0.77
+and 0.67%, and with only its NMOS output cascodes' mismatch removed to 0.77
+and 0.51% (run X). The NMOS output devices at w, p and n (6/0.5) left
+saturation by 15 to 71 mV at the full swing (run R, study_section's fixed
+margins), so the offsets of their cascodes moved each copy's current at the
+peaks of one polarity. The following table lists the copies of run X, each
+on the two samples and at tt without mismatch.
+
+.. list-table:: THD of the conveyor's copies, in % (run X)
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Copy
+     - Sample 8
+     - Sample 2
+     - tt
+   * - Run R's schematic
+     - 1.65
+     - 1.63
+     - 0.62
+   * - V1, NMOS cascode gate diode at 0.6 um (1.2 um before)
+     - 1.01
+     - 0.77
+     - 0.40
+   * - V2, V1 and NMOS output devices at 9/0.5
+     - 0.94
+     - 0.75
+     -
+   * - V3, V1 and NMOS cascodes at 12/1
+     - 0.95
+     - 0.70
+     - 0.39
+   * - V4, NMOS cascodes at 12/1 alone
+     - 1.01
+     -
+     -
+   * - V6, V1 with NMOS output devices at 12/1 and PMOS at 14/0.7
+     - 0.73
+     - 0.62
+     - 0.39
+
+Copy V6 kept the gate nodes' capacitance (the NMOS devices took four times
+their area, the PMOS devices half of theirs) and lowered the input impedance
+at slow_cold from 325 to 237 ohm, and it went into run Y with the servo and
+the gain trims. On run Y's 30 samples the worst were sample 7 (1.46%), 17
+(1.36%) and 20 (1.30%). The conveyor's mismatch removed took them to 0.76,
+0.64 and 0.62%, and its NMOS output devices' alone took sample 7 to 0.66% (run
+Z). Those devices now held their room, but the PMOS devices left saturation
+by 37 to 52 mV at the full swing, and the NMOS cascodes had little room left
+at slow (-41 mV). The NMOS cascode gate diode was set to 0.8 um and the PMOS
+cascode gate diode to 0.42 um (Z1), which took samples 7 and 17 to 1.00 and
+1.02%. NMOS output devices at 17/1.4 (Z2) took them to 0.83 and 0.90% and at
+24/2 (Z3) to 0.71 and 0.79%, but Z3 raised the gain error at slow_cold to 0.92
+dB, and Z2, committed as run AA, raised the input impedance at slow to 221
+ohm, because the gate nodes carry the loop's compensation. A smaller
+compensation capacitor (4 and 3 um in place of 6 um) left it at 207 and 202
+ohm. The NMOS devices went back to 12/1 (run AB, 170 ohm at slow), where
+sample 6 of the CI seeds reached 2.36%. That sample fell to 0.47% with the
+conveyor's mismatch removed and to 0.60 and 0.66% with that of its error
+amplifier or its class-AB control removed, and to 0.61% with the PMOS cascode
+gate diode at 0.6 um and 0.94% at 1 um (run AC). The committed schematic has
+0.6 um (run AD). At 0.6 um samples 2, 11 and 17 of run AB stay at 1.05, 1.06
+and 1.10%, and sample 17's THD falls to 0.73% without the conveyor's mismatch,
+to 0.79% without its NMOS output devices' and to 0.93% without the input
+pairs' (run AC).
+
+10.6 Results
+------------
+
+The rows at the six corners of the committed schematic are listed in the
+following table (run AD). Every trimmed bench chose the C pair's code 9 and
+R1's code 7 at every corner, since a part is trimmed at 27 C.
+
+.. list-table:: Rows at the six corners (run AD)
+   :header-rows: 1
+   :widths: 22 10 10 10 12 10 10 16
+
+   * - Row
+     - tt
+     - slow
+     - fast
+     - slow_passives_low
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - supply_current (uA)
+     - 333.0
+     - 298.2
+     - 373.5
+     - 418.7
+     - 250.2
+     - 422.7
+     - 400
+   * - start_up (us)
+     - 1.07
+     - 1.45
+     - 0.97
+     - 1.22
+     - 1.88
+     - 1.07
+     - 10
+   * - pole (MHz)
+     - 9.98
+     - 9.76
+     - 10.40
+     - 9.60
+     - 10.27
+     - 9.65
+     - 9 to 11
+   * - phase_at_pole (deg)
+     - -92.86
+     - -93.90
+     - -92.51
+     - -91.74
+     - -93.79
+     - -91.98
+     - -95 to -85
+   * - gain_flatness (dB)
+     - 0.19
+     - 0.15
+     - 0.14
+     - 0.32
+     - 0.31
+     - 0.23
+     - 0.5
+   * - distortion (%)
+     - 0.46
+     - 0.65
+     - 0.40
+     - 0.27
+     - 1.55
+     - 0.25
+     - 1
+   * - input_impedance (ohm)
+     - 131
+     - 170
+     - 99
+     - 126
+     - 179
+     - 156
+     - 200
+   * - pole_tuning
+     - 2.40
+     - 3.15
+     - 2.25
+     - 1.82
+     - 2.73
+     - 2.10
+     - 2 (stretch)
+   * - C1 code
+     - 12
+     - 3
+     - 25
+     - 26
+     - 3
+     - 25
+     - 0 to 31
+
+Against run R the phase, gain and input impedance rows now hold at
+slow_cold, where R1's code takes out part of the conveyor's gain at 30 MHz
+and the input impedance fell with the PMOS output devices' gate
+capacitance. The supply fell by 7 to 12 uA at every corner. The THD fell at
+five corners, where the conveyor's share dropped (0.17 to 0.05% at tt,
+study_conveyor), and rose at slow_cold from 1.40 to 1.55%, where the stage's
+share alone is 1.56%: the longer replica holds the stage's tails at 80.7 uA
+there against 91.3 uA in run R (op_branches). The C1 code at slow and
+slow_cold went from 5 to 3, because the stage's gm is about 2% lower.
+
+The rows under mismatch on the two seed sets are listed in the following
+table (run AD).
+
+.. list-table:: Rows under mismatch at tt (run AD)
+   :header-rows: 1
+   :widths: 28 26 26 20
+
+   * - Row
+     - CI seeds
+     - Seed 2027
+     - Limit
+   * - pole_mismatch (MHz)
+     - 9.86 to 10.13, all inside
+     - 9.90 to 10.12, all inside
+     - 9 to 11
+   * - phase_at_pole_mismatch (deg)
+     - -94.43 to -91.23, all inside
+     - -94.37 to -91.56, all inside
+     - -95 to -85
+   * - gain_flatness_mismatch (dB)
+     - 0.09 to 0.29, all inside
+     - 0.08 to 0.30, all inside
+     - 0.5
+   * - distortion_mismatch (%)
+     - 0.32 to 1.10, 4 outside
+     - 0.31 to 1.14, 2 outside
+     - 1
+   * - C pair's code
+     - 5 to 13
+     - 4 to 13
+     - 0 to 15
+   * - R1's code
+     - 1 to 15
+     - 3 to 13
+     - 0 to 15
+
+Sample 23 of the CI seeds takes R1's code 15, the end of the range, and keeps
+0.13 dB at 30 MHz in its search, and its gain error is 0.22 dB. The sigma of
+each term after the changes is listed in the following table, untrimmed (the
+gain trims at code 8) and trimmed (run AD, CI seeds and seed 2027).
+
+.. list-table:: Sigma of the gain terms after the changes (run AD)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Term
+     - Untrimmed, CI seeds
+     - Untrimmed, seed 2027
+     - Trimmed, CI seeds
+     - Trimmed, seed 2027
+   * - gm_C R1'
+     - 7.30%
+     - 5.93%
+     - 2.69%
+     - 2.68%
+   * - gm_C/gm_Z
+     - 1.86%
+     - 1.29%
+     - 3.13%
+     - 2.71%
+   * - a_p
+     - 2.89%
+     - 2.36%
+     - 2.89%
+     - 2.36%
+   * - a_n
+     - 2.85%
+     - 2.73%
+     - 2.85%
+     - 2.73%
+   * - (gm_C/gm_Z) a_n, low end
+     - 3.46%
+     - 3.04%
+     - 0.51%
+     - 0.51%
+   * - gm_C R1' a_p, high end at 10 kHz
+     - 7.61%
+     - 6.12%
+     - 1.62%
+     - 1.03%
+   * - Gain at 10 kHz
+     - 0.302 dB
+     - 0.262 dB
+     - 0.044 dB
+     - 0.045 dB
+   * - Gain at 30 MHz
+     - 0.560 dB
+     - 0.459 dB
+     - 0.058 dB
+     - 0.069 dB
+
+With the servo's mismatch removed, gm_C R1' untrimmed keeps 1.47 and 1.20%.
+The trims move gm_C/gm_Z and gm_C R1' so as to cancel a_n and a_p, which is
+why their own sigma rises while the products fall. The low end holds its
+budget of 1.2% after the trim. The high end, measured at 10 kHz, holds it on
+seed 2027 (1.03%) and misses it on the CI seeds (1.62%), because R1's code is
+chosen on the gain at 30 MHz, where the conveyor's own gain (1.04 to 1.11 at
+the corners, study_conveyor) moves with the sample too. At 30 MHz the trimmed
+gain has a sigma of 0.058 and 0.069 dB (0.7 and 0.8%).
+
+gm_C R1' after the trim drifts from its value at 27 C to that at each corner's
+temperature as listed in the following table (run AD, the attribution bench
+at the corner and with ``--at temp=27``, trimmed codes).
+
+.. list-table:: Drift of gm_C R1' after the trim (run AD)
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - At 27 C
+     - At the corner
+     - Drift
+   * - tt
+     - 0.9217
+     - 0.9217
+     - 0
+   * - slow
+     - 0.9213
+     - 0.9191
+     - -0.24%
+   * - fast
+     - 0.9248
+     - 0.9338
+     - +0.97%
+   * - slow_passives_low
+     - 0.9187
+     - 0.9131
+     - -0.61%
+   * - slow_cold
+     - 0.9213
+     - 0.9120
+     - -1.01%
+   * - fast_hot
+     - 0.9248
+     - 0.9250
+     - +0.03%
+
+10.7 Supply with the trims at their tops
+----------------------------------------
+
+The supply current with both gain trims at code 15 (R1 at 0.825 of its value
+and the C pair's tail at 1.175 of its width) is listed in the following table
+against code 8 (run AD, op_branches with ``--at rb0=1 ... --at gb3=1``).
+
+.. list-table:: Supply current by gain trim code (run AD)
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Code 8 (uA)
+     - Code 15 (uA)
+     - Of which R1's pair and the tails
+   * - tt
+     - 333.0
+     - 369.6
+     - +27.3 and +9.4
+   * - slow_passives_low
+     - 418.7
+     - 465.0
+     - +34.0 and +12.3
+   * - fast_hot
+     - 422.7
+     - 468.9
+     - +33.1 and +11.0
+
+The servo's error at 3 sigma is not simulated. The sizing's sweep adds it in
+its model (the servo's gm 21.9% high and R1 17.5% down) and gives 545 uA at
+slow_passives_low and 565 uA at fast_hot. Both are far above the 380 uA
+budget, as the supply row itself is above 400 uA at code 8.
+
+10.8 Misses and attempts
+------------------------
+
+The phase, gain and pole rows under mismatch hold on both seed sets. The
+distortion under mismatch misses on both, at 1.10% (CI seeds, 4 of 30
+outside) and 1.14% (seed 2027, 2 of 30 outside), against 0.46% at tt without
+mismatch. Its attempts were the conveyor's cascode gates and output devices
+(runs X and Y, worst sample 1.46%), NMOS output devices at twice that area
+(run AA, which broke the input impedance at slow), the PMOS cascode gate
+diode at 0.42 um (run AB, 2.36%) and at 0.6 um (run AD, 1.10%), and the servo
+at 64 times the area (run AE, dropped). The samples that remain above 1% fall
+below it without the conveyor's output devices' mismatch or the input pairs'
+(run AC), and a larger NMOS output device would need the conveyor's loop
+compensated anew for its gate capacitance. The high end's budget at 10 kHz
+(section 10.6), the supply budget with the trims at their tops (section 10.7)
+and the R1 Cp pole at slow and slow_cold (595 and 598 MHz against 600 MHz,
+study_section) are missed as well.

@@ -455,8 +455,8 @@ one group of devices at a time. DR-26 to DR-30 came from those runs and from the
 sizing's window estimate, and DR-31 to DR-35 from a reviewer who was given the
 requirements and the changed design description, and whose cases rest on short
 runs of the kit's models. The findings are listed in the following table with
-the run that covers each. Runs G to V are those of the Study of the first-order
-all-pass section (section 2).
+the run that covers each. Runs G to AE are those of the Study of the
+first-order all-pass section (section 2).
 
 .. list-table:: Findings DR-26 to DR-35
    :header-rows: 1
@@ -476,11 +476,16 @@ all-pass section (section 2).
      - Blocks gain_flatness_mismatch and phase_at_pole_mismatch
      - gm_C R1' a_p keeps a sigma of at most 1.2%, by R1's trim where the
        servo alone can't, and gm is never trimmed.
-     - Not built yet (the gain and phase under mismatch). The mismatch rows
-       on signoff's seeds run in CI (run O) and still miss. The replica pair
-       and its NMOS mirror, which a mismatch run named as the servo's error,
-       were enlarged so that the C1 trim holds every pole (run T, Study
-       section 9.8).
+     - The attribution bench on the CI seeds and seed 2027 before and after
+       (runs W and AD, Study section 10). With the servo at 16 times the
+       area, gm_C R1' untrimmed has a sigma of 7.30% (9.48% before), half
+       of it from the replica pair and half from its mirror (run AC). R1's
+       trim (0.825 to 1.20 R1 in 2.5% steps) leaves the gain at 30 MHz with
+       a sigma of 0.058 dB, and the mismatch rows of the phase and the gain
+       hold on both seed sets (-94.43 and -94.37 degrees, 0.29 and 0.30 dB,
+       run AD). Measured at 10 kHz, gm_C R1' a_p keeps a sigma of 1.62%
+       after the trim, above the 1.2% budget, because R1's code is chosen on
+       the gain at 30 MHz.
    * - DR-27
      - Without the servo's mismatch the conveyor's output devices give a_p
        and a_n a sigma of 2.0 to 3.1%, and 4 to 8 of 30 samples miss
@@ -489,9 +494,12 @@ all-pass section (section 2).
      - Blocks gain_flatness_mismatch
      - (gm_C/gm_Z) a_n keeps a sigma of at most 1.2%, with the copies' gate
        capacitance counted in the loop's compensation.
-     - Not built yet (the gain and phase under mismatch). The input
-       impedance row and the conveyor's loop bench run at the six corners
-       (run R).
+     - The attribution on both seed sets (runs W and AD). The conveyor's
+       NMOS output devices were given four times the area and the PMOS
+       devices half, which holds the gate nodes' capacitance, and the input
+       impedance is 99 to 179 ohm at the six corners (run AD). a_p and a_n
+       keep a sigma of 2.89 and 2.85% untrimmed, and the C pair's trim leaves
+       (gm_C/gm_Z) a_n at 0.51% (run AD, CI seeds).
    * - DR-28
      - The reference level is a fixed share of VDD. At 0.332 VDD it sat inside
        the window at slow but above the window that the sizing estimated at
@@ -518,8 +526,11 @@ all-pass section (section 2).
      - The op bench at slow_passives_low and fast_hot in CI (run O) and
        op_branches at the six corners (run R). The reference's change took
        33 uA off at slow_passives_low (run J), and four smaller changes 16 uA
-       more (run U). The row still misses (430 uA at both, run R), and the
-       attempts are in the study (section 9.4).
+       more (run U), and the servo's longer replica took 8.5 to 10.4 uA off the
+       stage's tails and bias (run AD).
+       The row still misses (418.7 and 422.7 uA, run AD), and the attempts
+       are in the study (section 9.4). With both gain trims at code 15 the
+       supply is 465.0 and 468.9 uA (run AD, Study section 10.7).
    * - DR-30
      - The halved-pair catch at slow needs gm to fall about 24%. It is lost if
        the fault also halves the servo's replica or if gm is trimmed.
@@ -533,7 +544,10 @@ all-pass section (section 2).
        R1 trims leave as it is.
      - Blocks gain_flatness_mismatch
      - Switched slices of the C pair's tail, searched first at 10 kHz.
-     - Not built yet (the gain and phase under mismatch).
+     - The C pair's tail trim (0.80 to 1.175 of its width in 2.5% steps)
+       and its search's log in every trimmed bench. The low-frequency term
+       goes from 3.46% untrimmed to 0.51% after the trim (run AD, CI
+       seeds), and codes 4 to 13 are used on both seed sets.
    * - DR-32
      - A trim of R1 wide enough for the servo's 13.6 to 15.6% must reach 1.7
        to 1.9 R_nom, which lets a shortened R1 pass. A larger drop makes gm
@@ -541,9 +555,11 @@ all-pass section (section 2).
      - Blocks the shortened-R1 fault
      - The servo's devices about 16 times larger at the same 55 mV drop, and
        R1's trim over about +-15%.
-     - Not built yet (the gain and phase under mismatch, and the planted
-       faults). The sizing's sweep states the supply with R1 15% down and the
-       servo's gm 12% up (3 sigma of 4%).
+     - The servo's sigma by part (run AC) and its drift after the trim
+       (run AD, Study section 10.3). The servo holds 7.3%, not 4%, and
+       R1's trim reaches 0.825 to 1.20 R1, which one sample of 60 uses to
+       its end (code 15, 0.13 dB left at 30 MHz, run AD). The shortened-R1
+       fault comes with the planted faults.
    * - DR-33
      - Halving W at a fixed tail current was expected to take 11 to 22% off
        gm, short of the 24% that the catch at slow needs.
@@ -557,9 +573,11 @@ all-pass section (section 2).
        branch on one side moves the level.
      - Degrades phase_at_pole and gain_flatness
      - Series segments of Ra and Rb at their rail ends, changed together.
-     - Not built yet (R1's trim). The capacitance on p is 77 to 91 fF at the
-       six corners without a trim (run R), and the sweep's budget is the
-       R1 Cp pole of 600 MHz (613 to 895 MHz in run R).
+     - study_section's capacitance on p at the six corners with R1's trim
+       built as series segments at the rail ends (run AD): 77.7 to 91.0 fF,
+       and the R1 Cp pole 595 to 878 MHz, which misses the 600 MHz budget
+       at slow (595 MHz) and slow_cold (598 MHz), where R1 is trimmed to
+       code 7 (1.025 R1).
    * - DR-35
      - No single lever closes the supply or the slow and cold window, and the
        window's lower edge moves by 88 mV or more between slow and slow and

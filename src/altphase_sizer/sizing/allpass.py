@@ -155,7 +155,7 @@ FIXED = {
     "inverter_p":      ("pfet_01v8_lvt", 1.0, 0.35),
     "inverter_n":      ("nfet_01v8_lvt", 0.5, 0.15),
 }
-# The output pair's devices at w, p and n left saturation by 37 to 71 mV at the
+# The output pair's devices at w, p and n left saturation by 15 to 71 mV at the
 # full swing, under cascodes whose gates the shunt's and a 1 um diode set, and
 # the offsets of the cascodes and of the NMOS devices then reached the conveyed
 # current, up to 1.65% THD in one sample of 30 (run X). The NMOS cascodes have
@@ -1046,8 +1046,8 @@ def trim_report(design):
 def point_report(record):
     chosen = record["chosen"]
     figures, limits = chosen["figures"], chosen["limits"]
-    lines = [f"Design point (R1 against the pairs' gm/ID; supply with R1 trimmed {record['r1_trim']:.0%} down "
-             f"and the servo's gm {3 * record['servo_sigma']:.0%} up)"]
+    lines = [f"Design point (R1 against the pairs' gm/ID; supply with R1 trimmed {record['r1_trim']:.1%} down "
+             f"and the servo's gm {3 * record['servo_sigma']:.1%} up)"]
     lines += ["  " + line for line in design_point.region_text(record["grid"], (chosen["r1_ohm"], chosen["gm_id"]))]
     lines += [
         f"  chosen              R1 {chosen['r1_ohm']:g} ohm, gm/ID {chosen['gm_id']:g}, "

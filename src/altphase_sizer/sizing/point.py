@@ -56,8 +56,10 @@ BUDGETS = ("supply", "window", "common", "cp", "thd")
 # ------------------------------------------------------------------------------
 
 PEAK_A           = 20e-6
-SERVO_SIGMA      = 0.04      # expected once the servo's devices are enlarged (DR-32)
-R1_TRIM          = 0.15      # R1's trim range each way
+# gm_C R1' of the servo at 16 times the area, untrimmed (7.30% on signoff's
+# seeds and 5.93% on seed 2027, run AD), and R1 at the top of its trim (0.825 R1)
+SERVO_SIGMA      = 0.073
+R1_TRIM          = 0.175
 HARMONIC_GAIN    = 0.287     # abs(s/(s + wp)) at 3 MHz for a 10 MHz pole
 
 
