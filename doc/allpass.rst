@@ -441,6 +441,12 @@ outside), because the mismatch of the conveyor's output devices and of the
 input pairs moves the two halves of the conveyed current apart (Study of the
 first-order all-pass section, section 10).
 
+The conveyor's loop keeps a phase margin of only 23.5 to 43.8 degrees at zero
+input over the six corners, and -2.4 to 44.3 degrees with 20 uA drawn from
+``in``, against its budget of 60 degrees (study_conveyor, run AD). A tran run
+at 100 kHz that dwells at each peak shows no ringing, and the compensation is
+to be designed anew (Study, section 10.8).
+
 
 3 Ports
 =======

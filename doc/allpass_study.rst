@@ -2408,3 +2408,50 @@ compensated anew for its gate capacitance. The high end's budget at 10 kHz
 (section 10.6), the supply budget with the trims at their tops (section 10.7)
 and the R1 Cp pole at slow and slow_cold (595 and 598 MHz against 600 MHz,
 study_section) are missed as well.
+
+The conveyor's loop lost margin with these changes. Its phase margin, from
+study_conveyor's double injection with ``in`` driven from an ideal current
+source, is listed in the following table at three input currents (runs R and
+AD).
+
+.. list-table:: Conveyor loop phase margin in degrees, at -20, 0 and +20 uA
+   :header-rows: 1
+   :widths: 22 26 26
+
+   * - Corner
+     - Run R
+     - Run AD
+   * - tt
+     - 64.8, 60.1, 59.7
+     - 0.4, 38.5, 50.9
+   * - slow
+     - 52.0, 60.3, 58.0
+     - -2.4, 37.3, 49.8
+   * - fast
+     - 66.4, 55.3, 60.8
+     - 0.5, 37.2, 52.0
+   * - slow_passives_low
+     - 65.4, 57.4, 52.3
+     - 1.8, 39.1, 47.4
+   * - slow_cold
+     - 61.3, 56.0, 67.2
+     - 44.3, 23.5, 66.5
+   * - fast_hot
+     - 72.5, 54.6, 57.1
+     - 10.7, 43.8, 50.1
+
+The output devices now stay saturated at the full swing, so the loop's gain
+at the peaks is up to 8 dB higher (46 dB at 1 MHz at -20 uA and tt, against
+38 dB), and the NMOS devices' gate capacitance moved from the PMOS gate node
+to the NMOS one. The budget of 60 degrees is missed at every corner even at
+zero input. A copy of the section's tran bench at 100 kHz, which dwells at
+each peak for about a microsecond, shows no ringing at slow or tt: after the
+first 20 harmonics the output current keeps at most 2.2 nA (run AD). The
+conveyor with run R's output devices and the NMOS cascode gate diode at 0.8
+um keeps 53.6 to 67.0 degrees at -20 uA and 0 but 35.6 at +20 uA, its input
+impedance at slow_cold is 323 ohm, and samples 17 and 7 of the CI seeds
+reach 1.73 and 1.84% THD. A larger compensation capacitor (9 um in place of
+6 um) gives 46.7 degrees at zero input at tt and 7.7 at -20 uA, and 201 ohm at
+slow (run AC). The conveyor's compensation therefore has to be designed anew
+for output devices that stay saturated, against the input impedance and the
+THD under mismatch together.

@@ -499,7 +499,10 @@ first-order all-pass section (section 2).
        devices half, which holds the gate nodes' capacitance, and the input
        impedance is 99 to 179 ohm at the six corners (run AD). a_p and a_n
        keep a sigma of 2.89 and 2.85% untrimmed, and the C pair's trim leaves
-       (gm_C/gm_Z) a_n at 0.51% (run AD, CI seeds).
+       (gm_C/gm_Z) a_n at 0.51% (run AD, CI seeds). The loop margin is not
+       kept: 23.5 to 43.8 degrees at zero input and down to -2.4 degrees at
+       -20 uA (study_conveyor, run AD, Study section 10.8), although a tran
+       run at 100 kHz shows no ringing.
    * - DR-28
      - The reference level is a fixed share of VDD. At 0.332 VDD it sat inside
        the window at slow but above the window that the sizing estimated at
