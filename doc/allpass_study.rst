@@ -224,12 +224,17 @@ schematic.
    * - AC
      - The THD attribution of run X on samples 2, 6, 11, 17 and 22 of run AB,
        on copies with the PMOS cascode gate diode at 0.6 and 1 um, and the
-       attribution by part of the servo on the 30 samples of run AB
-     - The PMOS cascode gate, and the servo's error by part (section 10.3)
+       attribution by part of the servo on the 30 samples of run AB; ac,
+       tran and study_conveyor on copies of run AD's netlist with a 9 um
+       compensation capacitor, and with run R's output devices and the NMOS
+       cascode gate diode at 0.8 um
+     - The PMOS cascode gate, the servo's error by part (section 10.3), and
+       the conveyor loop's margin (section 10.8)
    * - AD
      - The command of run AB, ``signoff sim signoff/allpass.toml attribution
-       --schematic --samples 0 --at temp=27``, and op_branches at tt,
-       slow_passives_low and fast_hot with ``--at rb0=1 ... --at gb3=1``
+       --schematic --samples 0 --at temp=27``, op_branches at tt,
+       slow_passives_low and fast_hot with ``--at rb0=1 ... --at gb3=1``, and
+       a copy of benches/tran.sp at 100 kHz for 12 us at tt and slow
      - The committed schematic: every bench at the six corners, both seed
        sets, the attribution on both, the drift after the trim and the supply
        with the gain trims at their tops
