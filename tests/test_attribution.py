@@ -375,3 +375,8 @@ def test_a_gain_spreads_in_db_not_over_its_mean(tmp_path, capsys):
 def test_an_unknown_figure_of_the_summary_fails(tmp_path, capsys):
     assert attribution.main(["--summary", str(tmp_path), "--figures", "a_p,nokit"]) == 1
     assert "unknown or no figures ['nokit']" in capsys.readouterr().err
+
+
+def test_a_sample_draws_the_thd_that_signoff_reports_for_it():
+    case = recorded()["sample_8"]
+    assert case["attribution_thd_pct"] == pytest.approx(case["signoff_thd_pct"], rel=1e-3)

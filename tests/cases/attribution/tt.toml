@@ -24,3 +24,11 @@ gm_r1_effective = 0.929935
 [study_conveyor]
 conveyor_gain_p_10k = 0.9999073
 conveyor_gain_n_10k = 0.9999073
+
+# Sample 8 of signoff's seeds on the same schematic: the THD of the group
+# "none" of `python -m altphase_sizer.measure.attribution --bench thd` on that
+# sample's header and netlist, and distortion_mismatch of run R of the study
+# (signoff sim signoff/allpass.toml ac tran --schematic --samples 30 --corner tt)
+[sample_8]
+attribution_thd_pct = 1.6514
+signoff_thd_pct     = 1.6514
