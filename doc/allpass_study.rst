@@ -226,8 +226,8 @@ schematic.
        on copies with the PMOS cascode gate diode at 0.6 and 1 um, and the
        attribution by part of the servo on the 30 samples of run AB; ac,
        tran and study_conveyor on copies of run AD's netlist with a 9 um
-       compensation capacitor, and with run R's output devices and the NMOS
-       cascode gate diode at 0.8 um
+       compensation capacitor, with run R's output devices and the NMOS
+       cascode gate diode at 0.8 um, and with either output device of run R
      - The PMOS cascode gate, the servo's error by part (section 10.3), and
        the conveyor loop's margin (section 10.8)
    * - AD
@@ -2457,6 +2457,9 @@ um keeps 53.6 to 67.0 degrees at -20 uA and 0 but 35.6 at +20 uA, its input
 impedance at slow_cold is 323 ohm, and samples 17 and 7 of the CI seeds
 reach 1.73 and 1.84% THD. A larger compensation capacitor (9 um in place of
 6 um) gives 46.7 degrees at zero input at tt and 7.7 at -20 uA, and 201 ohm at
-slow (run AC). The conveyor's compensation therefore has to be designed anew
+slow. With the PMOS output devices back at 20/1 the margin at zero input is
+54.0 degrees at tt (22.6 at -20 uA) and the input impedance at slow 216 ohm,
+and with the NMOS devices back at 6/0.5 it is 43.6 degrees (12.5 at -20 uA)
+and 131 ohm (run AC). The conveyor's compensation therefore has to be designed anew
 for output devices that stay saturated, against the input impedance and the
 THD under mismatch together.
