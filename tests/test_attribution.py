@@ -87,6 +87,17 @@ def test_split_refuses_a_netlist_it_cannot_probe(old, new, message):
         split(NETLIST.replace(old, new))
 
 
+@pytest.mark.parametrize("text, message", [
+    (".subckt\n.ends\n", "line 1: .subckt without a name"),
+    (".subckt a x\n.subckt\n.ends a\n", "line 2: .subckt without a name"),
+    (".ends a\n", "line 1: .ends outside a subcircuit"),
+    (".subckt a x\n", "subcircuit a has no .ends"),
+], ids=["no name", "no name inside another", "stray ends", "no ends"])
+def test_a_garbled_subcircuit_is_refused(text, message):
+    with pytest.raises(DesignError, match=message):
+        attribution.subcircuits(text)
+
+
 def test_a_group_removes_the_mismatch_of_its_own_kit_devices_only():
     text = remove_mismatch(NETLIST, "servo")
     assert lines_of(text, "XRA")[0].endswith(" mult=1e12")

@@ -22,6 +22,22 @@ TABLES  = str(gds_probe.ROOT / "build" / "lut")
 BENCHES = gds_probe.ROOT / "benches"
 
 
+def run_deck(deck, timeout=120):
+    """ngspice's output of `deck`, run in its folder with the kit's start-up settings."""
+    (deck.parent / ".spiceinit").write_text(lut.SPICEINIT)
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True, text=True,
+                         timeout=timeout)
+    assert run.returncode == 0, run.stdout[-2000:]
+    return run.stdout
+
+
+def echoed(output, name):
+    """The one value that a deck printed as 'name = value'."""
+    values = re.findall(rf"^{name} = (\S+)$", output, re.M)
+    assert len(values) == 1, f"{name} printed {len(values)} times"
+    return float(values[0])
+
+
 def request(**values):
     return allpass.Request(tables=TABLES, point=allpass.CHOSEN_POINT, **values)
 
@@ -279,10 +295,7 @@ echo "id_w = $&@m.xt.msky130_fd_pr__nfet_01v8_lvt[id]"
 .endc
 .end
 """)
-    (tmp_path / ".spiceinit").write_text(lut.SPICEINIT)
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout[-2000:]
-    simulated = float(re.findall(r"^id_w = (\S+)$", run.stdout, re.M)[0]) / 5
+    simulated = echoed(run_deck(deck), "id_w") / 5
     assert allpass.triode_current_w(slow_nfet, 4.0, 0.709, 0.076) == pytest.approx(simulated, rel=0.01)
     # the tables' own interpolation reads about 6% low here
     assert slow_nfet.at("id", 4.0, 0.709, 0.076) < 0.96 * simulated
@@ -315,9 +328,7 @@ wrdata {tmp_path / 'zn.txt'} zn
 .endc
 .end
 """)
-    (tmp_path / ".spiceinit").write_text(lut.SPICEINIT)
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout[-2000:]
+    run_deck(deck, timeout=300)
     data = np.loadtxt(tmp_path / "zn.txt")
     pole = pole_frequency(data[:, 0], data[:, 1])
     assert pole == pytest.approx(design["model"]["pole_mhz"] * 1e6, rel=0.10)
@@ -603,10 +614,7 @@ echo "ron = $&ron"
 .endc
 .end
 """)
-    (tmp_path / ".spiceinit").write_text(lut.SPICEINIT)
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout[-2000:]
-    simulated = float(re.findall(r"^ron = (\S+)$", run.stdout, re.M)[0])
+    simulated = echoed(run_deck(deck), "ron")
     table = lut.load(kind, "tt", 27, TABLES)
     assert allpass.switch_resistance(table, w, l, vgs, vsb) == pytest.approx(simulated, rel=0.05)
 

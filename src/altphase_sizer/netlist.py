@@ -77,7 +77,7 @@ def write(cell, size, folder, kit="sky130"):
 # All-pass section
 # ------------------------------------------------------------------------------
 
-GAIN_BITS     = 4
+GAIN_BITS     = 4         # bits of each gain trim, which the sizing steps
 C1_TRIM       = [f"trim{bit}" for bit in range(5)]
 R1_TRIM       = [f"rtrim{bit}" for bit in range(GAIN_BITS)]
 TAIL_TRIM     = [f"gtrim{bit}" for bit in range(GAIN_BITS)]

@@ -13,7 +13,6 @@ benches/tran.sp gives the THD of the output current. Each group gives one
 ngspice run, whose figures are printed as ``GROUP_FIGURE = value``.
 """
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -43,22 +42,26 @@ GROUPS = {
     "c1":       (("allpass_c1", EVERY),),
 }
 
-# finer groups inside the conveyor, run by name
-PARTS = {
-    "conveyor_out_n":   (("allpass_conveyor", r"XOUTN[WPN]"),),
-    "conveyor_out_p":   (("allpass_conveyor", r"XOUTP[WPN]"),),
-    "conveyor_cascode": (("allpass_conveyor", r"XOUT[NP]C[WPN]"),),
-    "conveyor_cascode_n": (("allpass_conveyor", r"XOUTNC[WPN]"),),
-    "conveyor_cascode_p": (("allpass_conveyor", r"XOUTPC[WPN]"),),
-    "conveyor_shunt":   (("allpass_conveyor", r"XSHUNT\w*|XRSHUNT"),),
-    "conveyor_amplifier": (("allpass_conveyor", r"XEA\w*"),),
-    "servo_replica":    (("allpass_servo", r"XR[AB]"),),
-    "servo_mirror":     (("allpass_servo", r"XRMIR\w*"),),
-    "servo_sources":    (("allpass_servo", r"XSRC|XCMP|XSRCC|XCMPC|XSINK"),),
-    "servo_tail":       (("allpass_servo", r"XRTAIL|XRCAS[AB]|XSHIFTR|XSHIFTSINKR"),),
-    "servo_resistors":  (("allpass_servo", r"XRSERVO|XRLIMIT"),),
-    "conveyor_class_ab": (("allpass_conveyor", r"XAB[NP]|XFLOAT[NP]|XSTACK\w*"),),
+# finer groups inside the conveyor and the servo, run by name
+CONVEYOR_PARTS = {
+    "out_n":      r"XOUTN[WPN]",
+    "out_p":      r"XOUTP[WPN]",
+    "cascode":    r"XOUT[NP]C[WPN]",
+    "cascode_n":  r"XOUTNC[WPN]",
+    "cascode_p":  r"XOUTPC[WPN]",
+    "shunt":      r"XSHUNT\w*|XRSHUNT",
+    "amplifier":  r"XEA\w*",
+    "class_ab":   r"XAB[NP]|XFLOAT[NP]|XSTACK\w*",
 }
+SERVO_PARTS = {
+    "replica":    r"XR[AB]",
+    "mirror":     r"XRMIR\w*",
+    "sources":    r"XSRC|XCMP|XSRCC|XCMPC|XSINK",
+    "tail":       r"XRTAIL|XRCAS[AB]|XSHIFTR|XSHIFTSINKR",
+    "resistors":  r"XRSERVO|XRLIMIT",
+}
+PARTS = {**{f"conveyor_{part}": (("allpass_conveyor", pattern),) for part, pattern in CONVEYOR_PARTS.items()},
+         **{f"servo_{part}": (("allpass_servo", pattern),) for part, pattern in SERVO_PARTS.items()}}
 
 # figures that study_terms.sp prints
 TERMS   = ("gain_10k_db", "gain_30m_db", "gm_r1", "gm_ratio", "a_p", "a_n", "lf_term", "hf_term")
@@ -95,10 +98,10 @@ def subcircuits(text):
             continue
         keyword = fields[0].lower()
         if keyword == ".subckt":
-            if open_name is not None:
-                raise DesignError(f"netlist line {index + 1}: subcircuit {fields[1]} opens inside {open_name}")
             if len(fields) < 2:
                 raise DesignError(f"netlist line {index + 1}: .subckt without a name")
+            if open_name is not None:
+                raise DesignError(f"netlist line {index + 1}: subcircuit {fields[1]} opens inside {open_name}")
             open_name, start, ports = fields[1], index, fields[2:]
         elif keyword == ".ends":
             if open_name is None:

@@ -13,6 +13,7 @@ from altphase_sizer import lut
 from altphase_sizer.sizing import point as design_point
 from altphase_sizer.equations import Section, budget_misses, figures
 from altphase_sizer.kit import DEVICES
+from altphase_sizer import netlist
 from altphase_sizer.params import CELLS
 
 # ------------------------------------------------------------------------------
@@ -107,7 +108,11 @@ PAIR_VDS_V       = 0.25
 RES_SHEET        = design_point.RES_SHEET
 MIM_CA           = {"low": 1.78e-15, "nom": 2.0e-15, "high": 2.23e-15}
 MIM_DW           = {"low": 0.055, "nom": 0.15, "high": 0.245}
-HEAD_SHEET       = 345.8312
+# res_high_po's head and body, as the kit's model draws them from W and L
+HEAD_SHEET       = 345.8312   # ohm um, over the head's width
+HEAD_DW_UM       = 0.1558     # head width over the body's
+BODY_DW_UM       = 0.001      # body width under the drawn one
+BODY_DL_UM       = 0.247      # body length over the drawn one
 
 # Conveyor, its reference and its shunt by condition, in A, which the sweep
 # holds while it moves the stage and R1 (op_branches, conveyor_ua plus
@@ -193,7 +198,7 @@ SHIFT_CORNERS    = ("tt", "slow", "fast", "slow_passives_low", "slow_cold", "fas
 
 # Gain trims: R1 (rtrim) and the C pair's tail (gtrim), four bits each. Code 8
 # is the untrimmed section.
-GAIN_BITS         = 4
+GAIN_BITS         = netlist.GAIN_BITS
 GAIN_CENTRE       = 8
 R1_STEP           = 0.025    # of R1 per code, falling as the code rises
 TAIL_STEP         = 0.025    # of the C pair's drawn tail per code, rising with the code
@@ -229,11 +234,15 @@ def round_um(value, step=0.01):
     return round(round(value / step) * step, 6)
 
 
+def head_ohm(w):
+    """Resistance of a res_high_po bar's heads at drawn width `w`."""
+    return HEAD_SHEET / (w - BODY_DW_UM + HEAD_DW_UM)
+
+
 def resistor_length(ohm, w=RESISTOR_W_UM, sheet=RES_SHEET["nom"]):
     """Drawn length of a res_high_po bar, from the kit's body and head model."""
-    width = w - 0.001
-    body = ohm - HEAD_SHEET / (width + 0.1558)
-    length = body * width / sheet - 0.247
+    width = w - BODY_DW_UM
+    length = (ohm - head_ohm(w)) * width / sheet - BODY_DL_UM
     if length < 0.5:
         raise DesignError(f"a {ohm:.0f} ohm res_high_po bar of W = {w:g} um would be {length:.2f} um long, "
                           f"below 0.5 um")
@@ -241,8 +250,7 @@ def resistor_length(ohm, w=RESISTOR_W_UM, sheet=RES_SHEET["nom"]):
 
 
 def resistor_value(length, w=RESISTOR_W_UM, sheet=RES_SHEET["nom"]):
-    width = w - 0.001
-    return sheet * (length + 0.247) / width + HEAD_SHEET / (width + 0.1558)
+    return sheet * (length + BODY_DL_UM) / (w - BODY_DW_UM) + head_ohm(w)
 
 
 def mim_value(side, corner="nom"):
@@ -485,7 +493,8 @@ def bar_width(ohm, share=HEAD_SHARE, least=RESISTOR_W_UM, most=SEGMENT_MOST_W_UM
     """Narrowest whole multiple of `least` whose head is at most `share` of a bar of `ohm`."""
     if not (isinstance(ohm, (int, float)) and math.isfinite(ohm) and ohm > 0):
         raise DesignError(f"R1 trim: a segment of {ohm!r} ohm is not a resistance above zero")
-    needed = HEAD_SHEET / (share * ohm) - 0.1558 + 0.001
+    # head_ohm(w) at most share * ohm, solved for w
+    needed = HEAD_SHEET / (share * ohm) - HEAD_DW_UM + BODY_DW_UM
     width = max(math.ceil(needed / least - 1e-9), 1) * least
     if width > most:
         raise DesignError(f"R1 trim: a {ohm:.1f} ohm segment needs a bar {width:g} um wide to keep its head "
