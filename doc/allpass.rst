@@ -437,9 +437,9 @@ Over 30 mismatch samples at tt on signoff's seeds and on seed 2027 (run AD)
 the pole stays within 9.86 to 10.13 MHz, the phase at the pole within -94.43
 to -91.23 degrees and the gain error at or below 0.30 dB, so those rows hold
 on both sets. The THD reaches 1.10% (4 samples outside) and 1.14% (2
-outside), because the mismatch of the conveyor's output devices and of the
-input pairs moves the two halves of the conveyed current apart (Study of the
-first-order all-pass section, section 10).
+outside). The worst samples fall most without the mismatch of the conveyor's
+output devices and then of the input pairs (Study of the first-order all-pass
+section, section 10).
 
 The conveyor's loop keeps a phase margin of only 23.5 to 43.8 degrees at zero
 input over the six corners, and -2.4 to 44.3 degrees with 20 uA drawn from
