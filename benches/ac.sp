@@ -19,20 +19,19 @@ vout    out 0 dc {ref*vdd} ac 0
 .control
 * figures with the chosen codes
 .include pole.inc
-let gain = db(i(vout))
 let phase = cph(i(vout)) * 180 / pi
 let phase = phase - phase[0]
 meas ac phase_at_pole find phase at=fpole
-meas ac gain_high max gain from=10k to=30meg
-meas ac gain_low min gain from=10k to=30meg
 meas ac zin find vm(in) at=1meg
 let phase_deg = phase_at_pole
-let gain_error_db = max(abs(gain_high), abs(gain_low))
 let zin_ohm = zin
 echo "pole_mhz = $&pole_mhz"
 echo "phase_deg = $&phase_deg"
-echo "gain_error_db = $&gain_error_db"
 echo "zin_ohm = $&zin_ohm"
+
+* gain over the band, on a sweep of its own
+.include gain_band.inc
+echo "gain_error_db = $&gain_error_db"
 
 * output impedance from a test source on out
 alter iin acmag = 0

@@ -332,7 +332,9 @@ first-order all-pass section, section 10.7.
 The rows on the schematic are listed in the following table, from
 ``signoff sim signoff/allpass.toml op ac tran tune --schematic --samples 0``
 (run AD of the section's study) at the six corners of the configuration, on
-the sizing of section 2. The layout is not drawn, so every row is still open
+the sizing of section 2. The gain_flatness row is from run AF, whose ac bench
+reads the gain at both band edges as well as on its sweep, and whose other
+figures equal run AD's. The layout is not drawn, so every row is still open
 in signoff/pending. The supply current misses at slow_passives_low and
 fast_hot and the distortion at slow_cold.
 
@@ -385,7 +387,7 @@ fast_hot and the distortion at slow_cold.
      - 0.15
      - 0.14
      - 0.32
-     - 0.31
+     - 0.38
      - 0.23
      - 0.5
    * - distortion (%)
@@ -433,7 +435,8 @@ The op bench holds both gain trims at code 8 and integrates with Gear's
 method, because the trapezoidal rule rang from sample to sample at its 20 ns
 step with the trims in, which read as a supply that never settles.
 
-Over 30 mismatch samples at tt on signoff's seeds and on seed 2027 (run AD)
+Over 30 mismatch samples at tt on signoff's seeds and on seed 2027 (run AD,
+and run AF for the gain error)
 the pole stays within 9.86 to 10.13 MHz, the phase at the pole within -94.43
 to -91.23 degrees and the gain error at or below 0.30 dB, so those rows hold
 on both sets. The THD reaches 1.10% (4 samples outside) and 1.14% (2
@@ -642,6 +645,10 @@ in the search and in the ac, tune and study benches alike. ``reset`` re-reads
 the deck and restores the corner's temperature, so the search sets 27 C again
 after every ``reset``. The bench logs every search, and its post script checks
 them and prints the chosen codes as trim_code, gtrim_code and r1_code.
+
+The gain error is the largest deviation from 0 dB on a sweep of 50 points a
+decade from 10 kHz to 30 MHz, whose first and last points are the band edges,
+and at each edge read on its own (benches/gain_band.inc).
 
 Three planted faults are added with the parts they test: a halved input pair
 (must fail spec:pole), a shortened R1 with the bias resistor left alone (must

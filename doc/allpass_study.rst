@@ -69,7 +69,7 @@ the servo's own range is used up.
 The figures of this study come from the runs in the following table. Runs A,
 A2, B, C, F and G simulate the schematic as it was before the cascode gate
 shift of section 5.8, runs H, J, N, O, R, W, Y, AA and AB intermediate
-schematics, and run AD the committed schematic. Runs D, E, I, K, L, M, P, Q,
+schematics, and runs AD and AF the committed schematic. Runs D, E, I, K, L, M, P, Q,
 S, T, U, V, X, Z, AC and AE were made on copies of the project or on branches
 while the design was changed, and their edits are not committed. Their
 figures describe the variants of sections 7, 9 and 10, not the committed
@@ -243,6 +243,13 @@ schematic.
        --schematic --samples 0`` on the work tree with the replica pair and
        its mirror at eight times W and L
      - The servo at 64 times the area, dropped
+   * - AF
+     - ``signoff sim signoff/allpass.toml ac --schematic --samples 0``, and
+       the same at tt with ``--samples 30`` on both seed sets, with the ac
+       bench reading the gain at 10 kHz and 30 MHz as well as on its sweep
+     - The committed schematic's gain error over the whole band, 0.38 dB at
+       slow_cold against 0.31 dB on the sweep's points alone; the other
+       figures equal run AD's
 
 The study benches that no row uses are listed in the following table. Each
 runs the trim search of the ac bench where it needs C1, and each takes its
@@ -2128,8 +2135,9 @@ pairs' (run AC).
 ------------
 
 The rows at the six corners of the committed schematic are listed in the
-following table (run AD). Every trimmed bench chose the C pair's code 9 and
-R1's code 7 at every corner, since a part is trimmed at 27 C.
+following table (run AD, and run AF for the gain error). Every trimmed bench
+chose the C pair's code 9 and R1's code 7 at every corner, since a part is
+trimmed at 27 C.
 
 .. list-table:: Rows at the six corners (run AD)
    :header-rows: 1
@@ -2180,7 +2188,7 @@ R1's code 7 at every corner, since a part is trimmed at 27 C.
      - 0.15
      - 0.14
      - 0.32
-     - 0.31
+     - 0.38
      - 0.23
      - 0.5
    * - distortion (%)
@@ -2227,9 +2235,9 @@ there against 91.3 uA in run R (op_branches). The C1 code at slow and
 slow_cold went from 5 to 3, because the stage's gm is about 2% lower.
 
 The rows under mismatch on the two seed sets are listed in the following
-table (run AD).
+table (run AD, and run AF for the gain error, which is unchanged).
 
-.. list-table:: Rows under mismatch at tt (run AD)
+.. list-table:: Rows under mismatch at tt (runs AD and AF)
    :header-rows: 1
    :widths: 28 26 26 20
 

@@ -177,8 +177,10 @@ class Section:
 # ------------------------------------------------------------------------------
 
 def grid():
+    """Model frequencies, with both edges of the gain band among them."""
     decades = math.log10(GRID_STOP_HZ / GRID_START_HZ)
-    return np.geomspace(GRID_START_HZ, GRID_STOP_HZ, math.ceil(decades * POINTS_PER_DECADE) + 1)
+    steps = np.geomspace(GRID_START_HZ, GRID_STOP_HZ, math.ceil(decades * POINTS_PER_DECADE) + 1)
+    return np.union1d(steps, GAIN_BAND_HZ)
 
 
 def figures(section):
