@@ -9,11 +9,14 @@
 
 * pole target and reference level from the sizing
 .include ../cells/allpass_targets.spice
+.param csource=0
 
 * gain trims at code 8 (rtrim3 and gtrim3 high)
 xdut vdd 0 in out 0 0 0 0 0 0 0 0 vdd 0 0 0 vdd tune allpass
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 iin     0 in dc 0
+* the source's capacitance, 0 for an ideal source
+csource in 0 {csource}
 vout    out 0 dc {ref*vdd}
 
 .nodeset v(xdut.xservo.x)=0.5 v(tune)=0.85

@@ -10,7 +10,7 @@
 
 * pole target and reference level from the sizing
 .include ../cells/allpass_targets.spice
-.param bias=0
+.param bias=0 csource=0
 
 * gain trims at code 8 (rtrim3 and gtrim3 high)
 xdut vdd 0 in out 0 0 0 0 0 0 0 0 vdd 0 0 0 vdd tune allpass
@@ -22,6 +22,7 @@ xcopy   vdd 0 w sense pc nc xdut.vcpt xdut.wp xdut.wn allpass_conveyor
 iw      0 w dc {bias} ac 1 sin({bias} 20u 1meg)
 vinject sense w dc 0 ac 0
 iinject 0 w dc 0 ac 0
+csource w 0 {csource}
 vpc     pc 0 dc {ref*vdd}
 vnc     nc 0 dc {ref*vdd}
 
@@ -76,6 +77,15 @@ foreach input -20e-6 0 20e-6
   let crossing_mhz = crossing / 1e6
   let pm = 180 + phase_at_crossing
   echo "loop: input $input A loop_db_1m $&loop_db_1m crossing_mhz $&crossing_mhz pm_deg $&pm"
+  if $input lt 0
+    echo "loop_pm_drawn_deg = $&pm"
+  end
+  if $input eq 0
+    echo "loop_pm_rest_deg = $&pm"
+  end
+  if $input gt 0
+    echo "loop_pm_pushed_deg = $&pm"
+  end
   if pm lt margin
     let margin = pm
     let margin_crossing = crossing_mhz

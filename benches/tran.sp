@@ -8,10 +8,13 @@
 
 * pole target and reference level from the sizing
 .include ../cells/allpass_targets.spice
+.param csource=0
 
 xdut vdd 0 in out trim0 trim1 trim2 trim3 trim4 rtrim0 rtrim1 rtrim2 rtrim3 gtrim0 gtrim1 gtrim2 gtrim3 tune allpass
 vsupply vdd 0 {vdd}
 iin     0 in dc 0 ac 1 sin(0 20u 1meg)
+* the source's capacitance, 0 for an ideal source
+csource in 0 {csource}
 * out into a load held at the section's reference level
 vout    out 0 dc {ref*vdd}
 

@@ -168,6 +168,10 @@ XOUTPN apn gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.7
 XOUTPCN n vcp apn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
 XOUTNN ann gn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1
 XOUTNCN n vcn ann vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
+* gate nodes tied at high frequency
+* Written last, because the kit's MIM capacitor draws mismatch and a device
+* written earlier would shift the draws of every device after it.
+XCCG gp gn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends allpass_conveyor
 
 .subckt allpass_r1 vdd vss p rtrim0 rtrim1 rtrim2 rtrim3

@@ -22,7 +22,13 @@ the conveyor, the bias and servo, R1 and C1. Only the stage's input pair
 ===================
 
 The input current is pushed into ``in``, and the output current leaves ``out``
-into a load held at the section's reference level. The ideal section then has
+into a load held at the section's reference level. The section is specified
+with a current source at ``in`` of at most 50 fF, above the 29 to 37 fF that a
+like section's ``out`` presents on the schematic (run AH of the section's
+study, the admittance of ``out`` at 10 to 30 MHz over the six corners of run
+AD). The still row and the conveyor loop's margin are held from such a source
+and from an ideal one, and every other row is measured from an ideal source
+(section 2.4). The ideal section then has
 T(0) = -1 and T(infinity) = +1. Phase is given relative to its value at 10 kHz
 and unwrapped, so it runs from 0 to -180 degrees and passes -90 degrees at the
 pole.
@@ -70,7 +76,8 @@ The blocks of the section are listed in the following table.
        output devices, cascoded as the pair at w is, feed p and n. A shunt
        from w (a resistor into a cascoded NMOS diode) is copied to p and n
        as well, so w is not a second integrator in the loop. A series-RC
-       network sits at the NMOS gate node.
+       network sits at the NMOS gate node, and a MIM capacitor ties the two
+       gate nodes together at high frequency.
    * - Bias
      - A gm servo for the transconductance stage. A replica of one pair at
        1/6 of its W/L with four times its W and L, with its own cascode gate shift
@@ -90,10 +97,11 @@ The blocks of the section are listed in the following table.
 
 The servo makes the stage's effective gm, the pair's gm as reduced by its own
 output conductance against the cascode, follow 1/R of a resistor of the same
-type and width as R1, so gm R1' stays at 0.901 to 0.919 over the six
-corners of the sign-off configuration with R1 at code 7 (Study of the
-first-order all-pass section, run AD, study_section), below 1 because R1's
-trim sets the gain at 30 MHz, where the conveyor's own gain is 1.04 to 1.11. A constant-gm core was
+type and width as R1, so gm R1' stays at 0.881 to 0.919 over the ten
+corners of the sign-off configuration with R1 at code 7, or 8 at slow and
+slow_cold (Study of the first-order all-pass section, run AG, study_section),
+below 1 because R1's trim sets the gain at 30 MHz, where the conveyor's own
+gain is 1.04 to 1.13. A constant-gm core was
 tried first and dropped, because its gm R1 moved from -12% to +16% over the
 locked corners and took the pole at fast and the gain at fast and slow out of
 their rows. The servo's resistor is 4.7% above 6 R1, which together with the
@@ -320,8 +328,8 @@ of 2.5%, and the level at p stays within 0.3311 to 0.3313 of VDD.
 The searches' logs give the gain at each code they measure. At tt the C pair's
 search measured -0.125 dB at 10 kHz at code 8, +0.158 dB at code 10 and
 +0.017 dB at code 9, which it kept, a step of 0.14 dB. R1's search then
-measured -0.324 dB at 30 MHz at code 8, +0.121 dB at code 6 and -0.067 dB at
-code 7, which it kept (run AD of the section's study, benches/ac.sp). The
+measured -0.315 dB at 30 MHz at code 8, +0.130 dB at code 6 and -0.058 dB at
+code 7, which it kept (run AG of the section's study, benches/ac.sp). The
 supply current with both gain trims at code 15 is given in the Study of the
 first-order all-pass section, section 10.7.
 
@@ -329,16 +337,15 @@ first-order all-pass section, section 10.7.
 2.4 Results on the schematic
 ----------------------------
 
-The rows on the schematic are listed in the following table, from
-``signoff sim signoff/allpass.toml op ac tran tune --schematic --samples 0``
-(run AD of the section's study) at the six corners of the configuration, on
-the sizing of section 2. The gain_flatness row is from run AF, whose ac bench
-reads the gain at both band edges as well as on its sweep, and whose other
-figures equal run AD's. The layout is not drawn, so every row is still open
-in signoff/pending. The supply current misses at slow_passives_low and
-fast_hot and the distortion at slow_cold.
+The rows on the schematic are listed in the following two tables, from
+``signoff sim signoff/allpass.toml op ac tran tune still --schematic
+--samples 0`` (run AG of the section's study) at the ten corners of the
+configuration, on the sizing of section 2, with ``in`` driven from an ideal
+source and the still row also from 50 fF. The layout is not drawn, so every
+row is still open in signoff/pending. The supply current misses at
+slow_passives_low and fast_hot and the distortion at slow_cold.
 
-.. list-table:: Rows on the schematic (run AD)
+.. list-table:: Rows on the schematic at the locked corners and two crossings (run AG)
    :header-rows: 1
    :widths: 22 10 10 10 12 10 10 16
 
@@ -356,12 +363,12 @@ fast_hot and the distortion at slow_cold.
      - 373.5
      - 418.7
      - 250.2
-     - 422.7
+     - 422.6
      - 400
    * - start_up (us)
      - 1.07
      - 1.45
-     - 0.97
+     - 0.96
      - 1.22
      - 1.88
      - 1.07
@@ -369,86 +376,195 @@ fast_hot and the distortion at slow_cold.
    * - pole (MHz)
      - 9.98
      - 9.76
-     - 10.40
+     - 10.41
      - 9.60
-     - 10.27
+     - 10.39
      - 9.65
      - 9 to 11
    * - phase_at_pole (deg)
-     - -92.86
-     - -93.90
-     - -92.51
-     - -91.74
-     - -93.79
-     - -91.98
+     - -92.90
+     - -93.31
+     - -92.54
+     - -91.77
+     - -93.78
+     - -92.00
      - -95 to -85
    * - gain_flatness (dB)
-     - 0.19
-     - 0.15
-     - 0.14
+     - 0.18
      - 0.32
-     - 0.38
-     - 0.23
+     - 0.13
+     - 0.31
+     - 0.33
+     - 0.22
      - 0.5
    * - distortion (%)
-     - 0.46
+     - 0.45
      - 0.65
      - 0.40
      - 0.27
-     - 1.55
+     - 1.52
      - 0.25
      - 1
    * - input_impedance (ohm)
-     - 131
+     - 132
      - 170
      - 99
      - 126
-     - 179
+     - 181
      - 156
      - 200
    * - output_impedance (kohm)
      - 514
-     - 529
+     - 528
      - 482
      - 478
-     - 606
+     - 605
      - 234
      - 50 (stretch)
    * - pole_tuning
-     - 2.40
+     - 2.41
      - 3.15
-     - 2.25
+     - 2.26
      - 1.82
-     - 2.73
-     - 2.10
+     - 2.91
+     - 2.11
      - 2 (stretch)
+   * - still, ideal source (nA)
+     - 3.6
+     - 3.8
+     - 3.3
+     - 3.8
+     - 3.5
+     - 3.8
+     - 100
+   * - still, 50 fF (nA)
+     - 3.6
+     - 3.8
+     - 3.4
+     - 3.7
+     - 3.5
+     - 3.8
+     - 100
    * - trim codes (C pair, R1, C1)
      - 9, 7, 12
-     - 9, 7, 3
+     - 9, 8, 3
      - 9, 7, 25
      - 9, 7, 26
-     - 9, 7, 3
+     - 9, 8, 3
      - 9, 7, 25
      -
+
+The four further crossings hold every row, as listed in the following table.
+
+.. list-table:: Rows on the schematic at the four further crossings (run AG)
+   :header-rows: 1
+   :widths: 24 16 16 16 16 12
+
+   * - Row
+     - slow_cold_passives_low
+     - tt_low_supply
+     - tt_low_supply_cold
+     - fast_passives_high
+     - Limit
+   * - supply_current (uA)
+     - 369.5
+     - 316.6
+     - 285.6
+     - 262.2
+     - 400
+   * - start_up (us)
+     - 1.02
+     - 1.29
+     - 1.40
+     - 1.29
+     - 10
+   * - pole (MHz)
+     - 10.22
+     - 10.00
+     - 10.33
+     - 10.31
+     - 9 to 11
+   * - phase_at_pole (deg)
+     - -91.74
+     - -93.20
+     - -93.23
+     - -94.40
+     - -95 to -85
+   * - gain_flatness (dB)
+     - 0.25
+     - 0.16
+     - 0.40
+     - 0.19
+     - 0.5
+   * - distortion (%)
+     - 0.43
+     - 0.53
+     - 0.72
+     - 0.87
+     - 1
+   * - input_impedance (ohm)
+     - 73
+     - 155
+     - 94
+     - 137
+     - 200
+   * - output_impedance (kohm)
+     - 526
+     - 486
+     - 521
+     - 530
+     - 50 (stretch)
+   * - pole_tuning
+     - 2.17
+     - 2.60
+     - 2.65
+     - 3.60
+     - 2 (stretch)
+   * - still, ideal source (nA)
+     - 3.4
+     - 3.6
+     - 3.4
+     - 3.5
+     - 100
+   * - still, 50 fF (nA)
+     - 3.4
+     - 3.5
+     - 3.4
+     - 3.5
+     - 100
+   * - trim codes (C pair, R1, C1)
+     - 9, 7, 26
+     - 9, 7, 12
+     - 9, 7, 12
+     - 9, 7, 3
+     -
+
+With 50 fF at ``in`` and the trims searched with it in place, the gain row
+fails at slow (0.66 dB), slow_cold (0.60 dB) and tt_low_supply_cold (0.63 dB),
+where R1's code moves from 8, 8 and 7 to 11, 11 and 9, and holds at 0.27 to
+0.47 dB at the other seven corners. The other rows hold with 50 fF as they do
+from an ideal source (run AG, ``--at csource=50f``).
 
 The op bench holds both gain trims at code 8 and integrates with Gear's
 method, because the trapezoidal rule rang from sample to sample at its 20 ns
 step with the trims in, which read as a supply that never settles.
 
-Over 30 mismatch samples at tt on signoff's seeds and on seed 2027 (run AD,
-and run AF for the gain error)
-the pole stays within 9.86 to 10.13 MHz, the phase at the pole within -94.43
-to -91.23 degrees and the gain error at or below 0.30 dB, so those rows hold
-on both sets. The THD reaches 1.10% (4 samples outside) and 1.14% (2
+Over 30 mismatch samples at tt on signoff's seeds and on seed 2027 (run AG)
+the pole stays within 9.86 to 10.13 MHz, the phase at the pole within -94.64
+to -91.00 degrees and the gain error at or below 0.34 dB, so those rows hold
+on both sets. The THD reaches 1.11% (4 samples outside) and 1.16% (2
 outside). The worst samples fall most without the mismatch of the conveyor's
 output devices and then of the input pairs (Study of the first-order all-pass
-section, section 10).
+section, section 10). With 50 fF at ``in`` the gain error under mismatch
+reaches 0.53 dB in sample 6 of signoff's seeds, 1 of 30 outside, while the
+pole and phase hold (run AG).
 
-The conveyor's loop keeps a phase margin of only 23.5 to 43.8 degrees at zero
-input over the six corners, and -2.4 to 44.3 degrees with 20 uA drawn from
-``in``, against its budget of 60 degrees (study_conveyor, run AD). A tran run
-at 100 kHz that dwells at each peak shows no ringing, and the compensation is
-to be designed anew (Study, section 10.8).
+The conveyor's loop keeps a phase margin of 43.0 to 65.6 degrees over the ten
+corners at -20, 0 and +20 uA from an ideal source, and 31.8 to 59.0 degrees
+from a source of 50 fF, least with 20 uA drawn from ``in``, against its
+budget of 60 degrees (study_conveyor, run AG, Study of the first-order
+all-pass section, section 10.9). The still row holds at the ten corners from
+both sources (run AG).
 
 
 3 Ports
@@ -535,8 +651,9 @@ p.
        it copies
      - gain_flatness
    * - Conveyor loop
-     - Phase margin of at least 60 degrees at every corner and crossing, with
-       ``in`` driven from an ideal current source
+     - Phase margin of at least 60 degrees at every corner and crossing and
+       at -20, 0 and +20 uA, with ``in`` driven from an ideal current source
+       and from one of 50 fF
      - input_impedance, gain_flatness, start_up
    * - Conveyor linearity
      - Class AB, THD of the conveyed current well below 1% at 20 uA peak
@@ -562,10 +679,10 @@ any layout is drawn.
 5 Verification
 ==============
 
-The corners are listed in the following table. The locked corners and the two
+The corners are listed in the following table. The locked corners and the six
 crossings that signoff/allpass.toml adds as corners run in CI on every binding
-row, and the rows under mismatch are also held by each of 30 fixed-seed
-samples at tt.
+row and on the still row, and the rows under mismatch are also held by each of
+30 fixed-seed samples at tt.
 
 .. list-table:: Corners and crossings
    :header-rows: 1
@@ -613,17 +730,35 @@ samples at tt.
      - 85
      - low
      - CI (a corner of signoff/allpass.toml)
+   * - slow_cold_passives_low
+     - ss
+     - 1.65
+     - -40
+     - low
+     - CI (a corner of signoff/allpass.toml)
+   * - tt_low_supply
+     - tt
+     - 1.35
+     - 27
+     - nominal
+     - CI (a corner of signoff/allpass.toml)
+   * - tt_low_supply_cold
+     - tt
+     - 1.35
+     - -40
+     - nominal
+     - CI (a corner of signoff/allpass.toml)
+   * - fast_passives_high
+     - ff
+     - 1.35
+     - -40
+     - high
+     - CI (a corner of signoff/allpass.toml)
    * - Fast and hot at low supply
      - ff
      - 1.35
      - 85
      - low
-     - Crossing outside CI
-   * - Fast transistors, high passives
-     - ff
-     - 1.35
-     - -40
-     - high
      - Crossing outside CI
 
 Each crossing outside CI runs every bench that a binding row uses (op, ac and
@@ -649,6 +784,15 @@ them and prints the chosen codes as trim_code, gtrim_code and r1_code.
 The gain error is the largest deviation from 0 dB on a sweep of 50 points a
 decade from 10 kHz to 30 MHz, whose first and last points are the band edges,
 and at each edge read on its own (benches/gain_band.inc).
+
+The still row bounds the output current's content above the signal while a
+10 kHz sine of 40 uA peak-to-peak, which starts downward, passes through
+the section: the peak-to-peak that a centred moving average of 200 ns leaves,
+over 100 us at steps of 2 ns (benches/still.sp), must stay below 0.1 uA. The
+sine dwells for microseconds near each peak, which an oscillation of the
+conveyor's loop needs to build up, and a 69 MHz oscillation of some uA passes
+the average whole. The row runs from an ideal source and from 50 fF at ``in``,
+and the trims are searched with that source in place.
 
 Three planted faults are added with the parts they test: a halved input pair
 (must fail spec:pole), a shortened R1 with the bias resistor left alone (must

@@ -31,7 +31,8 @@ so its current reaches p and n with the input current and cancels there. The
 shunt makes w a resistive node, which leaves the gate node as the loop's only
 integrator. At DC the shunt carries only its bias, because the replica diode
 that w is compared with is a quarter-size copy of the shunt's diode at a
-quarter of its current.
+quarter of its current. A MIM capacitor from the PMOS gate node to the NMOS one makes
+the two gates move together at the loop's crossing (section 10.9).
 
 The current out of p develops the voltage I R1 across R1, which is a Thevenin
 pair of res_high_po bars to vdd and vss. The stage's pair Z turns V(p) - V(n)
@@ -68,12 +69,12 @@ the servo's own range is used up.
 
 The figures of this study come from the runs in the following table. Runs A,
 A2, B, C, F and G simulate the schematic as it was before the cascode gate
-shift of section 5.8, runs H, J, N, O, R, W, Y, AA and AB intermediate
-schematics, and runs AD and AF the committed schematic. Runs D, E, I, K, L, M, P, Q,
-S, T, U, V, X, Z, AC and AE were made on copies of the project or on branches
-while the design was changed, and their edits are not committed. Their
-figures describe the variants of sections 7, 9 and 10, not the committed
-schematic.
+shift of section 5.8, runs H, J, N, O, R, W, Y, AA, AB, AD and AF
+intermediate schematics, and run AG the committed schematic. Runs D, E, I, K,
+L, M, P, Q, S, T, U, V, X, Z, AC, AE and AH were made on copies of the project
+or on branches while the design was changed, and their edits are not
+committed. Their figures describe the variants of sections 7, 9 and 10, not
+the committed schematic.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -247,9 +248,31 @@ schematic.
      - ``signoff sim signoff/allpass.toml ac --schematic --samples 0``, and
        the same at tt with ``--samples 30`` on both seed sets, with the ac
        bench reading the gain at 10 kHz and 30 MHz as well as on its sweep
-     - The committed schematic's gain error over the whole band, 0.38 dB at
+     - The gain error of run AD's schematic over the whole band, 0.38 dB at
        slow_cold against 0.31 dB on the sweep's points alone; the other
        figures equal run AD's
+   * - AG
+     - ``signoff sim signoff/allpass.toml op ac tran tune --schematic
+       --samples 0`` at the ten corners, still and study_conveyor with
+       ``--at csource=0,50f``, op, ac and tran with ``--at csource=50f``,
+       study_section and op_branches, op, ac and tran at tt with
+       ``--samples 30`` on both seed sets, op and ac on signoff's seeds with
+       ``--at csource=50f``, every bench of a row and still at the crossing
+       fast and hot at low supply (``--corner fast_hot --at vdd=1.35``), and
+       the still bench's deck and a copy of it with a 10 uA pulse of 20 ns at
+       rest on this schematic and on run AD's
+     - The committed schematic, with the gate nodes' coupling capacitor
+       (section 10.9)
+   * - AH
+     - study_conveyor's loop, ac, op and tran on copies of run AD's netlist
+       at the ten corners and the crossing fast and hot at low supply, from
+       an ideal source and from 50 fF, the operating point at slow with
+       -20, 0 and +20 uA, op, ac and tran at tt on both seed sets on two
+       copies with the shunt at 1.25 times (the capacitor written after the
+       series RC, and last), tran and ac of single samples on copies, and
+       the admittance of ``out`` at 10 to 30 MHz at the six corners of run AD
+     - The conveyor's compensation, its variants (section 10.9), and the
+       capacitance of a like section's ``out``
 
 The study benches that no row uses are listed in the following table. Each
 runs the trim search of the ac bench where it needs C1, and each takes its
@@ -280,8 +303,10 @@ bias from a full instance of the section.
    * - study_conveyor
      - A second conveyor with p and n held at the reference level: THD of the
        conveyed currents at 20 uA peak, current gain at 10 kHz and 30 MHz, and
-       the loop gain with w driven from an ideal current source, by
-       Middlebrook's double injection at input currents of -20, 0 and +20 uA
+       the loop gain by Middlebrook's double injection at input currents of
+       -20, 0 and +20 uA (loop_pm_drawn_deg, loop_pm_rest_deg and
+       loop_pm_pushed_deg), with w driven from an ideal current source or,
+       with ``--at csource=50f``, from one of 50 fF
    * - attribution
      - The section's gain terms at 10 kHz (gm_C R1', gm_C/gm_Z, a_p, a_n and
        their products), with the searched codes and with the gain trims at
@@ -353,8 +378,9 @@ and the design point is set against the sizing's sweep in section 9.
      - Class-AB operation at 20 uA peak, the loop's margin and the input
        impedance, with a branch current that does not grow at low resistance
    * - Compensation
-     - 6.9 kohm and 6 x 6 um MIM at gn, shunt of 2.65 kohm at w
-     - The loop's phase margin at -20, 0 and +20 uA (section 5.4)
+     - 6.9 kohm and 6 x 6 um MIM at gn, 16 x 16 um MIM from gp to gn, shunt
+       of 2.65 kohm at w
+     - The loop's phase margin at -20, 0 and +20 uA (sections 5.4 and 10.9)
 
 
 4 Budgets at the corners
@@ -2134,8 +2160,9 @@ pairs' (run AC).
 10.6 Results
 ------------
 
-The rows at the six corners of the committed schematic are listed in the
-following table (run AD, and run AF for the gain error). Every trimmed bench
+The rows at the six corners of run AD's schematic, before the conveyor's
+compensation of section 10.9, are listed in the following table (run AD, and
+run AF for the gain error). Every trimmed bench
 chose the C pair's code 9 and R1's code 7 at every corner, since a part is
 trimmed at 27 C.
 
@@ -2418,56 +2445,174 @@ at 64 times the area (run AE, dropped). The samples that remain above 1% fall
 below it without the conveyor's output devices' mismatch or the input pairs'
 (run AC), and a larger NMOS output device would need the conveyor's loop
 compensated anew for its gate capacitance. The high end's budget at 10 kHz
-(section 10.6), the supply budget with the trims at their tops (section 10.7)
-and the R1 Cp pole at slow and slow_cold (595 and 598 MHz against 600 MHz,
-study_section) are missed as well.
+(section 10.6) and the supply budget with the trims at their tops (section
+10.7) are missed as well. The R1 Cp pole, which missed 600 MHz at slow and
+slow_cold in run AD (595 and 598 MHz with R1 at code 7), is 610 and 612 MHz
+there in run AG, where the search keeps R1's code 8 (study_section).
 
-The conveyor's loop lost margin with these changes. Its phase margin, from
-study_conveyor's double injection with ``in`` driven from an ideal current
-source, is listed in the following table at three input currents (runs R and
-AD).
 
-.. list-table:: Conveyor loop phase margin in degrees, at -20, 0 and +20 uA
+10.9 Conveyor loop and stillness
+--------------------------------
+
+The conveyor's loop is compensated at its NMOS gate node gn, where the error
+amplifier's output sees the gate capacitance of both output devices, by a
+series RC to ground (6.9 kohm and a 6 um MIM capacitor) and by a MIM
+capacitor of 16 um side (about 0.5 pF) from gp to gn.
+
+With 20 uA drawn from ``in`` the PMOS output devices carry most of the loop
+gain. At slow in run AD's schematic they ran at 28 uA and 208 uS against 2.3
+uA and 46 uS in the NMOS devices, and the class-AB pair's PMOS was nearly off
+(0.21 uA), so gp followed gn only through the floating NMOS (56 uS) against
+about 150 fF at gp. That is a pole near 60 MHz, where the loop crossed over
+at 75 to 94 MHz at every corner but slow_cold, and the margin fell to -9.1
+degrees from an ideal source and -21.4 degrees from 50 fF (run AH, operating
+point and study_conveyor). The capacitor from gp to gn carries gn's swing to
+gp above that pole. At 1 MHz gp already follows gn through the class-AB pair,
+so the capacitor carries almost no current there and the input impedance is
+unchanged (131.6 ohm at tt against 131.3). The margin at the ten corners is
+listed in the following table, from study_conveyor with ``in`` driven from an
+ideal source and from 50 fF.
+
+.. list-table:: Conveyor loop phase margin in degrees at -20, 0 and +20 uA (run AG)
    :header-rows: 1
-   :widths: 22 26 26
+   :widths: 28 24 24
 
    * - Corner
-     - Run R
-     - Run AD
+     - Ideal source
+     - 50 fF
    * - tt
-     - 64.8, 60.1, 59.7
-     - 0.4, 38.5, 50.9
+     - 44.9, 51.2, 48.5
+     - 33.3, 40.2, 36.3
    * - slow
-     - 52.0, 60.3, 58.0
-     - -2.4, 37.3, 49.8
+     - 45.1, 53.2, 47.0
+     - 33.7, 42.5, 35.0
    * - fast
-     - 66.4, 55.3, 60.8
-     - 0.5, 37.2, 52.0
+     - 43.8, 49.7, 49.9
+     - 32.3, 38.8, 37.6
    * - slow_passives_low
-     - 65.4, 57.4, 52.3
-     - 1.8, 39.1, 47.4
+     - 43.0, 48.9, 44.7
+     - 31.8, 38.1, 32.9
    * - slow_cold
-     - 61.3, 56.0, 67.2
-     - 44.3, 23.5, 66.5
+     - 54.1, 52.2, 65.6
+     - 47.2, 47.2, 59.0
    * - fast_hot
-     - 72.5, 54.6, 57.1
-     - 10.7, 43.8, 50.1
+     - 44.2, 46.9, 47.1
+     - 33.1, 36.0, 35.5
+   * - slow_cold_passives_low
+     - 43.9, 53.2, 52.6
+     - 32.5, 43.1, 40.8
+   * - tt_low_supply
+     - 46.0, 54.6, 50.2
+     - 34.9, 44.3, 38.3
+   * - tt_low_supply_cold
+     - 47.8, 53.7, 58.2
+     - 37.7, 45.5, 47.5
+   * - fast_passives_high
+     - 46.6, 55.7, 52.6
+     - 34.9, 44.9, 40.0
 
-The output devices now stay saturated at the full swing, so the loop's gain
-at the peaks is up to 8 dB higher (46 dB at 1 MHz at -20 uA and tt, against
-38 dB), and the NMOS devices' gate capacitance moved from the PMOS gate node
-to the NMOS one. The budget of 60 degrees is missed at every corner even at
-zero input. A copy of the section's tran bench at 100 kHz, which dwells at
-each peak for about a microsecond, shows no ringing at slow or tt: after the
-first 20 harmonics the output current keeps at most 2.2 nA (run AD). The
-conveyor with run R's output devices and the NMOS cascode gate diode at 0.8
-um keeps 53.6 to 67.0 degrees at -20 uA and 0 but 35.6 at +20 uA, its input
-impedance at slow_cold is 323 ohm, and samples 17 and 7 of the CI seeds
-reach 1.73 and 1.84% THD. A larger compensation capacitor (9 um in place of
-6 um) gives 46.7 degrees at zero input at tt and 7.7 at -20 uA, and 201 ohm at
-slow. With the PMOS output devices back at 20/1 the margin at zero input is
-54.0 degrees at tt (22.6 at -20 uA) and the input impedance at slow 216 ohm,
-and with the NMOS devices back at 6/0.5 it is 43.6 degrees (12.5 at -20 uA)
-and 131 ohm (run AC). The conveyor's compensation therefore has to be designed anew
-for output devices that stay saturated, against the input impedance and the
-THD under mismatch together.
+The budget of 60 degrees is missed at 29 of the 30 points from an ideal
+source and at all 30 from 50 fF, least at slow_passives_low with 20 uA drawn
+(43.0 and 31.8 degrees). The conveyor's current gain at 30 MHz is 1.04 to 1.13
+from an ideal source and 1.07 to 1.24 from 50 fF, because the input impedance
+rises like an inductance and peaks with the capacitance at w, and R1's trim
+takes out the part that it finds at 27 C (run AG).
+
+On the still bench run AD's schematic oscillated at 64 to 71 MHz from an ideal
+source at slow (6.2 uA peak-to-peak at ``out``), slow_cold_passives_low
+(45.9), tt_low_supply (5.8), tt_low_supply_cold (25.7) and
+fast_passives_high (8.2), and from 50 fF also at tt, fast,
+slow_passives_low and fast_hot (3.6 to 36.5 uA at those four), and it stayed
+still only at slow_cold. After a 10 uA pulse of 20 ns at rest it kept
+oscillating with 50 fF at slow_cold_passives_low (44.4 uA) and
+tt_low_supply_cold (24.6 uA) (run AG, the bench's deck and a copy with the
+pulse on run AD's schematic). The committed schematic leaves 3.3 to 3.8 nA
+on the still bench at the ten corners from both sources and 2.8 nA or less
+after the pulse, starts within 1.88 us from 50 fF as from an
+ideal source, and its THD with 50 fF is at most 0.055 percentage points
+below the ideal source's (run AG).
+
+The variants tried on run AD's netlist are listed in the following table with
+the least margin over the corners and crossings that each was run at (run
+AH, study_conveyor). The first four were run at slow, slow_cold, tt and the
+crossings slow_cold_passives_low, fast_passives_high and tt_low_supply_cold,
+the others at the ten corners and the crossing fast and hot at low supply.
+
+.. list-table:: Conveyor variants, least margin in degrees (run AH)
+   :header-rows: 1
+   :widths: 46 14 14 26
+
+   * - Variant
+     - Ideal source
+     - 50 fF
+     - Other figures
+   * - Run AD's conveyor
+     - -9.1
+     - -21.4
+     -
+   * - 0.5 pF from gp to gn, without the series RC at gn
+     - 34.5
+     - 23.2
+     - Input impedance 170 ohm at slow_cold
+   * - 0.5 pF, the error amplifier's pair at twice its width
+     - 35.6
+     - 24.9
+     - Input impedance 128 ohm at slow_cold
+   * - 0.5 pF, the error amplifier at 1.5 times its current
+     - 27.7
+     - 17.0
+     - Input impedance 91 ohm at tt
+   * - 0.25 pF from gp to gn
+     - 36.6
+     - 24.7
+     -
+   * - 0.5 pF from gp to gn (committed)
+     - 43.0
+     - 31.8
+     - Supply unchanged
+   * - 0.5 pF, the RC's resistor at 1.5 and 2 times
+     - 43.8, 44.3
+     - 32.5, 33.1
+     -
+   * - 0.34 pF, the shunt at 1.5 times
+     - 47.2
+     - 40.3
+     -
+   * - 0.5 pF, the shunt at 1.25 times
+     - 49.8
+     - 40.9
+     - Phase -95.03 degrees and THD 1.19% under mismatch, supply 3 uA higher
+   * - 0.5 pF, the shunt at 1.5 times
+     - 52.6
+     - 45.8
+     - Gain error 0.46 dB at slow_passives_low, supply 6 to 7 uA higher
+   * - 0.5 pF, the shunt at 1.5 times, the RC's resistor at 1.5 times
+     - 53.3
+     - 46.4
+     -
+
+The class-AB pair at two and three times its current, without the capacitor,
+gave -0.8 and 6.1 degrees at slow with 20 uA drawn, because gp's pole moves
+with the floating devices' gm alone, and a capacitor of 1 pF gave one degree
+more than 0.5 pF at slow. A wider shunt lowers the loop gain at w, and so the
+crossing, where a source's capacitance at w adds less lag, but its copies to p
+and n carry more current, and their mismatch reached the rows under mismatch.
+At 1.25 times, on both seed sets with the full mismatch runs, sample 25 of
+seed 2027 reached -95.03 degrees at the pole (-94.01 on run AD's schematic and
+-94.37 with the capacitor alone) and sample 7 of signoff's seeds 1.19% THD
+(1.06% on run AD's schematic, 1.07% with the capacitor alone and 1.26% with
+the shunt alone). At 1.5 times R1's code at 27 C moved from 7 to 8, which
+deepened the gain's dip near 17 MHz at slow_passives_low to 0.46 dB. The
+committed conveyor therefore keeps run AD's shunt (run AH).
+
+The capacitor from gp to gn is written last in the conveyor. The kit's MIM
+capacitor draws mismatch, so written after the series RC it shifted the draws
+of every later device and made both seed sets new samples: on the variant
+with the shunt at 1.25 times, the THD under mismatch reached 1.32% on
+signoff's seeds (5 of 30 outside) and the phase -95.15 degrees on seed 2027
+(run AH). Written last, the samples are those of run AD, so that the two runs
+compare sample by sample. The rows under mismatch of run AG are given in the
+datasheet (First-order all-pass section, section 2.4): the pole, phase and
+gain hold on both seed sets, and the THD reaches 1.11% on signoff's seeds (4
+outside) and 1.16% on seed 2027 (2 outside), against 1.10% and 1.14% in run
+AD.

@@ -438,12 +438,13 @@ earlier row notes it.
        driven from an ideal current source, at -20, 0 and +20 uA) at the four
        locked corners, and the op bench's settle_us in CI. The case was
        confirmed on the earlier schematic (margin -19 to 33 degrees, bursts
-       near 40 MHz in the tran bench). The conveyor now carries a shunt at w
+       near 40 MHz in the tran bench). The conveyor carries a shunt at w
        whose current is copied to p and n, so w is not a second integrator,
-       and the margin is 40 to 62 degrees with a crossing at 46 to 191 MHz,
-       still short of 60 degrees at eight of twelve points (Study of the
-       first-order all-pass section, run A, section 5.4). The crossings are
-       not built yet (crossings and planted faults).
+       and a MIM capacitor from gp to gn. The margin is 43.0 to 65.6 degrees
+       from an ideal source and 31.8 to 59.0 degrees from 50 fF, at -20, 0
+       and +20 uA and the ten corners of the configuration, short of 60
+       degrees, and the still row holds at all ten from both sources (Study
+       of the first-order all-pass section, run AG, section 10.9).
 
 
 4 Findings on the first schematic
@@ -455,10 +456,11 @@ one group of devices at a time. DR-26 to DR-30 came from those runs and from the
 sizing's window estimate, and DR-31 to DR-35 from a reviewer who was given the
 requirements and the changed design description, and whose cases rest on short
 runs of the kit's models. The findings are listed in the following table with
-the run that covers each. Runs G to AE are those of the Study of the
-first-order all-pass section (section 2).
+the run that covers each. Runs G to AH are those of the Study of the
+first-order all-pass section (section 2). DR-36 came from a transient run
+with a slow input sine.
 
-.. list-table:: Findings DR-26 to DR-35
+.. list-table:: Findings DR-26 to DR-36
    :header-rows: 1
    :widths: 6 30 12 30 22
 
@@ -497,12 +499,11 @@ first-order all-pass section (section 2).
      - The attribution on both seed sets (runs W and AD). The conveyor's
        NMOS output devices were given four times the area and the PMOS
        devices half, which holds the gate nodes' capacitance, and the input
-       impedance is 99 to 179 ohm at the six corners (run AD). a_p and a_n
+       impedance is 73 to 181 ohm at the ten corners (run AG). a_p and a_n
        keep a sigma of 2.89 and 2.85% untrimmed, and the C pair's trim leaves
-       (gm_C/gm_Z) a_n at 0.51% (run AD, CI seeds). The loop margin is not
-       kept: 23.5 to 43.8 degrees at zero input and down to -2.4 degrees at
-       -20 uA (study_conveyor, run AD, Study section 10.8), although a tran
-       run at 100 kHz shows no ringing.
+       (gm_C/gm_Z) a_n at 0.51% (run AD, CI seeds). With the gate nodes'
+       coupling capacitor the loop margin is 31.8 to 65.6 degrees (run AG,
+       Study section 10.9).
    * - DR-28
      - The reference level is a fixed share of VDD. At 0.332 VDD it sat inside
        the window at slow but above the window that the sizing estimated at
@@ -576,11 +577,10 @@ first-order all-pass section (section 2).
        branch on one side moves the level.
      - Degrades phase_at_pole and gain_flatness
      - Series segments of Ra and Rb at their rail ends, changed together.
-     - study_section's capacitance on p at the six corners with R1's trim
-       built as series segments at the rail ends (run AD): 77.7 to 91.0 fF,
-       and the R1 Cp pole 595 to 878 MHz, which misses the 600 MHz budget
-       at slow (595 MHz) and slow_cold (598 MHz), where R1 is trimmed to
-       code 7 (1.025 R1).
+     - study_section's capacitance on p at the ten corners with R1's trim
+       built as series segments at the rail ends (run AG): 77.7 to 91.0 fF,
+       and the R1 Cp pole 610 to 878 MHz, above the 600 MHz budget, with R1
+       at code 8 at slow and slow_cold and at code 7 elsewhere.
    * - DR-35
      - No single lever closes the supply or the slow and cold window, and the
        window's lower edge moves by 88 mV or more between slow and slow and
@@ -595,3 +595,9 @@ first-order all-pass section (section 2).
        tests/test_point.py (run N). No point of the grid holds the THD share
        at slow_cold within the supply, so the section is sized at a chosen
        point, and its misses are listed (Study, section 9).
+   * - DR-36
+     - Drawing input current moved the loop's crossing to where gp lagged
+       gn, and the conveyor oscillated near 69 MHz.
+     - Blocks every row
+     - A MIM capacitor from gp to gn.
+     - The still row at ten corners, 0 and 50 fF (run AG).

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_ring.py  Fast ringing on the tran bench's output current
+# test_ring.py  Fast ringing on the still bench's output current
 # ==============================================================================
 import math
 

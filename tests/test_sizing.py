@@ -59,7 +59,9 @@ def test_default_section_meets_its_budgets(design):
     assert design["servo_resistor_ohm"] == pytest.approx(allpass.SERVO_SCALE * allpass.SERVO_RATIO * design["r1_ohm"], rel=1e-9)
     corners = [corner["name"] for config in ("allpass.toml", "allpass.limits.toml")
                for corner in tomllib.loads((gds_probe.ROOT / "signoff" / config).read_text()).get("corner", [])]
-    assert sorted(corners) == ["fast", "fast_hot", "slow", "slow_cold", "slow_passives_low", "tt"]
+    assert sorted(corners) == ["fast", "fast_hot", "fast_passives_high", "slow", "slow_cold",
+                               "slow_cold_passives_low", "slow_passives_low", "tt", "tt_low_supply",
+                               "tt_low_supply_cold"]
     for name in corners:
         assert design["windows"][name]["width_v"] >= design_point.WINDOW_MIN_V, name
     for window in design["windows"].values():

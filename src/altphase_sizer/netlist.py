@@ -305,6 +305,10 @@ def section_conveyor(design):
         cell.fet(f"OUTPC{tag}", "out_pc", net, "vcp", f"ap{tag.lower()}")
         cell.fet(f"OUTN{tag}", "out_n", f"an{tag.lower()}", "gn", "vss")
         cell.fet(f"OUTNC{tag}", "out_nc", net, "vcn", f"an{tag.lower()}")
+    cell.comment("gate nodes tied at high frequency")
+    cell.comment("Written last, because the kit's MIM capacitor draws mismatch and a device")
+    cell.comment("written earlier would shift the draws of every device after it.")
+    cell.capacitor("CCG", "gp", "gn", sizing_number(design, "compensation", "gate_cc_um"))
     return cell.end()
 
 

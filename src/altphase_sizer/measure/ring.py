@@ -1,15 +1,15 @@
 # ==============================================================================
-# ring.py  Fast ringing on the tran bench's output current
+# ring.py  Fast ringing on the still bench's output current
 # ==============================================================================
-"""Fast ringing on the all-pass section's output current from the tran bench.
+"""Fast ringing on the all-pass section's output current from the still bench.
 
-The bench drives 40 uA peak-to-peak at 10 kHz into the section for 100 us and
-writes the output current with ``linearize`` then ``wrdata iout.txt iout``
-(time in s and current in A on every line, 0.5 ns apart). A centred moving
-average keeps the slow signal; the peak-to-peak of what it leaves, half a
-window in from each end, is the content that is not the signal. An unstable
-loop oscillates near 69 MHz, some uA peak-to-peak; a still section leaves well
-under 1 nA.
+The still bench drives 40 uA peak-to-peak at 10 kHz into the section for
+100 us and writes the output current with ``linearize`` then ``wrdata
+iout.txt iout`` (time in s and current in A on every line, 2 ns apart). A
+centred moving average keeps the slow signal, and the peak-to-peak of what it
+leaves, half a window in from each end, is the content that is not the
+signal. An unstable conveyor loop oscillates near 69 MHz by some uA
+peak-to-peak, and a still section leaves a few nA.
 """
 import argparse
 import math
@@ -97,7 +97,7 @@ class Parser(argparse.ArgumentParser):
 
 def main(argv=None):
     parser = Parser(prog="python -m altphase_sizer.measure.ring",
-                    description="Report the fast ringing on the tran bench's output current.")
+                    description="Report the fast ringing on the still bench's output current.")
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--window", type=float, default=WINDOW,
                         help=f"width of the moving average in s (default {WINDOW:g})")

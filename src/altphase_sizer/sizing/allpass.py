@@ -116,16 +116,20 @@ BODY_DL_UM       = 0.247      # body length over the drawn one
 
 # Conveyor, its reference and its shunt by condition, in A, which the sweep
 # holds while it moves the stage and R1 (op_branches, conveyor_ua plus
-# conveyor_reference_ua, run R of the section's study)
+# conveyor_reference_ua, run R of the section's study, and run AG for the last
+# three crossings)
 CONVEYOR_SUPPLY_A = {
-    "tt":                 73.79e-6,
-    "slow":               71.74e-6,
-    "fast":               74.63e-6,
-    "slow_passives_low":  84.11e-6,
-    "slow_cold":          46.67e-6,
-    "fast_hot":           88.33e-6,
-    "fast_hot_low":       81.40e-6,
-    "fast_passives_high": 60.57e-6,
+    "tt":                     73.79e-6,
+    "slow":                   71.74e-6,
+    "fast":                   74.63e-6,
+    "slow_passives_low":      84.11e-6,
+    "slow_cold":              46.67e-6,
+    "fast_hot":               88.33e-6,
+    "fast_hot_low":           81.40e-6,
+    "fast_passives_high":     60.57e-6,
+    "slow_cold_passives_low": 65.78e-6,
+    "tt_low_supply":          67.11e-6,
+    "tt_low_supply_cold":     54.10e-6,
 }
 
 # Small bias devices of fixed size (device, W um, L um)
@@ -178,7 +182,11 @@ CONVEYOR_RATIOS = {"ea_tail": 6.0, "class_ab": 4 / 3, "stack": 2 / 3, "cascode_b
 QUIESCENT_RATIO = 4.5       # output pair current over the stack current
 SHUNT_SCALE     = 4         # shunt diode over its reference
 
-COMPENSATION = {"cc_um": 6.0, "rc_ohm": 6900.0, "shunt_ohm": 2650.0}
+# Conveyor compensation: the nulling zero at gn, the shunt at w, and the side
+# of the MIM capacitor from gp to gn. With the input drawn, the PMOS output
+# devices carry most of the loop gain, and gp, tied to gn by the class-AB pair
+# alone, lagged gn near the loop's crossing and left no margin at -20 uA.
+COMPENSATION = {"cc_um": 6.0, "rc_ohm": 6900.0, "shunt_ohm": 2650.0, "gate_cc_um": 16.0}
 DIVIDER_SCALE = 80          # reference divider against R1's Thevenin pair
 CASCODE_GATE_RATIO = 0.10   # PMOS cascode gate of the servo and error amplifier, over VDD
 

@@ -24,14 +24,17 @@ class Condition:
 # Locked corners, then the crossings that the supply, temperature and passive
 # ranges allow
 CONDITIONS = (
-    Condition("tt",                 "tt",  27, 1.50, "nom"),
-    Condition("slow",               "ss",  85, 1.35, "high"),
-    Condition("fast",               "ff", -40, 1.65, "low"),
-    Condition("slow_passives_low",  "ss",  85, 1.65, "low"),
-    Condition("slow_cold",          "ss", -40, 1.35, "high"),
-    Condition("fast_hot",           "ff",  85, 1.65, "low"),
-    Condition("fast_hot_low",       "ff",  85, 1.35, "low"),
-    Condition("fast_passives_high", "ff", -40, 1.35, "high"),
+    Condition("tt",                     "tt",  27, 1.50, "nom"),
+    Condition("slow",                   "ss",  85, 1.35, "high"),
+    Condition("fast",                   "ff", -40, 1.65, "low"),
+    Condition("slow_passives_low",      "ss",  85, 1.65, "low"),
+    Condition("slow_cold",              "ss", -40, 1.35, "high"),
+    Condition("fast_hot",               "ff",  85, 1.65, "low"),
+    Condition("fast_hot_low",           "ff",  85, 1.35, "low"),
+    Condition("fast_passives_high",     "ff", -40, 1.35, "high"),
+    Condition("slow_cold_passives_low", "ss", -40, 1.65, "low"),
+    Condition("tt_low_supply",          "tt",  27, 1.35, "nom"),
+    Condition("tt_low_supply_cold",     "tt", -40, 1.35, "nom"),
 )
 SUPPLY_CONDITIONS = ("slow_passives_low", "fast_hot")
 TABLE_KEYS = sorted({(condition.process, condition.temp) for condition in CONDITIONS})
