@@ -1,9 +1,11 @@
 # ==============================================================================
 # __init__.py  Figures computed from bench results
 # ==============================================================================
+import argparse
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +13,7 @@ import numpy as np
 from altphase_sizer import DesignError
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?|[+-]?(?:nan|inf(?:inity)?)", re.IGNORECASE)
+FIGURE_NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 
 def run_folder(given=None):
@@ -96,3 +99,43 @@ def sampled(axis, values, names):
 def samples(time, current):
     """Checked time and current arrays of one waveform."""
     return sampled(time, np.asarray(current, dtype=float), ("time", "times", "current", "waveform", "sample"))
+
+
+# ------------------------------------------------------------------------------
+# Command line of a waveform figure
+# ------------------------------------------------------------------------------
+
+class Parser(argparse.ArgumentParser):
+    # Report a bad option as any other error rather than exit with argparse's code 2.
+    def error(self, message):
+        raise DesignError(message)
+
+
+def waveform_parser(prog, description, figure, waveform):
+    """Parser with the run folder and the --figure and --file options."""
+    parser = Parser(prog=prog, description=description)
+    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--figure", default=figure, help=f"name of the printed figure (default {figure})")
+    parser.add_argument("--file", default=waveform,
+                        help=f"waveform, in the run folder unless absolute (default {waveform})")
+    return parser
+
+
+def report_waveform(label, parser, argv, figure_of):
+    """Print `figure = value` from the run's output current, or the error and 1.
+
+    figure_of(args, time, current) computes the value from the parsed options.
+    """
+    try:
+        args = parser.parse_args(argv)
+        if not FIGURE_NAME.fullmatch(args.figure):
+            raise DesignError(f"figure name {args.figure!r} is not a lower-case identifier")
+        folder = run_folder(args.folder)
+        time, current = read_wrdata(folder / args.file, "output current")
+        value = figure_of(args, time, current)
+    except (DesignError, OSError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{args.figure} = {value:.6g}")
+    return 0

@@ -11,15 +11,13 @@ leaves, half a window in from each end, is the content that is not the
 signal. An unstable conveyor loop oscillates near 69 MHz by some uA
 peak-to-peak, and a still section leaves a few nA.
 """
-import argparse
 import math
-import re
 import sys
 
 import numpy as np
 
 from altphase_sizer import DesignError
-from altphase_sizer.measure import read_wrdata, run_folder, samples
+from altphase_sizer.measure import report_waveform, samples, waveform_parser
 
 WAVEFORM = "iout.txt"
 FIGURE   = "ring_ua"
@@ -31,7 +29,6 @@ STEPS    = 40
 # The file's times carry 11 digits, so steps and spans are read to a part in a thousand.
 SLACK = 1e-3
 
-FIGURE_NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 
 # ------------------------------------------------------------------------------
@@ -89,37 +86,18 @@ def ring_ua(time, current, window=WINDOW):
 # Command line
 # ------------------------------------------------------------------------------
 
-class Parser(argparse.ArgumentParser):
-    # Report a bad option as any other error rather than exit with argparse's code 2.
-    def error(self, message):
-        raise DesignError(message)
+def window_of(args, time, current):
+    if not (math.isfinite(args.window) and args.window > 0):
+        raise DesignError(f"the window must be a positive time, got {args.window:g} s")
+    return ring_ua(time, current, args.window)
 
 
 def main(argv=None):
-    parser = Parser(prog="python -m altphase_sizer.measure.ring",
-                    description="Report the fast ringing on the still bench's output current.")
-    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    parser = waveform_parser("python -m altphase_sizer.measure.ring",
+                             "Report the fast ringing on the still bench's output current.", FIGURE, WAVEFORM)
     parser.add_argument("--window", type=float, default=WINDOW,
                         help=f"width of the moving average in s (default {WINDOW:g})")
-    parser.add_argument("--figure", default=FIGURE, help=f"name of the printed figure (default {FIGURE})")
-    parser.add_argument("--file", default=WAVEFORM,
-                        help=f"waveform, in the run folder unless absolute (default {WAVEFORM})")
-
-    try:
-        args = parser.parse_args(argv)
-        if not FIGURE_NAME.fullmatch(args.figure):
-            raise DesignError(f"figure name {args.figure!r} is not a lower-case identifier")
-        if not (math.isfinite(args.window) and args.window > 0):
-            raise DesignError(f"the window must be a positive time, got {args.window:g} s")
-        folder = run_folder(args.folder)
-        time, current = read_wrdata(folder / args.file, "output current")
-        value = ring_ua(time, current, args.window)
-    except (DesignError, OSError) as error:
-        print(f"ring: {error}", file=sys.stderr)
-        return 1
-
-    print(f"{args.figure} = {value:.6g}")
-    return 0
+    return report_waveform("ring", parser, argv, window_of)
 
 
 if __name__ == "__main__":

@@ -8,15 +8,13 @@ writes the output current with ``wrdata iout.txt iout`` (time in s and current
 in A on every line). The first period settles, so the THD is taken over the
 last whole periods of the record.
 """
-import argparse
 import math
-import re
 import sys
 
 import numpy as np
 
 from altphase_sizer import DesignError
-from altphase_sizer.measure import read_wrdata, run_folder, samples
+from altphase_sizer.measure import report_waveform, samples, waveform_parser
 
 WAVEFORM  = "iout.txt"
 FIGURE    = "thd_pct"
@@ -27,7 +25,6 @@ HARMONICS = 9
 POINTS_PER_CYCLE = 64
 SLACK            = 1e-6
 
-FIGURE_NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 
 # ------------------------------------------------------------------------------
@@ -99,38 +96,17 @@ def thd(time, current, f0=F0, periods=PERIODS, highest=HARMONICS):
 # Command line
 # ------------------------------------------------------------------------------
 
-class Parser(argparse.ArgumentParser):
-    # Report a bad option as any other error rather than exit with argparse's code 2.
-    def error(self, message):
-        raise DesignError(message)
-
-
 def main(argv=None):
-    parser = Parser(prog="python -m altphase_sizer.measure.thd",
-                    description="Report the THD of the tran bench's output current.")
-    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    parser = waveform_parser("python -m altphase_sizer.measure.thd",
+                             "Report the THD of the tran bench's output current.", FIGURE, WAVEFORM)
     parser.add_argument("--f0", type=float, default=F0, help=f"fundamental in Hz (default {F0:g})")
     parser.add_argument("--periods", type=int, default=PERIODS,
                         help=f"whole periods at the end of the record (default {PERIODS})")
     parser.add_argument("--harmonics", type=int, default=HARMONICS,
                         help=f"highest harmonic counted (default {HARMONICS})")
-    parser.add_argument("--figure", default=FIGURE, help=f"name of the printed figure (default {FIGURE})")
-    parser.add_argument("--file", default=WAVEFORM,
-                        help=f"waveform, in the run folder unless absolute (default {WAVEFORM})")
-
-    try:
-        args = parser.parse_args(argv)
-        if not FIGURE_NAME.fullmatch(args.figure):
-            raise DesignError(f"figure name {args.figure!r} is not a lower-case identifier")
-        folder = run_folder(args.folder)
-        time, current = read_wrdata(folder / args.file, "output current")
-        value = thd(time, current, args.f0, args.periods, args.harmonics)
-    except (DesignError, OSError) as error:
-        print(f"thd: {error}", file=sys.stderr)
-        return 1
-
-    print(f"{args.figure} = {value:.6g}")
-    return 0
+    return report_waveform("thd", parser, argv,
+                           lambda args, time, current: thd(time, current, args.f0, args.periods,
+                                                           args.harmonics))
 
 
 if __name__ == "__main__":
