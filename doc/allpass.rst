@@ -215,7 +215,12 @@ with ``--pole 20``), where the section at 10 MHz gives -94.15 against the
 model's -90.65. The model therefore misses an excess phase that grows with
 the pole. The range covers the R C spread of the corners
 (including the MIM dw and poly CD terms) and the drift after trim. The trim
-inputs are static logic levels, and a part is trimmed once at test, at 27 C.
+inputs are static logic levels, and a part is trimmed once at test, at 27 C
+and at the supply that the part will run at. A trim at 1.5 V does not hold
+the gain row at slow_cold: the codes that the search finds with slow_cold's
+transistors and passives at 1.5 V (C pair 9, R1 7, C1 3) give 0.58 dB at
+slow_cold, against 0.33 dB with the codes that it finds at 1.35 V (C pair 9,
+R1 8, C1 3) (run AI of the section's study).
 
 
 2.3 Gain trims
@@ -588,9 +593,10 @@ labelled in the top cell, so that benches can reach it after extraction.
      - Ground, and the only net that taps the substrate
    * - in
      - input
-     - Current input, a virtual ground held 37 to 111 mV above the reference
-       level over the locked corners (the level of the conveyor's replica
-       diode)
+     - Current input, a virtual ground at the level of the conveyor's
+       replica diode, from 42 mV below to 184 mV above the reference level
+       (0.331 VDD) over the ten corners with no input current (run AI of the
+       section's study)
    * - out
      - output
      - Current output, high impedance
@@ -759,16 +765,27 @@ row and on the still row, and the rows under mismatch are also held by each of
      - 1.35
      - 85
      - low
-     - Crossing outside CI
+     - Outside CI, misses distortion (1.19%) and input_impedance (201.6
+       ohm), run AG
 
 Each crossing outside CI runs every bench that a binding row uses (op, ac and
 tran) before the corners are closed. signoff runs only configured corners, so a
-crossing that misses a row becomes a [[corner]] of signoff/allpass.toml. It
-stays pending until it is mended and is kept afterwards.
+crossing that misses a row is to become a [[corner]] of signoff/allpass.toml,
+pending until it is mended and kept afterwards. The crossing fast and hot at
+low supply misses the distortion and input impedance rows on the schematic,
+from an ideal source and with the trims searched at 27 C and 1.35 V, and is
+not a corner yet (signoff/pending).
 
-Every bench trims as a part is trimmed at test. It sets 27 C and searches
-three codes in turn: the C pair's tail (gtrim) for the gain at 10 kHz nearest
-0 dB, R1 for the gain at three times the pole target nearest 0 dB, and C1 for
+The op, ac, tran and still benches drive ``in`` from an ideal current source
+in parallel with the capacitance csource, 0 unless set, and tune drives it
+from the ideal source alone. The still row runs with 0 and 50 fF, and op, ac,
+tran and study_conveyor take ``--at csource=50f`` for the figures of section
+2.4 with the specified source.
+
+Every bench trims as a part is trimmed at test. It sets 27 C, keeps the
+corner's supply, and searches three codes in turn: the C pair's tail (gtrim)
+for the gain at 10 kHz nearest 0 dB, R1 for the gain at three times the pole
+target nearest 0 dB, and C1 for
 the pole nearest the target. C1 is held at code 16 during the gain searches,
 and each chosen code stays applied for the searches that follow. Every figure
 is then measured with the three codes at the corner's temperature. Each

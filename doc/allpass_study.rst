@@ -273,6 +273,14 @@ the committed schematic.
        the admittance of ``out`` at 10 to 30 MHz at the six corners of run AD
      - The conveyor's compensation, its variants (section 10.9), and the
        capacitance of a like section's ``out``
+   * - AI
+     - ``signoff sim signoff/allpass.toml ac --schematic --corner slow_cold
+       --at vdd=1.5 --samples 0`` for the codes of a trim at 1.5 V, a copy
+       of the ac bench's deck at slow_cold with those codes fixed, and the
+       operating point of a copy of the section's deck at the ten corners
+       with no input current, the gain trims at code 8 and C1 at code 16
+     - The committed schematic trimmed at 1.5 V and run at slow_cold, and
+       the level of ``in`` against 0.331 VDD
 
 The study benches that no row uses are listed in the following table. Each
 runs the trim search of the ac bench where it needs C1, and each takes its
@@ -288,7 +296,8 @@ bias from a full instance of the section.
      - Supply current by branch, the pair's gm, gds and current, the pair's
        and the servo replica's VSD and margin over VDSAT, the cascode gate
        shifts' current, the cascode's gm, R1's Thevenin value and the level
-       of ``in`` against the reference level, at the operating point
+       of ``in`` against the servo divider's tap vrc (in_offset_mv), at the
+       operating point
    * - study_section
      - Excess phase of V(n)/I(in) at the pole against a single pole; the
        output resistance at n and p, with n and p driven together through
@@ -1041,6 +1050,12 @@ reference level at tt, slow, fast and slow_passives_low (run A, op_branches
 in_offset_mv). A section driven from another section's ``out`` holds that
 output at this level, while the benches hold ``out`` at the reference level,
 so the zc output's headroom in a cascade is not tested by this study.
+
+On the committed schematic ``in`` sits 62 mV above 0.331 VDD at tt, 13 mV
+above at slow_passives_low, 42 mV below at fast_hot and up to 184 mV above at
+slow_cold (run AI). op_branches' in_offset_mv is taken against the servo
+divider's tap vrc, which sits below 0.331 VDD (0.378 V at tt, run AI), so it
+reads 81 to 303 mV over the ten corners (run AG).
 
 
 
