@@ -30,7 +30,6 @@ STEPS    = 40
 SLACK = 1e-3
 
 
-
 # ------------------------------------------------------------------------------
 # Remainder
 # ------------------------------------------------------------------------------
@@ -86,18 +85,13 @@ def ring_ua(time, current, window=WINDOW):
 # Command line
 # ------------------------------------------------------------------------------
 
-def window_of(args, time, current):
-    if not (math.isfinite(args.window) and args.window > 0):
-        raise DesignError(f"the window must be a positive time, got {args.window:g} s")
-    return ring_ua(time, current, args.window)
-
-
 def main(argv=None):
     parser = waveform_parser("python -m altphase_sizer.measure.ring",
                              "Report the fast ringing on the still bench's output current.", FIGURE, WAVEFORM)
     parser.add_argument("--window", type=float, default=WINDOW,
                         help=f"width of the moving average in s (default {WINDOW:g})")
-    return report_waveform("ring", parser, argv, window_of)
+    return report_waveform("ring", parser, argv,
+                           lambda args, time, current: ring_ua(time, current, args.window))
 
 
 if __name__ == "__main__":
