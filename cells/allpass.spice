@@ -111,7 +111,7 @@ XMIROUTCC out vcnt cbo vss sky130_fd_pr__nfet_01v8_lvt w=20.35 l=0.5
 
 .subckt allpass_conveyor vdd vss in sense p n vcpt wp wn
 * error amplifier, sensing w on the diode side
-XEATAIL et wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2
+XEATAIL et wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2
 XEAA ead sense et vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
 XEAB ebd sref et vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
 XEACA ea vcpt ead vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
@@ -127,10 +127,10 @@ XFLOATN gp vbn gn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1
 XFLOATP gn vbp gp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1
 XSTACKNF vbn wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.67 l=2
 XSTACKN1 vbn vbn xn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2
-XSTACKN2 xn xn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=1
+XSTACKN2 xn xn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XSTACKPF vbp wn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=2
 XSTACKP1 vbp vbp xp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
-XSTACKP2 xp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.11 l=0.7
+XSTACKP2 xp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.33 l=0.7
 * nulling zero at gn
 XRCN gn gnc vss sky130_fd_pr__res_high_po w=1 l=20.04
 XCCN gnc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -138,13 +138,13 @@ XCCN gnc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * The shunt keeps w from acting as a second integrator in the loop. Its current is
 * conveyed, and the error amplifier compares w with the shunt's own replica (sref),
 * so the shunt carries only its bias at DC.
-XRSHUNT in sd vss sky130_fd_pr__res_high_po w=1 l=6.98
-XSHUNTC sd vcs sds vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
-XSHUNT sds sd vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
-XSHUNTP sdp sd vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
-XSHUNTCP p vcs sdp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
-XSHUNTN sdn sd vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
-XSHUNTCN n vcs sdn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5
+XRSHUNT in sd vss sky130_fd_pr__res_high_po w=1 l=0.5
+XSHUNTC sd vcs sds vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5
+XSHUNT sds sd vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5
+XSHUNTP sdp sd vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5
+XSHUNTCP p vcs sdp vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5
+XSHUNTN sdn sd vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5
+XSHUNTCN n vcs sdn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5
 XSREFFEED sref wp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 XSREF sref sref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5
 * cascode gate of the shunt

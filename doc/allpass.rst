@@ -26,9 +26,9 @@ into a load held at the section's reference level. The section is specified
 with a current source at ``in`` of at most 50 fF, above the 29 to 37 fF that a
 like section's ``out`` presents on the schematic (run AH of the section's
 study, the admittance of ``out`` at 10 to 30 MHz over the six corners of run
-AD). The still row and the conveyor loop's margin are held from such a source
-and from an ideal one, and every other row is measured from an ideal source
-(section 2.4). The ideal section then has
+AD). The gain row, the still row and the conveyor loop's margin are held
+from such a source and from an ideal one, and every other row is measured
+from an ideal source and run from 50 fF outside CI (section 2.4). The ideal section then has
 T(0) = -1 and T(infinity) = +1. Phase is given relative to its value at 10 kHz
 and unwrapped, so it runs from 0 to -180 degrees and passes -90 degrees at the
 pole.
@@ -74,8 +74,9 @@ The blocks of the section are listed in the following table.
        small replica diode by driving a complementary common-source output
        pair at w through a floating class-AB control, and copies of both
        output devices, cascoded as the pair at w is, feed p and n. A shunt
-       from w (a resistor into a cascoded NMOS diode) is copied to p and n
-       as well, so w is not a second integrator in the loop. A series-RC
+       from w (the shortest resistor bar into a cascoded NMOS diode) is
+       copied to p and n as well, so w is not a second integrator in the
+       loop. A series-RC
        network sits at the NMOS gate node, and a MIM capacitor ties the two
        gate nodes together at high frequency.
    * - Bias
@@ -97,11 +98,11 @@ The blocks of the section are listed in the following table.
 
 The servo makes the stage's effective gm, the pair's gm as reduced by its own
 output conductance against the cascode, follow 1/R of a resistor of the same
-type and width as R1, so gm R1' stays at 0.881 to 0.919 over the ten
-corners of the sign-off configuration with R1 at code 7, or 8 at slow and
-slow_cold (Study of the first-order all-pass section, run AG, study_section),
-below 1 because R1's trim sets the gain at 30 MHz, where the conveyor's own
-gain is 1.04 to 1.13. A constant-gm core was
+type and width as R1, so gm R1' stays at 0.899 to 0.931 over the ten
+corners of the sign-off configuration with R1 at code 7, or 6 at tt (Study
+of the first-order all-pass section, run AK, study_section), below 1 because
+R1's trim sets the gain at 30 MHz, where the conveyor's own gain is 1.04 to
+1.09. A constant-gm core was
 tried first and dropped, because its gm R1 moved from -12% to +16% over the
 locked corners and took the pole at fast and the gain at fast and slow out of
 their rows. The servo's resistor is 4.7% above 6 R1, which together with the
@@ -204,8 +205,12 @@ C1 is drawn as 0.70 C_nom (28 units) plus 31 steps of 0.025 C_nom (a 5-bit
 bank of 1, 2, 4, 8 and 16 whole units), which covers 0.70 to 1.475 C_nom.
 C_nom is the capacitance for the target pole at tt, less the extracted
 capacitance at n. The target is the sizing's ``--pole`` (10 MHz by default, 5
-to 42 MHz accepted, because the phase budgets fail at 43 MHz and, below 5 MHz,
-the gain to 30 MHz reaches the servo's gm R1 of 0.943 and misses 0.5 dB). ``altphase-sizer netlist allpass`` writes it with the reference level
+to 42 MHz accepted, because the phase budgets fail at 43 MHz and, at low
+poles, the gain to 30 MHz nears the model's gm R1'). With the conveyor's
+quiescent current of run AK the model's gm R1' is 0.9426, its gain error at 5
+MHz is 0.505 dB against 0.5, and the sizing meets its budgets from 5.9 MHz
+and stops below that with the budget it misses. ``altphase-sizer netlist
+allpass`` writes the target with the reference level
 into cells/allpass_targets.spice, which every bench includes. The range is
 that of the sizing's behavioural model, not of the schematic. A section sized
 for 20 MHz trimmed to code 17 and a pole of 19.86 MHz at tt, but its phase at
@@ -216,11 +221,11 @@ model's -90.65. The model therefore misses an excess phase that grows with
 the pole. The range covers the R C spread of the corners
 (including the MIM dw and poly CD terms) and the drift after trim. The trim
 inputs are static logic levels, and a part is trimmed once at test, at 27 C
-and at the supply that the part will run at. A trim at 1.5 V does not hold
-the gain row at slow_cold: the codes that the search finds with slow_cold's
-transistors and passives at 1.5 V (C pair 9, R1 7, C1 3) give 0.58 dB at
-slow_cold, against 0.33 dB with the codes that it finds at 1.35 V (C pair 9,
-R1 8, C1 3) (run AI of the section's study).
+and at the supply that the part will run at. A trim at 1.5 V holds the gain
+row at slow_cold with less room: the codes that the search finds with
+slow_cold's transistors and passives at 1.5 V (C pair 9, R1 6, C1 3) give
+0.40 dB at slow_cold, against 0.22 dB with the codes that it finds at 1.35 V
+(C pair 9, R1 7, C1 3) (run AK of the section's study).
 
 
 2.3 Gain trims
@@ -331,10 +336,11 @@ of 2.5%, and the level at p stays within 0.3311 to 0.3313 of VDD.
      -
 
 The searches' logs give the gain at each code they measure. At tt the C pair's
-search measured -0.125 dB at 10 kHz at code 8, +0.158 dB at code 10 and
-+0.017 dB at code 9, which it kept, a step of 0.14 dB. R1's search then
-measured -0.315 dB at 30 MHz at code 8, +0.130 dB at code 6 and -0.058 dB at
-code 7, which it kept (run AG of the section's study, benches/ac.sp). The
+search measured -0.130 dB at 10 kHz at code 8, +0.154 dB at code 10 and
++0.013 dB at code 9, which it kept, a step of 0.14 dB. R1's search then
+measured -0.354 dB at 30 MHz at code 8, +0.092 dB at code 6 and -0.096 dB at
+code 7, and kept code 6, a step of 0.19 dB (run AK of the section's study,
+benches/ac.sp). The
 supply current with both gain trims at code 15 is given in the Study of the
 first-order all-pass section, section 10.7.
 
@@ -344,13 +350,14 @@ first-order all-pass section, section 10.7.
 
 The rows on the schematic are listed in the following two tables, from
 ``signoff sim signoff/allpass.toml op ac tran tune still --schematic
---samples 0`` (run AG of the section's study) at the ten corners of the
+--samples 0`` (run AK of the section's study) at the ten corners of the
 configuration, on the sizing of section 2, with ``in`` driven from an ideal
-source and the still row also from 50 fF. The layout is not drawn, so every
-row is still open in signoff/pending. The supply current misses at
-slow_passives_low and fast_hot and the distortion at slow_cold.
+source and the still and gain_flatness_source rows also from 50 fF. The
+layout is not drawn, so every row is still open in signoff/pending. The
+supply current misses at slow_passives_low and fast_hot and the distortion at
+slow_cold.
 
-.. list-table:: Rows on the schematic at the locked corners and two crossings (run AG)
+.. list-table:: Rows on the schematic at the locked corners and two crossings (run AK)
    :header-rows: 1
    :widths: 22 10 10 10 12 10 10 16
 
@@ -363,79 +370,87 @@ slow_passives_low and fast_hot and the distortion at slow_cold.
      - fast_hot
      - Limit
    * - supply_current (uA)
-     - 333.0
-     - 298.2
-     - 373.5
-     - 418.7
-     - 250.2
-     - 422.6
+     - 353.2
+     - 317.0
+     - 393.0
+     - 442.1
+     - 262.9
+     - 445.1
      - 400
    * - start_up (us)
-     - 1.07
-     - 1.45
-     - 0.96
-     - 1.22
-     - 1.88
-     - 1.07
+     - 1.39
+     - 1.35
+     - 0.99
+     - 1.24
+     - 1.92
+     - 1.10
      - 10
    * - pole (MHz)
-     - 9.98
+     - 9.97
      - 9.76
-     - 10.41
-     - 9.60
-     - 10.39
+     - 10.40
+     - 9.59
+     - 10.40
      - 9.65
      - 9 to 11
    * - phase_at_pole (deg)
-     - -92.90
-     - -93.31
-     - -92.54
-     - -91.77
-     - -93.78
-     - -92.00
+     - -93.58
+     - -93.92
+     - -92.49
+     - -91.71
+     - -94.78
+     - -91.98
      - -95 to -85
    * - gain_flatness (dB)
-     - 0.18
-     - 0.32
      - 0.13
-     - 0.31
+     - 0.15
+     - 0.14
      - 0.33
      - 0.22
+     - 0.23
+     - 0.5
+   * - gain_flatness_source, 50 fF (dB)
+     - 0.32
+     - 0.39
+     - 0.27
+     - 0.45
+     - 0.22
+     - 0.35
      - 0.5
    * - distortion (%)
-     - 0.45
-     - 0.65
-     - 0.40
+     - 0.44
+     - 0.61
+     - 0.39
      - 0.27
-     - 1.52
-     - 0.25
+     - 1.55
+     - 0.24
      - 1
    * - input_impedance (ohm)
-     - 132
-     - 170
-     - 99
-     - 126
-     - 181
-     - 156
+     - 79
+     - 103
+     - 60
+     - 78
+     - 166
+     - 109
      - 200
    * - output_impedance (kohm)
      - 514
-     - 528
+     - 529
      - 482
      - 478
-     - 605
+     - 606
      - 234
      - 50 (stretch)
    * - pole_tuning
-     - 2.41
-     - 3.15
-     - 2.26
+     - 2.40
+     - 3.16
+     - 2.25
      - 1.82
-     - 2.91
-     - 2.11
+     - 2.72
+     - 2.10
      - 2 (stretch)
    * - still, ideal source (nA)
-     - 3.6
+     - 3.7
      - 3.8
      - 3.3
      - 3.8
@@ -444,24 +459,24 @@ slow_passives_low and fast_hot and the distortion at slow_cold.
      - 100
    * - still, 50 fF (nA)
      - 3.6
-     - 3.8
-     - 3.4
      - 3.7
-     - 3.5
+     - 3.3
+     - 3.7
+     - 3.4
      - 3.8
      - 100
    * - trim codes (C pair, R1, C1)
-     - 9, 7, 12
-     - 9, 8, 3
+     - 9, 6, 12
+     - 9, 7, 3
      - 9, 7, 25
      - 9, 7, 26
-     - 9, 8, 3
+     - 9, 7, 3
      - 9, 7, 25
      -
 
 The four further crossings hold every row, as listed in the following table.
 
-.. list-table:: Rows on the schematic at the four further crossings (run AG)
+.. list-table:: Rows on the schematic at the four further crossings (run AK)
    :header-rows: 1
    :widths: 24 16 16 16 16 12
 
@@ -472,46 +487,52 @@ The four further crossings hold every row, as listed in the following table.
      - fast_passives_high
      - Limit
    * - supply_current (uA)
-     - 369.5
-     - 316.6
-     - 285.6
-     - 262.2
+     - 389.9
+     - 334.0
+     - 300.4
+     - 278.1
      - 400
    * - start_up (us)
-     - 1.02
-     - 1.29
-     - 1.40
-     - 1.29
+     - 0.93
+     - 1.52
+     - 1.43
+     - 1.30
      - 10
    * - pole (MHz)
-     - 10.22
-     - 10.00
-     - 10.33
-     - 10.31
+     - 10.21
+     - 9.99
+     - 10.32
+     - 10.30
      - 9 to 11
    * - phase_at_pole (deg)
-     - -91.74
-     - -93.20
-     - -93.23
-     - -94.40
+     - -91.68
+     - -93.14
+     - -93.26
+     - -94.35
      - -95 to -85
    * - gain_flatness (dB)
-     - 0.25
-     - 0.16
-     - 0.40
-     - 0.19
+     - 0.27
+     - 0.17
+     - 0.29
+     - 0.17
+     - 0.5
+   * - gain_flatness_source, 50 fF (dB)
+     - 0.39
+     - 0.28
+     - 0.43
+     - 0.18
      - 0.5
    * - distortion (%)
      - 0.43
-     - 0.53
-     - 0.72
-     - 0.87
+     - 0.50
+     - 0.71
+     - 0.85
      - 1
    * - input_impedance (ohm)
-     - 73
-     - 155
-     - 94
-     - 137
+     - 39
+     - 93
+     - 59
+     - 77
      - 200
    * - output_impedance (kohm)
      - 526
@@ -520,10 +541,10 @@ The four further crossings hold every row, as listed in the following table.
      - 530
      - 50 (stretch)
    * - pole_tuning
-     - 2.17
+     - 2.16
      - 2.60
-     - 2.65
-     - 3.60
+     - 2.60
+     - 3.58
      - 2 (stretch)
    * - still, ideal source (nA)
      - 3.4
@@ -533,7 +554,7 @@ The four further crossings hold every row, as listed in the following table.
      - 100
    * - still, 50 fF (nA)
      - 3.4
-     - 3.5
+     - 3.6
      - 3.4
      - 3.5
      - 100
@@ -545,31 +566,35 @@ The four further crossings hold every row, as listed in the following table.
      -
 
 With 50 fF at ``in`` and the trims searched with it in place, the gain row
-fails at slow (0.66 dB), slow_cold (0.60 dB) and tt_low_supply_cold (0.63 dB),
-where R1's code moves from 8, 8 and 7 to 11, 11 and 9, and holds at 0.27 to
-0.47 dB at the other seven corners. The other rows hold with 50 fF as they do
-from an ideal source (run AG, ``--at csource=50f``).
+holds at 0.18 to 0.45 dB over the ten corners (gain_flatness_source), least
+at slow_passives_low and next at tt_low_supply_cold (0.43 dB), with R1's code
+one or two above its code from an ideal source, and from 12, 25 and
+37 fF it holds at 0.41 dB or less (run AK). The other rows hold with 50 fF as
+they do from an ideal source, and the distortion at slow_cold is 1.49%
+(run AK, ``--at csource=50f``).
 
 The op bench holds both gain trims at code 8 and integrates with Gear's
 method, because the trapezoidal rule rang from sample to sample at its 20 ns
 step with the trims in, which read as a supply that never settles.
 
-Over 30 mismatch samples at tt on signoff's seeds and on seed 2027 (run AG)
-the pole stays within 9.86 to 10.13 MHz, the phase at the pole within -94.64
-to -91.00 degrees and the gain error at or below 0.34 dB, so those rows hold
-on both sets. The THD reaches 1.11% (4 samples outside) and 1.16% (2
+Over 30 mismatch samples at tt on signoff's seeds and on seed 2027 (run AK)
+the pole stays within 9.88 to 10.13 MHz, the phase at the pole within -94.82
+to -91.35 degrees and the gain error at or below 0.28 dB, so those rows hold
+on both sets. The THD reaches 1.14% (2 samples outside) and 1.23% (1
 outside). The worst samples fall most without the mismatch of the conveyor's
-output devices and then of the input pairs (Study of the first-order all-pass
-section, section 10). With 50 fF at ``in`` the gain error under mismatch
-reaches 0.53 dB in sample 6 of signoff's seeds, 1 of 30 outside, while the
-pole and phase hold (run AG).
+NMOS output devices (Study of the first-order all-pass section, sections 10.5
+and 10.10). With 50 fF at ``in`` the gain error under mismatch reaches 0.47 dB
+(sample 13 of signoff's seeds) and 0.48 dB (sample 9 of seed 2027), all
+inside, and the pole and phase hold (9.86 to 10.14 MHz, down to -94.21
+degrees, run AK).
 
-The conveyor's loop keeps a phase margin of 43.0 to 65.6 degrees over the ten
-corners at -20, 0 and +20 uA from an ideal source, and 31.8 to 59.0 degrees
-from a source of 50 fF, least with 20 uA drawn from ``in``, against its
-budget of 60 degrees (study_conveyor, run AG, Study of the first-order
-all-pass section, section 10.9). The still row holds at the ten corners from
-both sources (run AG).
+The conveyor's loop keeps a phase margin of 51.1 to 76.3 degrees over the ten
+corners at -20, 0 and +20 uA from an ideal source, and 43.7 to 74.0 degrees
+from a source of 50 fF, least with 20 uA drawn from ``in`` at
+slow_passives_low, against its budget of 60 degrees, which 22 and 27 of the
+30 points miss (study_conveyor, run AK, Study of the first-order all-pass
+section, section 10.10). The still row holds at the ten corners from both
+sources (run AK).
 
 
 3 Ports
@@ -594,8 +619,8 @@ labelled in the top cell, so that benches can reach it after extraction.
    * - in
      - input
      - Current input, a virtual ground at the level of the conveyor's
-       replica diode, from 42 mV below to 184 mV above the reference level
-       (0.331 VDD) over the ten corners with no input current (run AI of the
+       replica diode, from 44 mV below to 183 mV above the reference level
+       (0.331 VDD) over the ten corners with no input current (run AK of the
        section's study)
    * - out
      - output
@@ -765,22 +790,23 @@ row and on the still row, and the rows under mismatch are also held by each of
      - 1.35
      - 85
      - low
-     - Outside CI, misses distortion (1.19%) and input_impedance (201.6
-       ohm), run AG
+     - Outside CI, misses supply_current (411.6 uA), distortion (1.16%) and
+       the gain from 50 fF (0.63 dB), run AK
 
 Each crossing outside CI runs every bench that a binding row uses (op, ac and
 tran) before the corners are closed. signoff runs only configured corners, so a
 crossing that misses a row is to become a [[corner]] of signoff/allpass.toml,
 pending until it is mended and kept afterwards. The crossing fast and hot at
-low supply misses the distortion and input impedance rows on the schematic,
-from an ideal source and with the trims searched at 27 C and 1.35 V, and is
-not a corner yet (signoff/pending).
+low supply misses the supply current and distortion rows on the schematic
+from an ideal source, and the gain row from 50 fF, with the trims searched
+at 27 C and 1.35 V, and is not a corner yet (signoff/pending).
 
 The op, ac, tran and still benches drive ``in`` from an ideal current source
 in parallel with the capacitance csource, 0 unless set, and tune drives it
-from the ideal source alone. The still row runs with 0 and 50 fF, and op, ac,
-tran and study_conveyor take ``--at csource=50f`` for the figures of section
-2.4 with the specified source.
+from the ideal source alone. The still row and the project's two gain rows
+(gain_flatness_source at the corners and under mismatch) run with 0 and 50
+fF, and op, ac, tran and study_conveyor take ``--at csource=50f`` for the
+figures of section 2.4 with the specified source.
 
 Every bench trims as a part is trimmed at test. It sets 27 C, keeps the
 corner's supply, and searches three codes in turn: the C pair's tail (gtrim)

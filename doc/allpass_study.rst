@@ -26,12 +26,12 @@ conveyor's error amplifier compares w with a small replica diode and drives the
 gates of a common-source output pair at w, so w is a virtual ground and the
 output pair carries the input current. Copies of both output devices, cascoded
 as the pair at w is, take the same current out of p and out of n. A shunt from
-w, a resistor into a cascoded NMOS diode, is copied to p and n in the same way,
+w, a short resistor into a cascoded NMOS diode, is copied to p and n in the same way,
 so its current reaches p and n with the input current and cancels there. The
 shunt makes w a resistive node, which leaves the gate node as the loop's only
 integrator. At DC the shunt carries only its bias, because the replica diode
-that w is compared with is a quarter-size copy of the shunt's diode at a
-quarter of its current. A MIM capacitor from the PMOS gate node to the NMOS one makes
+that w is compared with is a fifth-size copy of the shunt's diode at a fifth
+of its current. A MIM capacitor from the PMOS gate node to the NMOS one makes
 the two gates move together at the loop's crossing (section 10.9).
 
 The current out of p develops the voltage I R1 across R1, which is a Thevenin
@@ -279,8 +279,32 @@ the committed schematic.
        of the ac bench's deck at slow_cold with those codes fixed, and the
        operating point of a copy of the section's deck at the ten corners
        with no input current, the gain trims at code 8 and C1 at code 16
-     - The committed schematic trimmed at 1.5 V and run at slow_cold, and
-       the level of ``in`` against 0.331 VDD
+     - Run AG's schematic trimmed at 1.5 V and run at slow_cold, and the
+       level of ``in`` against 0.331 VDD
+   * - AJ
+     - The ac bench at the ten corners from 0, 25 and 50 fF, study_conveyor
+       from 0 and 50 fF, op and tran at the ten corners, tran and ac at tt
+       on signoff's seeds from 0 and 50 fF, and a copy of the conveyor
+       driven at w at 27 C, on copies of run AG's netlist with the variants
+       of section 10.10; tran on signoff's seeds with ``mult=1e12`` on one
+       device group; op_branches and op at the crossing fast and hot at low
+       supply on run AG's netlist
+     - The gain from 50 fF, its cause and the conveyor variants (section
+       10.10)
+   * - AK
+     - ``signoff sim signoff/allpass.toml op ac tran tune still --schematic
+       --samples 0`` at the ten corners, op, ac and tran with ``--at
+       csource=50f``, ac with ``--at csource=12f,25f,37f``, study_conveyor
+       with ``--at csource=0,50f``, op, ac and tran at tt with ``--samples
+       30`` on signoff's seeds, ac and tran on seed 2027, ac on seed 2027
+       with ``--at csource=50f``,
+       study_section and op_branches at the ten corners and at the crossing
+       fast and hot at low supply, op, ac, tran and still there from 0 and 50
+       fF, the ac bench at slow_cold with ``--at vdd=1.5`` and a copy of its
+       deck with the codes fixed, and the level of ``in`` from a copy of the
+       section's deck at the ten corners with no input current, the gain
+       trims at code 8 and C1 at code 16
+     - The committed schematic (section 10.10)
 
 The study benches that no row uses are listed in the following table. Each
 runs the trim search of the ac bench where it needs C1, and each takes its
@@ -382,14 +406,16 @@ and the design point is set against the sizing's sweep in section 9.
      - The tail's VDSAT, which sets the window's upper edge at slow_cold
    * - Conveyor bias
      - 3.1 uA per branch from a reference without a resistor, whose core runs
-       at half that; 8 uA quiescent in the output pair, 9 uA per side in the
-       error amplifier, about 6 uA in the shunt
+       at half that; at rest at tt 5.8 uA in the NMOS and 14.7 uA in the
+       PMOS output devices, 12 uA per side in the error amplifier and 8.9 uA
+       in the shunt (run AK)
      - Class-AB operation at 20 uA peak, the loop's margin and the input
        impedance, with a branch current that does not grow at low resistance
    * - Compensation
      - 6.9 kohm and 6 x 6 um MIM at gn, 16 x 16 um MIM from gp to gn, shunt
-       of 2.65 kohm at w
-     - The loop's phase margin at -20, 0 and +20 uA (sections 5.4 and 10.9)
+       at w on the shortest bar (about 540 ohm)
+     - The loop's phase margin at -20, 0 and +20 uA, and the gain from 50 fF
+       (sections 5.4, 10.9 and 10.10)
 
 
 4 Budgets at the corners
@@ -1676,7 +1702,8 @@ The section is sized at R1 2600 ohm and gm/ID 12.8, the drawn pair's point,
 because the phase and the distortion rows at the locked corners hold there
 and not at the points that save supply (section 9.4). The point misses the
 supply budget (524 uA with the trims as the sweep took them before run AD,
-565 uA with the servo's and R1's figures of run AD, 443 and 457 uA untrimmed in the model,
+587 uA with the servo's and R1's figures of run AD and the conveyor's of run
+AK, 465 and 479 uA untrimmed in the model,
 430 uA at both in run R), the THD share (0.82% in the model, 1.31% in run R),
 and the window at fast_hot_low (31 mV, a crossing that is not a corner yet).
 Its windows and the level of 0.331 VDD are listed in the following table
@@ -2442,17 +2469,17 @@ against code 8 (run AD, op_branches with ``--at rb0=1 ... --at gb3=1``).
      - +33.1 and +11.0
 
 The servo's error at 3 sigma is not simulated. The sizing's sweep adds it in
-its model (the servo's gm 21.9% high and R1 17.5% down) and gives 545 uA at
-slow_passives_low and 565 uA at fast_hot. Both are far above the 380 uA
-budget, as the supply row itself is above 400 uA at code 8.
+its model (the servo's gm 21.9% high and R1 17.5% down) and gives 568 uA at
+slow_passives_low and 587 uA at fast_hot with run AK's conveyor. Both are far
+above the 380 uA budget, as the supply row itself is above 400 uA at code 8.
 
 10.8 Misses and attempts
 ------------------------
 
-The phase, gain and pole rows under mismatch hold on both seed sets. The
-distortion under mismatch misses on both, at 1.10% (CI seeds, 4 of 30
-outside) and 1.14% (seed 2027, 2 of 30 outside), against 0.46% at tt without
-mismatch. Its attempts were the conveyor's cascode gates and output devices
+In run AD the phase, gain and pole rows under mismatch held on both seed
+sets, and the distortion under mismatch missed on both, at 1.10% (CI seeds, 4
+of 30 outside) and 1.14% (seed 2027, 2 of 30 outside), against 0.46% at tt
+without mismatch (run AK's figures are in section 10.10). Its attempts were the conveyor's cascode gates and output devices
 (runs X and Y, worst sample 1.46%), NMOS output devices at twice that area
 (run AA, which broke the input impedance at slow), the PMOS cascode gate
 diode at 0.42 um (run AB, 2.36%) and at 0.6 um (run AD, 1.10%), and the servo
@@ -2462,8 +2489,9 @@ below it without the conveyor's output devices' mismatch or the input pairs'
 compensated anew for its gate capacitance. The high end's budget at 10 kHz
 (section 10.6) and the supply budget with the trims at their tops (section
 10.7) are missed as well. The R1 Cp pole, which missed 600 MHz at slow and
-slow_cold in run AD (595 and 598 MHz with R1 at code 7), is 610 and 612 MHz
-there in run AG, where the search keeps R1's code 8 (study_section).
+slow_cold in run AD (595 and 598 MHz with R1 at code 7), was 610 and 612 MHz
+there in run AG, where the search kept R1's code 8, and is 590 and 589 MHz in
+run AK, where it keeps code 7 (study_section, section 10.10).
 
 
 10.9 Conveyor loop and stillness
@@ -2541,11 +2569,11 @@ slow_passives_low and fast_hot (3.6 to 36.5 uA at those four), and it stayed
 still only at slow_cold. After a 10 uA pulse of 20 ns at rest it kept
 oscillating with 50 fF at slow_cold_passives_low (44.4 uA) and
 tt_low_supply_cold (24.6 uA) (run AG, the bench's deck and a copy with the
-pulse on run AD's schematic). The committed schematic leaves 3.3 to 3.8 nA
-on the still bench at the ten corners from both sources and 2.8 nA or less
-after the pulse, starts within 1.88 us from 50 fF as from an
-ideal source, and its THD with 50 fF is at most 0.055 percentage points
-below the ideal source's (run AG).
+pulse on run AD's schematic). Run AG's schematic left 3.3 to 3.8 nA on the
+still bench at the ten corners from both sources and 2.8 nA or less after the
+pulse, started within 1.88 us from 50 fF as from an ideal source, and its THD
+with 50 fF was at most 0.055 percentage points below the ideal source's (run
+AG).
 
 The variants tried on run AD's netlist are listed in the following table with
 the least margin over the corners and crossings that each was run at (run
@@ -2581,7 +2609,7 @@ the others at the ten corners and the crossing fast and hot at low supply.
      - 36.6
      - 24.7
      -
-   * - 0.5 pF from gp to gn (committed)
+   * - 0.5 pF from gp to gn (run AG)
      - 43.0
      - 31.8
      - Supply unchanged
@@ -2617,8 +2645,9 @@ seed 2027 reached -95.03 degrees at the pole (-94.01 on run AD's schematic and
 -94.37 with the capacitor alone) and sample 7 of signoff's seeds 1.19% THD
 (1.06% on run AD's schematic, 1.07% with the capacitor alone and 1.26% with
 the shunt alone). At 1.5 times R1's code at 27 C moved from 7 to 8, which
-deepened the gain's dip near 17 MHz at slow_passives_low to 0.46 dB. The
-committed conveyor therefore keeps run AD's shunt (run AH).
+deepened the gain's dip near 17 MHz at slow_passives_low to 0.46 dB. Run
+AG's conveyor therefore kept run AD's shunt (run AH), and section 10.10
+widens it with a larger quiescent current.
 
 The capacitor from gp to gn is written last in the conveyor. The kit's MIM
 capacitor draws mismatch, so written after the series RC it shifted the draws
@@ -2631,3 +2660,236 @@ datasheet (First-order all-pass section, section 2.4): the pole, phase and
 gain hold on both seed sets, and the THD reaches 1.11% on signoff's seeds (4
 outside) and 1.16% on seed 2027 (2 outside), against 1.10% and 1.14% in run
 AD.
+
+
+10.10 Gain from a source of 50 fF
+---------------------------------
+
+With 50 fF at ``in`` and the trims searched with it in place, run AG's
+schematic failed the gain row at slow (0.66 dB), slow_cold (0.60 dB) and
+tt_low_supply_cold (0.63 dB), and at slow also from 25 fF (0.55 dB). The same
+netlist without the capacitor from gp to gn gave 0.33, 0.81 and 0.41 dB there
+(run AJ, the ac bench at the ten corners from 0, 25 and 50 fF on copies of
+the netlist). Run AG ran the gain from 50 fF only on the schematic with the
+capacitor, so the loss against run AD was not seen there.
+
+Above the loop's pole the conveyor's input is an inductance L, the gate
+nodes' capacitance over the product of the error amplifier's and the output
+pair's transconductances, in parallel with the shunt and with the capacitance
+at w, the source's included. The current that reaches the output devices and
+the shunt, and so p and n, rises as the two resonate, and R1's search, which
+sets the gain at 30 MHz nearest 0 dB at 27 C, takes that rise out with a
+lower R1. The band's middle, where the rise is smaller, is left low. The
+capacitor adds gp's gate capacitance to gn's, which raised L. At slow's
+devices and passives at 27 C the input impedance at 30 MHz was 8.4 kohm at
+75 degrees with the capacitor, 5.4 kohm at 108 degrees without it, and the
+conveyor's current gain at 30 MHz from 50 fF 1.19 and 1.12 (run AJ, a copy
+of the section's conveyor driven at w with p and n held at the reference
+level). R1's code at slow moved from 8 to 11, and the gain dipped to
+-0.54 dB near 14 MHz at 27 C and to -0.66 dB near 16 MHz at 85 C.
+
+L falls with the error amplifier's current and with the output pair's
+quiescent current, but the loop then crosses over higher, where the other
+poles take more phase, unless the shunt's impedance falls with it: the loop
+gain at w is the shunt's impedance over the impedance of L. The shunt's
+2650 ohm resistor added to that impedance. The variants tried on copies of
+run AG's netlist are listed in the following table, with the worst gain
+error over the ten corners from 0, 25 and 50 fF and the least loop margin
+from 50 fF at -20, 0 and +20 uA (run AJ). The tail and the quiescent
+current are given as multiples of run AG's, and the shunt as a multiple of
+its width, with its replica unchanged.
+
+.. list-table:: Conveyor variants for the gain from 50 fF (run AJ)
+   :header-rows: 1
+   :widths: 40 14 12 34
+
+   * - Variant
+     - Worst gain error (dB)
+     - Least margin, 50 fF (deg)
+     - Other figures
+   * - Run AG's conveyor
+     - 0.66 (slow, 50 fF)
+     - 31.8
+     - THD under mismatch 1.11%, supply 422.7 uA at fast_hot
+   * - Shunt's resistor removed
+     - 0.52 (slow_passives_low, 50 fF)
+     - 45.9
+     - Run at six corners
+   * - Shunt 1.5 times wide, its resistor removed
+     - 0.54 (fast_hot, 50 fF)
+     - 52.2
+     - Phase -95.35 degrees at slow_cold
+   * - Error amplifier's tail 1.5 times
+     - 0.90 (slow_cold, 50 fF)
+     - 22.8
+     - Run at six corners
+   * - Tail 2 times, the shunt's resistor the shortest bar
+     - 0.51 (slow_cold, 50 fF)
+     - 28.4
+     - THD under mismatch 1.18%
+   * - Tail 2 times, shunt 1.5 times, shortest bar
+     - 0.44 (slow_passives_low, 50 fF)
+     - 44.4
+     - THD under mismatch 1.35% (3 outside), supply 449.6 uA
+   * - Tail 2 times, shunt 1.5 times wide at its former current, shortest bar
+     - 0.52 (slow, 50 fF)
+     - 31.2
+     -
+   * - Tail 2 times, shunt 1.25 times, shortest bar
+     - 0.45 (slow_passives_low, 50 fF)
+     - 38.4
+     - THD under mismatch 1.28% (2 outside)
+   * - Tail 2 times, shunt 1.5 times, shortest bar, quiescent 2 times
+     - 0.33 (slow_passives_low, 25 fF)
+     - 41.6
+     - THD under mismatch 1.16% (1 outside), supply 472.4 uA, phase
+       -95.04 degrees at slow_cold
+   * - The same with quiescent 1.33 times
+     - 0.41 (slow, 50 fF)
+     - 44.3
+     - THD under mismatch 1.22% (2 outside), supply 457.2 uA, and 403.8 uA
+       at fast
+   * - Tail 2 times, shunt 1.25 times, shortest bar, quiescent 1.33 times
+     - 0.42 (slow, 50 fF)
+     - 37.2
+     - THD under mismatch 1.14%, supply 454.1 uA, and 400.4 uA at fast,
+       phase -94.97 degrees at fast_passives_high
+   * - The same with the tail 1.67 times
+     - 0.45 (tt_low_supply_cold, 25 fF)
+     - 41.7
+     - Phase -95.04 degrees at fast_passives_high
+   * - The same with the tail 1.5 times (committed)
+     - 0.45 (slow_passives_low, 50 fF)
+     - 43.7
+     - THD under mismatch 1.14% (2 outside), supply 445.1 uA
+   * - Tail 1.5 times, shunt 1.25 times, shortest bar, NMOS output devices
+       at twice their area, run AG's quiescent current
+     - 0.62 (slow_passives_low, 50 fF)
+     - 45.1
+     - THD under mismatch 1.08%, gain under mismatch from 50 fF 0.69 dB (8
+       outside)
+   * - The same with the NMOS output devices at 1.5 times their area
+     - 0.52 (slow_passives_low, 50 fF)
+     - 45.4
+     - THD under mismatch 1.16%, gain under mismatch from 50 fF 0.59 dB (4
+       outside)
+   * - Tail 1.5 times, shunt 1.5 times, its resistor removed, NMOS output
+       devices at a quarter of their area
+     - 0.44 (slow_passives_low, 50 fF)
+     - 42.1
+     - Not run under mismatch
+
+The supply figures are at fast_hot, and the THD under mismatch on signoff's
+seeds. A wider shunt raised the THD under mismatch because the PMOS output
+devices supply its current at rest, which leaves the NMOS devices less of the
+quiescent current, and with it the share of the swing that the NMOS devices'
+mismatch reaches. On the variant with the shunt at 1.5 times and run AG's
+tail, 1.36% in sample 7 (1.07% on run AG's schematic) stayed at 1.35% with
+the shunt's mismatch removed, 1.33% with the PMOS output devices' removed,
+and fell to 1.03% with the NMOS output devices' removed (run AJ,
+``mult=1e12`` on the group in a copy of the netlist). A larger quiescent
+current gives the NMOS devices that current back, while a larger NMOS
+device, which also holds that THD, adds its gate capacitance to gn's and so
+to L. On the variant with the
+tail at 2 times and the shunt at 1.5 times, PMOS sources at w, p and n that
+supplied half or all of the shunt's current in place of the output devices
+gave 1.16% and 1.25% under mismatch, and with all of it the phase at
+slow_cold reached -95.83 degrees (run AJ), so they were dropped. The
+shortest bar stands in place of the removed resistor so that every device
+after it keeps run AG's draws.
+
+The committed conveyor has the error amplifier's tail at 1.5 times (36 um,
+nine times the reference's PMOS), the shunt and its copies at 1.25 times
+their width (7.5 um, with the replica unchanged), the shunt's resistor at the
+shortest bar (0.5 um, about 540 ohm), and the class-AB stack at 1/6 of the
+output devices' width in place of 1/4.5. At rest at tt the error amplifier
+carries 12 uA per side, the shunt 8.9 uA, the NMOS output devices 5.8 uA and
+the PMOS ones 14.7 uA, against 8.0, 5.8, 4.8 and 10.6 uA in run AG's
+conveyor (run AK, the operating point of a copy of the conveyor).
+
+The committed schematic's figures are listed against run AG's in the
+following table (run AK: the benches of every row at the ten corners from an
+ideal source, from 50 fF and, for the gain, from 12, 25 and 37 fF,
+study_conveyor from both sources, both seed sets from both sources, and the
+crossing fast and hot at low supply).
+
+.. list-table:: Committed conveyor against run AG's (run AK)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Run AG
+     - Run AK
+   * - Gain error, ideal source (dB)
+     - 0.13 to 0.40
+     - 0.13 to 0.33
+   * - Gain error from 50 fF (dB)
+     - 0.27 to 0.66, 3 corners outside
+     - 0.18 to 0.45
+   * - Gain error from 12, 25 and 37 fF (dB)
+     - 0.55 at slow from 25 fF (run AJ)
+     - at most 0.39, 0.31 and 0.41
+   * - Conveyor's current gain at 30 MHz, ideal source and 50 fF
+     - 1.04 to 1.13, 1.07 to 1.24
+     - 1.04 to 1.09, 1.06 to 1.13
+   * - Least loop margin, ideal source and 50 fF (deg)
+     - 43.0, 31.8
+     - 51.1, 43.7
+   * - Phase at the pole, least over the corners (deg)
+     - -94.40 (fast_passives_high)
+     - -94.78 (slow_cold)
+   * - Input impedance (ohm)
+     - 73 to 181
+     - 39 to 166
+   * - Supply at fast_hot, slow_passives_low and fast (uA)
+     - 422.7, 418.7, 373.5
+     - 445.1, 442.1, 393.0
+   * - Distortion at slow_cold (%)
+     - 1.52
+     - 1.55, and 1.49 from 50 fF
+   * - Distortion under mismatch, both seed sets (%)
+     - 1.11 (4 outside), 1.16 (2 outside)
+     - 1.14 (2 outside), 1.23 (1 outside)
+   * - Phase under mismatch, both seed sets (deg)
+     - -94.64, -94.46
+     - -94.57, -94.82
+   * - Gain error under mismatch from 50 fF, both seed sets (dB)
+     - 0.53 (1 outside), not run
+     - 0.47, 0.48
+   * - Still bench, both sources (nA)
+     - 3.3 to 3.8
+     - 3.3 to 3.8
+   * - Crossing fast and hot at low supply
+     - Supply 391.2 uA, distortion 1.19%, input impedance 201.6 ohm, gain
+       from 50 fF 0.73 dB
+     - Supply 411.6 uA, distortion 1.16%, input impedance 143 ohm, gain
+       from 50 fF 0.63 dB
+
+The gain from 50 fF now holds at slow (0.39 dB), slow_cold (0.22 dB) and
+tt_low_supply_cold (0.43 dB), with R1's code 9, 9 and 8 against 11, 11 and 9
+in run AG, and on both seed sets. The conveyor's error amplifier, shunt and
+quiescent current add 12.7 to 23.4 uA at the ten corners (the conveyor with
+its reference draws 110.4 uA at fast_hot against 87.9 uA on run AG's
+netlist, op_branches), which
+takes the crossing fast and hot at low supply over 400 uA (411.6 uA against
+391.2 uA on run AG's netlist), and the supply row still misses at fast_hot
+and slow_passives_low only. The crossing still misses the gain from 50 fF
+(0.63 dB), which is listed; its input impedance now holds. The phase at
+slow_cold moved from -93.78 to -94.78 degrees, 0.22 degrees inside its row,
+the THD under mismatch on seed 2027 rose from 1.16 to 1.23%, and the gain
+under mismatch from 50 fF reaches 0.48 dB, so these are the figures with the
+least room. R1's code at slow and slow_cold is 7 from an ideal source, where
+the R1 Cp pole is 590 and 589 MHz, below its 600 MHz budget (612 and 610 MHz
+at code 8 in run AG, study_section). The loop margin still misses its budget
+of 60 degrees at 22 of 30 points from an ideal source and at 27 from 50 fF.
+A trim at 1.5 V now holds the gain row at slow_cold (0.40 dB, codes 9, 6 and
+3, against 0.58 dB in run AI), from a copy of the ac bench with the codes
+fixed, which gives the ac bench's 0.219 dB at the codes found at 1.35 V.
+
+In the sizing's model the larger quiescent current lowers the output
+resistance of the conveyor's copies at p, and gm R1' falls from 0.9432 to
+0.9426 against the servo's 0.9440, a loading of 0.146% where study_section
+gives 0.072% on the schematic (rout_p 1386 R1 at tt, run AK). The model's
+gain error at a pole of 5 MHz is then 0.505 dB against 0.5, and the sizing
+meets its budgets from 5.9 MHz. Both are listed misses of the unit tests
+(tests/test_sizing.py), which hold the model to 0.1% and to 5 MHz.

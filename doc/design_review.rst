@@ -440,11 +440,12 @@ earlier row notes it.
        confirmed on the earlier schematic (margin -19 to 33 degrees, bursts
        near 40 MHz in the tran bench). The conveyor carries a shunt at w
        whose current is copied to p and n, so w is not a second integrator,
-       and a MIM capacitor from gp to gn. The margin is 43.0 to 65.6 degrees
-       from an ideal source and 31.8 to 59.0 degrees from 50 fF, at -20, 0
+       and a MIM capacitor from gp to gn. The margin is 51.1 to 76.3 degrees
+       from an ideal source and 43.7 to 74.0 degrees from 50 fF, at -20, 0
        and +20 uA and the ten corners of the configuration, short of 60
-       degrees, and the still row holds at all ten from both sources (Study
-       of the first-order all-pass section, run AG, section 10.9).
+       degrees at 22 and 27 of the 30 points, and the still row holds at all
+       ten from both sources (Study of the first-order all-pass section, run
+       AK, section 10.10).
 
 
 4 Findings on the first schematic
@@ -460,7 +461,7 @@ the run that covers each. Runs G to AH are those of the Study of the
 first-order all-pass section (section 2). DR-36 came from a transient run
 with a slow input sine.
 
-.. list-table:: Findings DR-26 to DR-36
+.. list-table:: Findings DR-26 to DR-37
    :header-rows: 1
    :widths: 6 30 12 30 22
 
@@ -499,11 +500,11 @@ with a slow input sine.
      - The attribution on both seed sets (runs W and AD). The conveyor's
        NMOS output devices were given four times the area and the PMOS
        devices half, which holds the gate nodes' capacitance, and the input
-       impedance is 73 to 181 ohm at the ten corners (run AG). a_p and a_n
+       impedance is 39 to 166 ohm at the ten corners (run AK). a_p and a_n
        keep a sigma of 2.89 and 2.85% untrimmed, and the C pair's trim leaves
        (gm_C/gm_Z) a_n at 0.51% (run AD, CI seeds). With the gate nodes'
-       coupling capacitor the loop margin is 31.8 to 65.6 degrees (run AG,
-       Study section 10.9).
+       coupling capacitor the loop margin is 43.7 to 76.3 degrees (run AK,
+       Study section 10.10).
    * - DR-28
      - The reference level is a fixed share of VDD. At 0.332 VDD it sat inside
        the window at slow but above the window that the sizing estimated at
@@ -578,9 +579,9 @@ with a slow input sine.
      - Degrades phase_at_pole and gain_flatness
      - Series segments of Ra and Rb at their rail ends, changed together.
      - study_section's capacitance on p at the ten corners with R1's trim
-       built as series segments at the rail ends (run AG): 77.7 to 91.0 fF,
-       and the R1 Cp pole 610 to 878 MHz, above the 600 MHz budget, with R1
-       at code 8 at slow and slow_cold and at code 7 elsewhere.
+       built as series segments at the rail ends (run AK): 78.4 to 92.4 fF,
+       and the R1 Cp pole 589 to 873 MHz, below the 600 MHz budget at slow
+       and slow_cold (590 and 589 MHz), with R1 at code 7, and 6 at tt.
    * - DR-35
      - No single lever closes the supply or the slow and cold window, and the
        window's lower edge moves by 88 mV or more between slow and slow and
@@ -601,3 +602,10 @@ with a slow input sine.
      - Blocks every row
      - A MIM capacitor from gp to gn.
      - The still row at ten corners, 0 and 50 fF (run AG).
+   * - DR-37
+     - The gate-node capacitor raised the input impedance near 30 MHz; from
+       50 fF the gain failed at three corners.
+     - Blocks gain_flatness
+     - Error amplifier's tail 1.5 times, wider shunt on its shortest bar,
+       quiescent current raised.
+     - gain_flatness_source rows (run AK).

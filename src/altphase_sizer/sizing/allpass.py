@@ -116,20 +116,19 @@ BODY_DL_UM       = 0.247      # body length over the drawn one
 
 # Conveyor, its reference and its shunt by condition, in A, which the sweep
 # holds while it moves the stage and R1 (op_branches, conveyor_ua plus
-# conveyor_reference_ua, run R of the section's study, and run AG for the last
-# three crossings)
+# conveyor_reference_ua, run AK of the section's study)
 CONVEYOR_SUPPLY_A = {
-    "tt":                     73.79e-6,
-    "slow":                   71.74e-6,
-    "fast":                   74.63e-6,
-    "slow_passives_low":      84.11e-6,
-    "slow_cold":              46.67e-6,
-    "fast_hot":               88.33e-6,
-    "fast_hot_low":           81.40e-6,
-    "fast_passives_high":     60.57e-6,
-    "slow_cold_passives_low": 65.78e-6,
-    "tt_low_supply":          67.11e-6,
-    "tt_low_supply_cold":     54.10e-6,
+    "tt":                     92.97e-6,
+    "slow":                   91.18e-6,
+    "fast":                   92.39e-6,
+    "slow_passives_low":      106.39e-6,
+    "slow_cold":              60.40e-6,
+    "fast_hot":               110.42e-6,
+    "fast_hot_low":           101.82e-6,
+    "fast_passives_high":     77.47e-6,
+    "slow_cold_passives_low": 86.21e-6,
+    "tt_low_supply":          84.51e-6,
+    "tt_low_supply_cold":     68.84e-6,
 }
 
 # Small bias devices of fixed size (device, W um, L um)
@@ -152,8 +151,8 @@ FIXED = {
     "stack_p":         ("pfet_01v8_lvt", 2.0, 1.0),
     "stack_diode_n":   ("nfet_01v8_lvt", 8.0, 2.0),
     "stack_diode_p":   ("pfet_01v8_lvt", 8.0, 2.0),
-    "shunt_diode":     ("nfet_01v8_lvt", 6.0, 0.5),
-    "shunt_cascode":   ("nfet_01v8_lvt", 6.0, 0.5),
+    "shunt_diode":     ("nfet_01v8_lvt", 7.5, 0.5),
+    "shunt_cascode":   ("nfet_01v8_lvt", 7.5, 0.5),
     "out_n":           ("nfet_01v8_lvt", 12.0, 1.0),
     "out_nc":          ("nfet_01v8_lvt", 6.0, 0.5),
     "out_p":           ("pfet_01v8_lvt", 14.0, 0.7),
@@ -176,17 +175,27 @@ FIXED = {
 # (run AA), and the PMOS cascode gate diode at 0.42 um took one sample of 30 to
 # 2.36% THD (run AB).
 
-# Conveyor currents as multiples of the reference current
-CONVEYOR_RATIOS = {"ea_tail": 6.0, "class_ab": 4 / 3, "stack": 2 / 3, "cascode_bias": 2 / 3,
+# Conveyor currents as multiples of the reference current. The error
+# amplifier's tail and the output pair's quiescent current set the input
+# impedance's rise above the loop's pole, which a source's capacitance at w
+# turns into a gain peak near 30 MHz; the shunt's current sets the loop's gain
+# and so its crossing. The PMOS output devices supply the shunt's current at
+# rest, so a larger shunt leaves the NMOS devices less of the quiescent
+# current, and their mismatch then reaches the THD, which a larger quiescent
+# current holds (Study of the first-order all-pass section, section 10.10).
+CONVEYOR_RATIOS = {"ea_tail": 9.0, "class_ab": 4 / 3, "stack": 2 / 3, "cascode_bias": 2 / 3,
                    "shunt_reference": 0.5}
-QUIESCENT_RATIO = 4.5       # output pair current over the stack current
-SHUNT_SCALE     = 4         # shunt diode over its reference
+QUIESCENT_RATIO = 6.0       # output pair current over the stack current
+SHUNT_SCALE     = 5         # shunt diode over its reference
 
 # Conveyor compensation: the nulling zero at gn, the shunt at w, and the side
 # of the MIM capacitor from gp to gn. With the input drawn, the PMOS output
 # devices carry most of the loop gain, and gp, tied to gn by the class-AB pair
-# alone, lagged gn near the loop's crossing and left no margin at -20 uA.
-COMPENSATION = {"cc_um": 6.0, "rc_ohm": 6900.0, "shunt_ohm": 2650.0, "gate_cc_um": 16.0}
+# alone, lagged gn near the loop's crossing and left no margin at -20 uA. The
+# shunt's resistor is the shortest bar that the generator draws, because its
+# resistance adds to the shunt's impedance; the bar is kept so that the kit's
+# mismatch draws of every device after it stay those of earlier runs.
+COMPENSATION = {"cc_um": 6.0, "rc_ohm": 6900.0, "shunt_ohm": 542.5, "gate_cc_um": 16.0}
 DIVIDER_SCALE = 80          # reference divider against R1's Thevenin pair
 CASCODE_GATE_RATIO = 0.10   # PMOS cascode gate of the servo and error amplifier, over VDD
 
