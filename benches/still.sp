@@ -14,6 +14,7 @@
 
 xdut vdd 0 in out trim0 trim1 trim2 trim3 trim4 rtrim0 rtrim1 rtrim2 rtrim3 gtrim0 gtrim1 gtrim2 gtrim3 tune allpass
 vsupply vdd 0 {vdd}
+* ac 1 drives the trim searches, the sine the transient
 iin     0 in dc 0 ac 1 sin(0 -20u 10k)
 * the source's capacitance, from an ideal source (0) to a like section's out
 csource in 0 {csource}

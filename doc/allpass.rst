@@ -28,8 +28,8 @@ like section's ``out`` presents on the schematic (run AH of the section's
 study, the admittance of ``out`` at 10 to 30 MHz over the six corners of run
 AD). The gain row, the still row and the conveyor loop's margin are held
 from such a source and from an ideal one, and every other row is measured
-from an ideal source and run from 50 fF outside CI (section 2.4). The ideal section then has
-T(0) = -1 and T(infinity) = +1. Phase is given relative to its value at 10 kHz
+from an ideal source and run from 50 fF outside CI (section 2.4). The ideal
+section then has T(0) = -1 and T(infinity) = +1. Phase is given relative to its value at 10 kHz
 and unwrapped, so it runs from 0 to -180 degrees and passes -90 degrees at the
 pole.
 
@@ -803,10 +803,11 @@ at 27 C and 1.35 V, and is not a corner yet (signoff/pending).
 
 The op, ac, tran and still benches drive ``in`` from an ideal current source
 in parallel with the capacitance csource, 0 unless set, and tune drives it
-from the ideal source alone. The still row and the project's two gain rows
-(gain_flatness_source at the corners and under mismatch) run with 0 and 50
-fF, and op, ac, tran and study_conveyor take ``--at csource=50f`` for the
-figures of section 2.4 with the specified source.
+from the ideal source alone. The still row runs with 0 and 50 fF, and the
+project's two gain rows (gain_flatness_source at the corners and under
+mismatch) with 50 fF beside the locked gain rows from the ideal source. op,
+ac, tran and study_conveyor take ``--at csource=50f`` for the figures of
+section 2.4 with the specified source.
 
 Every bench trims as a part is trimmed at test. It sets 27 C, keeps the
 corner's supply, and searches three codes in turn: the C pair's tail (gtrim)

@@ -8,7 +8,7 @@ altphase-sizer sizes, draws and netlists current-mode blocks on SkyWater SKY130 
 
 The tool sweeps its own gm/ID tables of both transistors with ngspice from the kit's model library, at the process corners tt, ss and ff and at -40, 27 and 85 C, and holds the design equations of the all-pass filter and a behavioural model of one section with its parasitics, which checks the section's gain, phase and impedance budgets before any layout. The tables are described in doc/lut.rst and the model in doc/model.rst.
 
-`altphase-sizer size allpass` sizes the section from the tables (build/size/allpass.json and the report build/size/allpass.txt), and `altphase-sizer netlist allpass` writes its schematic, cells/allpass.spice, with the transconductance stage, the current conveyor, the bias, R1 and C1. C1, R1 and the tail of the stage's C pair are trimmed (trim0 to trim4, rtrim0 to rtrim3 and gtrim0 to gtrim3), and every trimmed bench searches the three codes at 27 C before it measures. The section's benches are in benches/: op, ac, tran and tune hold the specification's rows, ac also holds the project's own rows on the gain from an ideal source and from 50 fF at `in` (at the corners and under mismatch), still holds the project's own row on the conveyor's stillness (the output current's content above a 10 kHz sine, from both sources, `python -m altphase_sizer.measure.ring`), and op_branches, the study_* benches and the attribution bench serve the section's study (doc/allpass_study.rst), which `signoff sim signoff/allpass.toml BENCH --schematic` runs. The attribution bench (`python -m altphase_sizer.measure.attribution`) repeats a mismatch sample with the mismatch of one device group removed at a time and prints the section's gain terms, or with `--bench thd` its THD, and `--summary FOLDER` gives their spread over the samples of a run. `altphase-sizer size allpass` first sweeps R1 and the pairs' gm/ID against the section's budgets and prints the region where all of them hold; that region is empty today, so the sizing stops unless it gets a point, and `make size` passes the chosen one (`--point 2600,12.8`, R1 in ohm and gm/ID). `--pole MHZ` sizes the section for another pole, from 5 to 42 MHz (the model meets its budgets from 5.9 MHz, and below that the sizing stops with the gain budget that it misses), and the netlist step writes that target with the reference level into cells/allpass_targets.spice, which every bench includes. So far only the transconductance stage's PMOS input pair (allpass_pair) is drawn by the tool's own gdstk generator, in a common-centroid row with end dummies and a guard ring. Its size is kept in src/altphase_sizer/params.py.
+`altphase-sizer size allpass` sizes the section from the tables (build/size/allpass.json and the report build/size/allpass.txt), and `altphase-sizer netlist allpass` writes its schematic, cells/allpass.spice, with the transconductance stage, the current conveyor, the bias, R1 and C1. C1, R1 and the tail of the stage's C pair are trimmed (trim0 to trim4, rtrim0 to rtrim3 and gtrim0 to gtrim3), and every trimmed bench searches the three codes at 27 C before it measures. The section's benches are in benches/: op, ac, tran and tune hold the specification's rows, ac also holds the project's own rows on the gain from 50 fF at `in` (at the corners and under mismatch), still holds the project's own row on the conveyor's stillness (the output current's content above a 10 kHz sine, from both sources, `python -m altphase_sizer.measure.ring`), and op_branches, the study_* benches and the attribution bench serve the section's study (doc/allpass_study.rst), which `signoff sim signoff/allpass.toml BENCH --schematic` runs. The attribution bench (`python -m altphase_sizer.measure.attribution`) repeats a mismatch sample with the mismatch of one device group removed at a time and prints the section's gain terms, or with `--bench thd` its THD, and `--summary FOLDER` gives their spread over the samples of a run. `altphase-sizer size allpass` first sweeps R1 and the pairs' gm/ID against the section's budgets and prints the region where all of them hold; that region is empty today, so the sizing stops unless it gets a point, and `make size` passes the chosen one (`--point 2600,12.8`, R1 in ohm and gm/ID). `--pole MHZ` sizes the section for another pole, from 5 to 42 MHz (the model meets its budgets from 5.9 MHz, and below that the sizing stops with the gain budget that it misses), and the netlist step writes that target with the reference level into cells/allpass_targets.spice, which every bench includes. So far only the transconductance stage's PMOS input pair (allpass_pair) is drawn by the tool's own gdstk generator, in a common-centroid row with end dummies and a guard ring. Its size is kept in src/altphase_sizer/params.py.
 
 ## Commands
 
